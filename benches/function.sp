@@ -1,0 +1,31 @@
+* function: the whole macro converts a code sequence at 50 MS/s
+.include ../analog/dash_steer_core.spice
+.include ../analog/dash_steer.spice
+.include supplies.inc
+.include next_stage.inc
+.include reference_core.inc
+.include function_stimulus.inc
+
+* reference
+iref vdda_ref iref 50u
+
+* clock and reset through 1 kOhm
+vclk clk_drive 0 pulse(0 {vddd} 9.95n 100p 100p 9.9n 20n)
+rclk clk_drive clk 1k
+vrst rst_drive 0 pwl(0 0 20n 0 20.1n {vddd})
+rrst rst_drive rst_n 1k
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
+* macro
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 vdda vssa vddd vssa dash_steer
+
+.options method=gear reltol=1e-4 klu
+.control
+save vsense_p#branch vsense_ref#branch
+tran 1n 1.64u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata function.txt i(vsense_p) i(vsense_ref)
+.endc
+.end

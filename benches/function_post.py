@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Function error of the code sequence."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from dash_steer.function import function_error, settled_levels
+from dash_steer.linearity import worst
+from dash_steer.waveform import read_table, run_file
+from function_codes import CODES, FIRST_EDGE, LATENCY, PERIOD, T_START
+
+
+def main():
+    path = run_file("function.txt")
+    print(f"reading the function record from {path}")
+    table = read_table(path, ["time", "i(vsense_p)", "i(vsense_ref)"])
+    reference = table["i(vsense_ref)"].mean()
+    print(f"reference full scale {reference:.6e} A")
+
+    levels = settled_levels(table["time"], table["i(vsense_p)"], CODES, T_START, PERIOD, FIRST_EDGE, LATENCY)
+    error, details = function_error(levels, CODES, reference)
+
+    # list every code
+    print(f"lsb {details['lsb']:.6e} A from the run's codes 0 and 255")
+    print("  number  code  level (A)      error (LSB)")
+    for number, (code, level, code_error) in enumerate(zip(CODES, levels, details["errors"])):
+        print(f"  {number:6d}  {code:4d}  {level:.6e}  {code_error:+.4f}")
+    print(f"code 0 against zero {details['zero_error']:+.4f} LSB")
+    print(f"code 255 against the reference {details['fullscale_error']:+.4f} LSB")
+
+    print(f"max_error_lsb = {error:.4f}")
+    number, code_error = worst(details["errors"])
+    if abs(code_error) == error:
+        print(f"Worst error is {code_error:+.4f} LSB at code {CODES[number]} (number {number} of the sequence).")
+    elif abs(details["zero_error"]) == error:
+        print(f"Worst error is the level of code 0, {details['zero_error']:+.4f} LSB from zero.")
+    else:
+        print(f"Worst error is the level of code 255, {details['fullscale_error']:+.4f} LSB from the reference.")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        sys.exit(f"function_post: {error}")

@@ -1,0 +1,44 @@
+* power: codes 0 and 255 alternating at 50 MS/s, steered current and logic left out
+.include ../analog/dash_steer_core.spice
+.include ../analog/dash_steer.spice
+.include supplies.inc
+.include next_stage.inc
+
+* reference
+iref vdda_ref iref 50u
+
+* clock and reset through 1 kOhm
+vclk clk_drive 0 pulse(0 {vddd} 9.95n 100p 100p 9.9n 20n)
+rclk clk_drive clk 1k
+vrst rst_drive 0 pwl(0 0 20n 0 20.1n {vddd})
+rrst rst_drive rst_n 1k
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
+* every bit toggles at the falling clock edges, so the code runs 0, 255, 0 ...
+vcode code_drive 0 pulse(0 {vddd} 19.95n 100p 100p 19.9n 40n)
+rcode0 code_drive code0 1k
+rcode1 code_drive code1 1k
+rcode2 code_drive code2 1k
+rcode3 code_drive code3 1k
+rcode4 code_drive code4 1k
+rcode5 code_drive code5 1k
+rcode6 code_drive code6 1k
+rcode7 code_drive code7 1k
+
+* macro
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 vdda vssa vddd vssa dash_steer
+
+.options method=gear reltol=1e-4 klu
+.control
+save vdda#branch vref#branch vsense_p#branch
+tran 1n 1.3u 0 1n
+* take the macro's supply and the reference, over ten full 0-255-0 cycles
+let pin = -(i(vdda) + i(vref)) * {vdd}
+meas tran pavg avg pin from=900n to=1.3u
+meas tran ipp pp i(vsense_p) from=900n to=1.3u
+let p_mw = pavg * 1e3
+let swing_ma = ipp * 1e3
+print p_mw swing_ma
+.endc
+.end

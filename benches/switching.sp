@@ -1,0 +1,95 @@
+* switching: switch common nodes through code changes on the core
+.include ../analog/dash_steer_core.spice
+.include supplies.inc
+.include next_stage.inc
+.include switching_lines.inc
+
+* reference and sleep line
+iref vdda_ref iref 50u
+vsleep sleep_drive 0 0
+rsleep sleep_drive sleep 1k
+
+* macro core
+xcore iref ioutp ioutn sleep seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 bit0 bit1 bit2 bit3 vdda vssa vddd vssa dash_steer_core
+
+.options method=gear reltol=1e-4 klu
+.control
+tran 0.1n 200n 0 0.5n
+* take the lowest common node over every switch pair
+meas tran low_t0 min v(xcore.ct0) from=15n to=200n
+meas tran low_t1 min v(xcore.ct1) from=15n to=200n
+meas tran low_t2 min v(xcore.ct2) from=15n to=200n
+meas tran low_t3 min v(xcore.ct3) from=15n to=200n
+meas tran low_t4 min v(xcore.ct4) from=15n to=200n
+meas tran low_t5 min v(xcore.ct5) from=15n to=200n
+meas tran low_t6 min v(xcore.ct6) from=15n to=200n
+meas tran low_t7 min v(xcore.ct7) from=15n to=200n
+meas tran low_t8 min v(xcore.ct8) from=15n to=200n
+meas tran low_t9 min v(xcore.ct9) from=15n to=200n
+meas tran low_t10 min v(xcore.ct10) from=15n to=200n
+meas tran low_t11 min v(xcore.ct11) from=15n to=200n
+meas tran low_t12 min v(xcore.ct12) from=15n to=200n
+meas tran low_t13 min v(xcore.ct13) from=15n to=200n
+meas tran low_t14 min v(xcore.ct14) from=15n to=200n
+meas tran low_b0 min v(xcore.cb0) from=15n to=200n
+meas tran low_b1 min v(xcore.cb1) from=15n to=200n
+meas tran low_b2 min v(xcore.cb2) from=15n to=200n
+meas tran low_b3 min v(xcore.cb3) from=15n to=200n
+let vcommon_min_v = low_t0
+if low_t1 < vcommon_min_v
+  let vcommon_min_v = low_t1
+end
+if low_t2 < vcommon_min_v
+  let vcommon_min_v = low_t2
+end
+if low_t3 < vcommon_min_v
+  let vcommon_min_v = low_t3
+end
+if low_t4 < vcommon_min_v
+  let vcommon_min_v = low_t4
+end
+if low_t5 < vcommon_min_v
+  let vcommon_min_v = low_t5
+end
+if low_t6 < vcommon_min_v
+  let vcommon_min_v = low_t6
+end
+if low_t7 < vcommon_min_v
+  let vcommon_min_v = low_t7
+end
+if low_t8 < vcommon_min_v
+  let vcommon_min_v = low_t8
+end
+if low_t9 < vcommon_min_v
+  let vcommon_min_v = low_t9
+end
+if low_t10 < vcommon_min_v
+  let vcommon_min_v = low_t10
+end
+if low_t11 < vcommon_min_v
+  let vcommon_min_v = low_t11
+end
+if low_t12 < vcommon_min_v
+  let vcommon_min_v = low_t12
+end
+if low_t13 < vcommon_min_v
+  let vcommon_min_v = low_t13
+end
+if low_t14 < vcommon_min_v
+  let vcommon_min_v = low_t14
+end
+if low_b0 < vcommon_min_v
+  let vcommon_min_v = low_b0
+end
+if low_b1 < vcommon_min_v
+  let vcommon_min_v = low_b1
+end
+if low_b2 < vcommon_min_v
+  let vcommon_min_v = low_b2
+end
+if low_b3 < vcommon_min_v
+  let vcommon_min_v = low_b3
+end
+print vcommon_min_v
+.endc
+.end

@@ -1,0 +1,40 @@
+* wakeup: power-down release to settled full scale, logic acting
+.include ../analog/dash_steer_core.spice
+.include ../analog/dash_steer.spice
+.include supplies.inc
+.include next_stage.inc
+.include reference_core.inc
+.param release=100n
+
+* reference, on for the whole run
+iref vdda_ref iref 50u
+
+* clock, reset, power-down and code 255, each through 1 kOhm
+vclk clk_drive 0 pulse(0 {vddd} 9.95n 100p 100p 9.9n 20n)
+rclk clk_drive clk 1k
+vrst rst_drive 0 pwl(0 0 20n 0 20.1n {vddd})
+rrst rst_drive rst_n 1k
+vpd pd_drive 0 pwl(0 {vddd} {release} {vddd} {release + 100p} 0)
+rpd pd_drive pd 1k
+vcode code_drive 0 {vddd}
+rcode0 code_drive code0 1k
+rcode1 code_drive code1 1k
+rcode2 code_drive code2 1k
+rcode3 code_drive code3 1k
+rcode4 code_drive code4 1k
+rcode5 code_drive code5 1k
+rcode6 code_drive code6 1k
+rcode7 code_drive code7 1k
+
+* macro
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 vdda vssa vddd vssa dash_steer
+
+.options method=gear reltol=1e-4 klu
+.control
+save vsense_p#branch vsense_ref#branch
+tran 1n 1.3u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt i(vsense_p) i(vsense_ref)
+.endc
+.end

@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Wake-up time from the release of pd."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from dash_steer.settling import settling_time
+from dash_steer.waveform import read_table, run_file
+
+BAND_LSB = 0.5
+REFERENCE_SPREAD_LSB = 0.05
+SUFFIXES = {"meg": 1e6, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def seconds(text):
+    """Read a time such as 1e-7 or 100n."""
+    for suffix, scale in SUFFIXES.items():
+        if text.lower().endswith(suffix):
+            try:
+                return float(text[: -len(suffix)]) * scale
+            except ValueError:
+                break
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a time: {text}") from None
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Print the wake-up time of the wakeup bench.")
+    parser.add_argument("--release", type=seconds, required=True, help="fall of pd at the pin (1e-7 or 100n)")
+    arguments = parser.parse_args()
+
+    path = run_file("wakeup.txt")
+    print(f"reading the wake-up record from {path}")
+    table = read_table(path, ["time", "i(vsense_p)", "i(vsense_ref)"])
+
+    # take the settled full scale from the awake reference copy
+    reference = table["i(vsense_ref)"]
+    target = reference.mean()
+    lsb = target / 255
+    if not lsb > 0:
+        raise ValueError(f"reference full scale {target:g} A is not positive")
+    spread = (reference.max() - reference.min()) / lsb
+    print(f"reference full scale {target:.6e} A, spread {spread:.4f} LSB")
+    if spread > REFERENCE_SPREAD_LSB:
+        raise ValueError(f"reference full scale varies by {spread:.3f} LSB, more than {REFERENCE_SPREAD_LSB}")
+
+    wake = settling_time(table["time"], table["i(vsense_p)"], target, BAND_LSB * lsb, arguments.release)
+    print(f"t_wake_us = {wake * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        sys.exit(f"wakeup_post: {error}")

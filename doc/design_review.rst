@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The only configuration is of kind models, which runs no DRC, LVS or extraction, so a drawn array with a spacing error or an untied ring would pass.
+     - serious
+     - The drawn array gets its own configuration of kind analog with one row on the array alone, and the models configuration simulates the extracted array.
+     - *open*: the array is not drawn yet (pending ``unit-array-layout``, ``unit-array-config``, ``layout-fault``)
+   * - 2
+     - Function and wake-up measured against a fixed 10 uA LSB fail on a 0.5 % replica gain error that full scale accepts.
+     - serious
+     - Function errors are taken against the endpoint line of the same run, wake-up against the settled full scale of the same corner, and the bias replica sits at the array's drain voltage.
+     - ``function`` and ``wakeup`` rows, ``full_scale`` row, ``tests/test_function.py`` and ``tests/test_settling.py``
+   * - 3
+     - A gate crossing at 0.6 vdda leaves the common node at 0.63 to 0.93 V at the slow corner, so the cascode drops out on every code change.
+     - serious
+     - The level shifter pulls down fast and up slowly and the output inverters pull up hard, so the gates cross near 0.95 vdda and the common node stays far above 0.95 V.
+     - project row ``common_node`` (bench ``switching``) at every corner
+   * - 4
+     - The unit Vdsat limit was set at the cold corner, and mobility loss at 105 C brings Vdsat up to the 0.5 V drain.
+     - serious
+     - Units are 5 um by 2 um (Vdsat 0.35 V at ff and 105 C) and the cascode gate stack puts the unit drains 0.45 to 0.61 V over the corners, rising with temperature.
+     - ``fullscale`` and ``linearity`` at every corner; crossings run (see the design notes)
+   * - 5
+     - ``pd`` reached the park switches only through a clocked synchroniser, so a stopped clock, a short pulse or a reset during power-down left the bias running.
+     - serious
+     - An asleep flag in flip-flops that clear asynchronously on ``pd`` or reset drives the park switches and forces every line to the dump side. Release clocks a one through two stages, then the 32-cycle count.
+     - ``tests/test_logic.py`` (clock stopped at the ``pd`` rise, a 10 ns pulse, ``rst_n`` pulsed during ``pd``), ``powerdown`` and ``wakeup`` rows
+   * - 6
+     - With the reference off from time zero the power-down bench reads the same leakage whether the bias parks or not.
+     - serious
+     - The bench starts awake with the reference on (it prints the awake current), asserts ``pd``, removes the reference and stops the clock at once, and averages from 2 us after entry.
+     - ``powerdown_current`` row and the planted fault that leaves the ``vbias`` park switch open
+   * - 7
+     - A 6 um2 unit gives 1.7 to 1.9 % current sigma, not 1.5 %.
+     - minor
+     - Units of 10 um2. The added gate load on ``vbias`` is in the wake-up run.
+     - ``linearity`` samples, ``wakeup`` row
+   * - 8
+     - In power-down the inner nodes of the reference branch floated, and with the reference on 50 uA ran into a park switch.
+     - minor
+     - A series switch opens the ``iref`` path and every bias node is parked (``vp`` to ``vdda``, the rest to ``vssa``).
+     - ``powerdown`` bench, with the reference on until entry
+   * - 9
+     - 4 MOhm per segment exceeds the 0.1 LSB output-resistance budget at the corner loads.
+     - minor
+     - Cascodes of 1 um length at unit density, at least 4.6 MOhm per segment.
+     - ``linearity`` at every corner; the model's output-resistance parameter is *open* (pending ``model``)
+   * - 10
+     - Run time of the longest benches and of fault reruns was not counted.
+     - minor
+     - The slow-corner run times of the function and power-down benches and of the whole CI run are recorded in the README.
+     - CI wall time in the README
+   * - 11
+     - The lowest output is 1.82 V, 20 mV above the stated compliance.
+     - minor
+     - Headroom is budgeted at that point, and every row holds with the output down to 1.75 V.
+     - ``linearity`` at the slow corner, ``common_node`` row; a run at 1.75 V is *open*
+   * - 12
+     - The gradient bench groups units by drain net and trusts the table, so a drawn array wired in row order passes LVS and shows below 0.01 LSB while the real figure is about 0.44 LSB.
+     - serious
+     - Once the array is drawn, the unit coordinates and drain nets taken from the layout are compared with the placement table, and any difference fails the gradient bench.
+     - *open*: the array is not drawn yet (pending ``placement-from-layout``); until then the schematic array is generated from the table
+   * - 13
+     - A bias with a 10 us tail passes wake-up and function when each is judged against its own end value, and so does inverted steering.
+     - serious
+     - Wake-up is judged against a second core in the same run that is awake at code 255 from its operating point. The function run also holds settled code 255 to that reference and code 0 to zero within 1 LSB.
+     - ``wakeup`` and ``function`` rows, ``tests/test_function.py`` (scaled record, inverted polarity)
+   * - 14
+     - Extraction with capacitance only hides the ``vssa`` return resistance, whose drop can take full scale 2.9 % low and add INL that mirrored placement does not cancel.
+     - serious
+     - Budget: the mean source rise of the array at most 0.75 mV (0.5 % of full scale), that is at most 0.9 ohm for a trunk fed from one end. The return resistances are to be computed from the drawn metal and inserted in the extracted array for the full-scale and linearity benches.
+     - *open*: the array is not drawn yet (pending ``vssa-return``)

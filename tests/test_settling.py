@@ -1,0 +1,194 @@
+"""Tests of the settling detector and the wake-up post script."""
+
+import math
+
+import numpy as np
+import pytest
+
+from dash_steer.settling import settling_time
+
+FULLSCALE = 2.55e-3
+BAND = 5e-6
+
+
+def first_order(start=1e-6, tau=50e-9, step=0.5e-9, stop=2e-6, initial=0.0, final=FULLSCALE):
+    time = np.arange(0, stop + step / 2, step)
+    rise = 1 - np.exp(-np.clip(time - start, 0, None) / tau)
+    return time, initial + (final - initial) * rise
+
+
+def piecewise(points, step=1e-9):
+    """Sample a piecewise-linear signal on a grid that holds its corners."""
+    corners, values = zip(*points)
+    time = np.union1d(np.arange(0, corners[-1], step), corners)
+    return time, np.interp(time, corners, values)
+
+
+def write_wakeup(path, time, current, reference):
+    lines = [" time            i(vsense_p)     i(vsense_ref)"]
+    lines += [f" {t:.8e}  {i:.8e}  {r:.8e}" for t, i, r in zip(time, current, reference)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# settling of good records
+
+
+@pytest.mark.parametrize("tau", [20e-9, 50e-9])
+def test_first_order_step(tau):
+    time, signal = first_order(tau=tau)
+    expected = tau * math.log(FULLSCALE / BAND)
+    assert settling_time(time, signal, FULLSCALE, BAND, 1e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_falling_first_order_step():
+    time, signal = first_order(initial=FULLSCALE, final=0.0)
+    expected = 50e-9 * math.log(FULLSCALE / BAND)
+    assert settling_time(time, signal, 0.0, BAND, 1e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_ringing_counts_last_entry():
+    # enters at 1.2 us, overshoots, undershoots to 2.535 mA at 1.5 us and
+    # comes back for good on the rise toward 2.551 mA
+    points = [
+        (0, 0),
+        (1.0e-6, 0),
+        (1.2e-6, 2.546e-3),
+        (1.3e-6, 2.565e-3),
+        (1.5e-6, 2.535e-3),
+        (1.6e-6, 2.551e-3),
+        (2.0e-6, 2.551e-3),
+    ]
+    time, signal = piecewise(points)
+    last_entry = 1.5e-6 + (2.545e-3 - 2.535e-3) / (2.551e-3 - 2.535e-3) * 0.1e-6
+    assert settling_time(time, signal, FULLSCALE, BAND, 1e-6) == pytest.approx(last_entry - 1e-6, abs=1e-12)
+
+
+def test_inside_from_start_gives_zero():
+    time = np.linspace(0, 1e-6, 101)
+    signal = FULLSCALE + 0.9 * BAND * np.sin(time * 2e7)
+    assert settling_time(time, signal, FULLSCALE, BAND, 0.2e-6) == 0.0
+
+
+def test_entry_between_samples_is_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([0.0, 0.0, 4.0, 4.0])
+    assert settling_time(time, signal, 4.0, 1.0, 0.5) == pytest.approx(1.75 - 0.5)
+
+
+# records that must fail
+
+
+def test_ends_outside_band_raises():
+    time, signal = first_order(tau=300e-9)
+    with pytest.raises(ValueError, match="never settles"):
+        settling_time(time, signal, FULLSCALE, BAND, 1e-6)
+
+
+def test_comes_in_and_leaves_raises():
+    points = [(0, 0), (1.0e-6, 0), (1.1e-6, FULLSCALE), (1.8e-6, FULLSCALE), (2.0e-6, FULLSCALE - 3 * BAND)]
+    time, signal = piecewise(points)
+    with pytest.raises(ValueError, match="never settles"):
+        settling_time(time, signal, FULLSCALE, BAND, 1e-6)
+
+
+def test_swapped_edge_raises():
+    time, signal = first_order(initial=FULLSCALE, final=0.0)
+    with pytest.raises(ValueError, match="never settles"):
+        settling_time(time, signal, FULLSCALE, BAND, 1e-6)
+
+
+@pytest.mark.parametrize("band", [0.0, -BAND, math.nan])
+def test_bad_band_raises(band):
+    time, signal = first_order()
+    with pytest.raises(ValueError):
+        settling_time(time, signal, FULLSCALE, band, 1e-6)
+
+
+def test_time_not_increasing_raises():
+    time, signal = first_order()
+    time[500] = time[499]
+    with pytest.raises(ValueError, match="strictly increasing"):
+        settling_time(time, signal, FULLSCALE, BAND, 1e-6)
+
+
+def test_non_finite_raises():
+    time, signal = first_order()
+    signal[3000] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        settling_time(time, signal, FULLSCALE, BAND, 1e-6)
+
+
+def test_start_after_record_raises():
+    time, signal = first_order()
+    with pytest.raises(ValueError, match="fewer than 2"):
+        settling_time(time, signal, FULLSCALE, BAND, time[-1])
+
+
+# post script
+
+
+def test_post_known_answer(tmp_path, cases, run_post):
+    (tmp_path / "wakeup.txt").write_bytes((cases / "wakeup_ring.txt").read_bytes())
+    result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
+    assert result.returncode == 0
+    assert result.figures == {"t_wake_us": pytest.approx(0.7092857, abs=1e-4)}
+
+
+@pytest.mark.parametrize("release", ["1000n", "1u", "1.0e-6"])
+def test_post_reads_release_forms(tmp_path, cases, run_post, release):
+    (tmp_path / "wakeup.txt").write_bytes((cases / "wakeup_ring.txt").read_bytes())
+    result = run_post("wakeup_post.py", tmp_path, "--release", release)
+    assert result.figures == {"t_wake_us": pytest.approx(0.7092857, abs=1e-4)}
+
+
+def test_post_synthetic_first_order(tmp_path, run_post):
+    time, signal = first_order(start=0.3e-6, tau=40e-9)
+    write_wakeup(tmp_path / "wakeup.txt", time, signal, np.full(len(time), FULLSCALE))
+    result = run_post("wakeup_post.py", tmp_path, "--release", "0.3e-6")
+    assert result.returncode == 0
+    assert result.figures["t_wake_us"] == pytest.approx(0.04 * math.log(510), rel=0.01)
+
+
+def test_post_fails_without_record(tmp_path, run_post):
+    result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
+    assert result.returncode != 0
+    assert "wakeup.txt" in result.stderr
+    assert not result.figures
+
+
+def test_post_fails_on_garbled_record(tmp_path, cases, run_post, edit_lines):
+    def garble(lines):
+        lines[150] = " ".join(lines[150].split()[:2])
+        return lines
+
+    edit_lines(cases / "wakeup_ring.txt", tmp_path / "wakeup.txt", garble)
+    result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
+    assert result.returncode != 0
+    assert "2 fields" in result.stderr
+    assert not result.figures
+
+
+def test_post_fails_on_drifting_reference(tmp_path, run_post):
+    time, signal = first_order()
+    reference = FULLSCALE + np.linspace(0, 0.06 * FULLSCALE / 255, len(time))
+    write_wakeup(tmp_path / "wakeup.txt", time, signal, reference)
+    result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
+    assert result.returncode != 0
+    assert "varies" in result.stderr
+    assert not result.figures
+
+
+def test_post_fails_when_never_settled(tmp_path, run_post):
+    time, signal = first_order(tau=300e-9)
+    write_wakeup(tmp_path / "wakeup.txt", time, signal, np.full(len(time), FULLSCALE))
+    result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
+    assert result.returncode != 0
+    assert not result.figures
+
+
+@pytest.mark.parametrize("arguments", [[], ["--release"], ["--release", "soon"], ["--release", "100x"]])
+def test_post_needs_release(tmp_path, cases, run_post, arguments):
+    (tmp_path / "wakeup.txt").write_bytes((cases / "wakeup_ring.txt").read_bytes())
+    result = run_post("wakeup_post.py", tmp_path, *arguments)
+    assert result.returncode != 0
+    assert not result.figures
