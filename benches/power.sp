@@ -31,10 +31,10 @@ xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 cod
 
 .options method=gear reltol=1e-4 klu
 .control
-save vdda#branch vref#branch vsense_p#branch
+save vdda#branch vref#branch vsense_p#branch v(vdda) v(vdda_ref)
 tran 1n 1.3u 0 1n
 * take the macro's supply and the reference, over ten full 0-255-0 cycles
-let pin = -(i(vdda) + i(vref)) * {vdd}
+let pin = -(i(vdda) * v(vdda) + i(vref) * v(vdda_ref))
 meas tran pavg avg pin from=900n to=1.3u
 meas tran ipp pp i(vsense_p) from=900n to=1.3u
 let p_mw = pavg * 1e3
