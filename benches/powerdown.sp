@@ -31,7 +31,9 @@ rcode7 code_drive code7 1k
 * macro
 xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 vdda vssa vddd vssa dash_steer
 
-.options method=gear reltol=1e-4 klu
+* A node left floating in power-down must not stop the operating point, so every node
+* gets 1 TOhm to ground, which moves the supply current by picoamperes.
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 save vdda#branch vload#branch vsense_p#branch
 tran 1n 3.3u 0 5n

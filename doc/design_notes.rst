@@ -10,7 +10,7 @@ The first wake-up run covered 86 ns of a 1.6 us transient in 50 s, so one run wo
 
 Cause: ngspice limits the largest time step to the print step when no maximum is given, and a print step of 0.1 ns forced about 12 points a nanosecond through the long stretches where only the bias settles. Device evaluation of the PSP models takes nearly all of the time, so the step count sets the run time.
 
-Fix: every transient gives a print step of 1 ns and an explicit largest step of 1 to 5 ns, and uses KLU. The wake-up run then takes about 8 minutes at the typical corner with the reference core included.
+Fix: every transient gives a print step of 1 ns and an explicit largest step of 1 to 5 ns, and uses KLU. In the full ``signoff run`` the wake-up runs, reference core included, then took 458 to 488 s at the three corners.
 
 Unit drains sat at the saturation knee
 --------------------------------------
@@ -20,3 +20,17 @@ With the triode device of the cascode gate stack 2.8 um long, the unit drains sa
 Cause: the triode device was too strong, so it dropped too little voltage at 10 uA.
 
 Fix: the triode device is 4 um long, which puts the unit drains at 0.44 V (fast, cold) to 0.61 V (slow, hot), rising with temperature as Vdsat does, and keeps the cascode gate at or below 1.75 V.
+
+The planted park-switch fault stopped the power-down bench
+----------------------------------------------------------
+
+With the ``vbias`` park switch left open, every run of the power-down bench ended with "Transient op failed, timestep too small", so the fault produced a crash and no figure.
+
+Cause: at time zero the macro is held in reset, so the ``iref`` path switch is open and ``vbias`` connects to nothing but gates. The node has no DC path and the operating point is singular.
+
+Fix: the power-down deck gives every node 1 TOhm to ground (``rshunt``), which moves the supply current by picoamperes. With the fault the bench then reads 4.7 uA at the typical corner, because the unit that mirrors the cascode gate branch keeps conducting from the parked ``vp`` node, against 0.007 uA without it.
+
+Runs at the crossings of the ranges
+-----------------------------------
+
+The shortest benches were run once outside CI with ``signoff sim`` on the schematic netlists, at the crossings that the ranges allow: the fast corner at 3.0 V, the slow corner at 3.6 V, and the fast corner with ``vddd`` at 1.08 V. Full scale was 2.5556, 2.5530 and 2.5567 mA, and the lowest switch common node was 1.72, 2.14 and 2.26 V. Runs with passives against the transistor corner and with the outputs held at 1.75 V have not been made yet.

@@ -47,7 +47,49 @@ code[7:0], clk, rst_n, pd (1.2 V)
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/dash_steer.toml` on the schematic netlists (no layout is drawn yet, so nothing is extracted). The logic acts as its synthesised gate netlist at transistor level. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs).
+
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| `dnl`, worst of 8 samples | at most 0.5 LSB | 0.233 | 0.251 | 0.209 |
+| `inl`, endpoint, worst of 8 samples | at most 1.0 LSB | 0.324 | 0.355 | 0.285 |
+| `inl_gradient_x`, 2 mV threshold gradient | at most 0.25 LSB | 0.0070 | 0.0091 | 0.0053 |
+| `inl_gradient_y` | at most 0.25 LSB | 0.0038 | 0.0046 | 0.0033 |
+| `inl_gradient_x_row_order`, reported | none | 0.028 | 0.030 | 0.024 |
+| `inl_gradient_y_row_order`, reported | none | 0.439 | 0.479 | 0.387 |
+| `full_scale` | 2.4735 to 2.6265 mA | 2.5532 | 2.5518 | 2.5567 |
+| `wakeup` | at most 1 us | 0.693 | 0.693 | 0.693 |
+| `powerdown_current` | at most 2 uA | 0.0071 | 0.0041 | 0.024 |
+| `power` | at most 2 mW | 0.664 | | |
+| `function_typical`, `function` | at most 1 LSB | 0.216 | 0.257 | 0.180 |
+| `common_node` (the project's own row) | at least 0.95 V | 1.94 | 1.61 | 2.26 |
+
+The model agreement, logic, flow, SFDR and glitch rows are not built yet and stand in `signoff/pending` with every other open part. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner.
+
+### Run times
+
+The run above took 30 minutes for the rows on 8 cores. The longest single runs were the slow-corner function bench (625 s), the slow-corner power-down bench (396 s) and the slow-corner gradient command (748 s for its four sweeps, two at a time). The planted fault reruns the power-down bench at every corner. CI_TIME
+
+## Placement
+
+`layout/placement.py` writes `layout/placement.csv`, one row per unit with its row, column and group. Each group takes four cells of the top-right 8 x 8 quadrant and their mirror images about both centre lines, so every segment's centroid lies on the array centre and a linear gradient cancels. The four quadrant rows and columns of a group are taken from {0, 3, 5, 6} or {1, 2, 4, 7} counted from the centre lines, two sets with equal sums of squares, so a quadratic gradient shifts every segment alike. Only `b0` and `dump` are off centre. The array netlist and the gradient bench read the same table, and `layout/placement_row_order.csv` is kept beside it for comparison.
+
+## Benches
+
+| Bench | Kind | What it does |
+|---|---|---|
+| `fullscale` | deck | operating point of the core at code 255 |
+| `linearity` | deck and post script | `.dc` sweep of all 256 codes on the core, endpoint INL and DNL |
+| `gradient` | command | series gate sources from the placement tables, 2 mV edge to edge in x and y, four sweeps |
+| `wakeup` | deck and post script | logic acting, `pd` released at code 255, time to stay within 0.5 LSB of a reference core that is awake from its operating point |
+| `powerdown` | deck | logic acting, awake with the reference on, then `pd`, reference removed and clock stopped at once, supply current averaged from 2 us after entry |
+| `power` | deck | logic acting, codes 0 and 255 alternating at 50 MS/s, power from `vdda` and the reference |
+| `function` | deck and post script | logic acting, 30 codes at 50 MS/s, each settled level against the endpoint line of the run, code 255 against the reference core and code 0 against zero |
+| `switching` | deck | core with its lines driven through full-scale and major-carry changes, lowest switch common node |
+
+Every bench loads both outputs with 400 ohm of `rppd` to a separate load supply and 0.5 pF of `cap_cmim`, and feeds every logic input through 1 kOhm with 100 ps edges. The settling detector, the INL and DNL fit and the function figure are in the `dash_steer` package, with their tests in `tests/`.
+
+The planted fault `tests/faults/vbias_park_open.patch` leaves the `vbias` park switch open, and `signoff run` must see it fail the `powerdown_current` row.
 
 ## Building and testing
 
