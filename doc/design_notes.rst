@@ -34,3 +34,12 @@ Runs at the crossings of the ranges
 -----------------------------------
 
 The shortest benches were run once outside CI with ``signoff sim`` on the schematic netlists, at the crossings that the ranges allow: the fast corner at 3.0 V, the slow corner at 3.6 V, and the fast corner with ``vddd`` at 1.08 V. Full scale was 2.5556, 2.5530 and 2.5567 mA, and the lowest switch common node was 1.72, 2.14 and 2.26 V. Runs with passives against the transistor corner and with the outputs held at 1.75 V have not been made yet.
+
+The power-down bench lost convergence at the fast corner
+--------------------------------------------------------
+
+Once every node had its 1 TOhm to ground, the power-down run at the fast corner stopped at 130 ns with "Timestep too small" on the node ``iref``.
+
+Cause: while the macro is asleep the bench reference drives its 50 uA into the clamp diode, which holds the pin above ``vdda``. When the path switch closes, the pin falls by about 3 V through nothing but a junction, so the node is stiff.
+
+Fix: the bench reference has 0.2 pF of ``cap_cmim`` at its output, as a real reference output would have.
