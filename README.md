@@ -47,7 +47,7 @@ code[7:0], clk, rst_n, pd (1.2 V)
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/dash_steer.toml` on the schematic netlists (no layout is drawn yet, so nothing is extracted). The logic acts as its synthesised gate netlist at transistor level. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs).
+Every figure below comes from the `signoff run signoff/dash_steer.toml` inside the CI run (`.ci/run` on a clean clone) of the commit that gave the bench reference its output capacitance, on the schematic netlists (no layout is drawn yet, so nothing is extracted). The logic acts as its synthesised gate netlist at transistor level. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs).
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -59,16 +59,16 @@ Every figure below comes from one run of `signoff run signoff/dash_steer.toml` o
 | `inl_gradient_y_row_order`, reported | none | 0.439 | 0.479 | 0.387 |
 | `full_scale` | 2.4735 to 2.6265 mA | 2.5532 | 2.5518 | 2.5567 |
 | `wakeup` | at most 1 us | 0.693 | 0.693 | 0.693 |
-| `powerdown_current` | at most 2 uA | 0.0071 | 0.0041 | 0.024 |
+| `powerdown_current` | at most 2 uA | 0.0087 | 0.0056 | 0.026 |
 | `power` | at most 2 mW | 0.664 | | |
-| `function_typical`, `function` | at most 1 LSB | 0.216 | 0.257 | 0.180 |
+| `function_typical`, `function` | at most 1 LSB | 0.212 | 0.252 | 0.177 |
 | `common_node` (the project's own row) | at least 0.95 V | 1.94 | 1.61 | 2.26 |
 
 The model agreement, logic, flow, SFDR and glitch rows are not built yet and stand in `signoff/pending` with every other open part. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner.
 
 ### Run times
 
-The run above took 30 minutes for the rows on 8 cores. The longest single runs were the slow-corner function bench (625 s), the slow-corner power-down bench (396 s) and the slow-corner gradient command (748 s for its four sweeps, two at a time). The planted fault reruns the power-down bench at every corner. CI_TIME
+In the CI run above, `signoff run` took 28 minutes for the rows and 5 minutes for the planted fault on 8 cores. The longest single runs were the slow-corner function bench (686 s), the slow-corner power-down bench (332 s) and the slow-corner gradient command (789 s for its four sweeps, two at a time). The planted fault reruns the power-down bench at every corner. The whole CI run, from installing packages to the last line of `signoff run`, took 33 minutes.
 
 ## Placement
 
