@@ -32,7 +32,7 @@ rcode7 code_drive code7 1k
 xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 vdda vssa vddd vssa dash_steer
 
 * A node left floating in power-down must not stop the operating point, so every node
-* gets 1 TOhm to ground, which moves the supply current by picoamperes.
+* gets 1 TOhm to ground, which adds 3.3 pA of supply current for each node at vdda.
 .options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 save vdda#branch vload#branch vsense_p#branch

@@ -28,7 +28,7 @@ With the ``vbias`` park switch left open, every run of the power-down bench ende
 
 Cause: at time zero the macro is held in reset, so the ``iref`` path switch is open and ``vbias`` connects to nothing but gates. The node has no DC path and the operating point is singular.
 
-Fix: the power-down deck gives every node 1 TOhm to ground (``rshunt``), which moves the supply current by picoamperes. With the fault the bench then reads 4.7 uA at the typical corner, because the unit that mirrors the cascode gate branch keeps conducting from the parked ``vp`` node, against 0.007 uA without it.
+Fix: the power-down deck gives every node 1 TOhm to ground (``rshunt``), which adds 3.3 pA of supply current for each node at ``vdda``. With the fault the bench then reads 4.7 uA at the typical corner, because the unit that mirrors the cascode gate branch keeps conducting from the parked ``vp`` node, against 0.007 uA without it.
 
 Runs at the crossings of the ranges
 -----------------------------------
