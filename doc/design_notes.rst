@@ -10,7 +10,7 @@ The first wake-up run covered 86 ns of a 1.6 us transient in 50 s, so one run wo
 
 Cause: ngspice limits the largest time step to the print step when no maximum is given, and a print step of 0.1 ns forced about 12 points a nanosecond through the long stretches where only the bias settles. Device evaluation of the PSP models takes nearly all of the time, so the step count sets the run time.
 
-Fix: every transient gives a print step of 1 ns and an explicit largest step of 1 to 5 ns, and uses KLU. In the full ``signoff run`` the wake-up runs, reference core included, then took 458 to 488 s at the three corners.
+Fix: every transient gives a print step of 1 ns and an explicit largest step of 1 to 5 ns, and uses KLU. In the ``signoff run`` of the clean-clone CI run recorded in the README, the wake-up runs on the schematic netlists, reference core included, took 382 to 418 s at the three corners.
 
 Unit drains sat at the saturation knee
 --------------------------------------
@@ -28,7 +28,7 @@ With the ``vbias`` park switch left open, every run of the power-down bench ende
 
 Cause: at time zero the macro is held in reset, so the ``iref`` path switch is open and ``vbias`` connects to nothing but gates. The node has no DC path and the operating point is singular.
 
-Fix: the power-down deck gives every node 1 TOhm to ground (``rshunt``), which adds 3.3 pA of supply current for each node at ``vdda``. With the fault the bench then reads 4.7 uA at the typical corner, because the unit that mirrors the cascode gate branch keeps conducting from the parked ``vp`` node, against 0.007 uA without it.
+Fix: the power-down deck gives every node 1 TOhm to ground (``rshunt``), which adds 3.3 pA of supply current for each node at ``vdda``. With the fault the bench then read 4.5 to 4.9 uA over the corners (4.8 uA at typical) in the fault rerun of the CI run recorded in the README, on the schematic netlists, because the unit that mirrors the cascode gate branch keeps conducting from the parked ``vp`` node, against 0.0087 uA without it in the CI run recorded in the README.
 
 Runs at the crossings of the ranges
 -----------------------------------
