@@ -1,12 +1,19 @@
 # dash-steer build and test
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build netlists sim test pytest signoff clean
+.PHONY: build netlists sim test pytest signoff crossings clean
 
-build: build/front_end.spice
+build: build/front_end.spice build/gds/unit_array.gds
+
+# Unit array layout, which also rewrites layout/placement.csv with the drawn coordinates
+build/gds/unit_array.gds: layout/unit_array.py layout/vssa_mesh.py layout/placement.py layout/array_netlist.py dash_steer/metal.py
+	$(PYTHON) layout/unit_array.py
 
 build/front_end.spice: rtl/front_end.sv synth/build_front_end.sh synth/gate_to_spice.py
 	bash synth/build_front_end.sh
@@ -14,6 +21,7 @@ build/front_end.spice: rtl/front_end.sv synth/build_front_end.sh synth/gate_to_s
 # Regenerate the typed-out netlists and tables, then show any drift from git
 netlists:
 	$(PYTHON) layout/placement.py
+	$(PYTHON) layout/unit_array.py
 	$(PYTHON) layout/array_netlist.py
 	$(PYTHON) analog/netlists.py
 	$(PYTHON) benches/function_codes.py
@@ -32,6 +40,17 @@ signoff: build
 	done
 
 test: pytest signoff
+
+# Shortest benches at the crossings of the ranges, outside CI
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_hot_low,ss_passives_bcs,ff_passives_wcs
+CROSSING_JOBS ?= 2
+
+crossings: build
+	mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/dash_steer.toml fullscale switching wakeup powerdown \
+	  --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings/shortest | tee build/crossings/shortest.log
+	$(SIGNOFF) sim crossings/dash_steer.toml held_outputs \
+	  --corner slow,ss_hot_low -j $(CROSSING_JOBS) --out build/crossings/held | tee build/crossings/held.log
 
 clean:
 	rm -rf build spec

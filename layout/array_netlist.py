@@ -12,12 +12,6 @@ NETLIST = ROOT / "analog" / "unit_array.spice"
 PORTS = [f"t{k}" for k in range(15)] + ["b0", "b1", "b2", "b3", "dump", "vbias", "vssa"]
 DEVICE = "sg13_hv_nmos w=5u l=2u ng=1"
 
-# wire load estimate
-PITCH_X_UM = 7.5
-PITCH_Y_UM = 4.0
-METAL2_FF_PER_UM = 0.1
-VIA_FRINGE_FF = 0.2
-
 
 def cell_name(index):
     return f"m{-index}" if index < 0 else f"{index:02d}"
@@ -27,25 +21,6 @@ def ring_cells():
     """Return the dummy ring around the array, rows and columns -1 and 16."""
     span = range(-1, SIZE + 1)
     return [(row, col) for row in span for col in span if row in (-1, SIZE) or col in (-1, SIZE)]
-
-
-def drain_route_um(cells):
-    """Return the Metal2 length of a group's drain net in um.
-
-    Each used column carries a track from its lowest unit up through the dummy ring to
-    the top edge, and a bus along that edge joins the tracks to the cascode row.
-    """
-    lowest = {}
-    for row, col in cells:
-        lowest[col] = min(row, lowest.get(col, row))
-    tracks = sum((SIZE + 1 - row) * PITCH_Y_UM for row in lowest.values())
-    bus = (max(lowest) - min(lowest)) * PITCH_X_UM
-    return tracks + bus
-
-
-def gate_route_um():
-    """Return the Metal2 length of vbias in um: a line along every row and a spine up one side."""
-    return SIZE * SIZE * PITCH_X_UM + SIZE * PITCH_Y_UM
 
 
 def netlist_text(cells):
@@ -62,26 +37,6 @@ def netlist_text(cells):
     lines += ["", "* dummy ring"]
     for row, col in ring_cells():
         lines.append(f"xd_r{cell_name(row)}_c{cell_name(col)} vssa vssa vssa vssa {DEVICE}")
-
-    lines += [
-        "",
-        "* estimated wire loads",
-        f"* Routing lengths assume a unit pitch of {PITCH_X_UM} um in x and {PITCH_Y_UM} um in y, for a",
-        "* 5 x 2 um device with shared diffusion and routing channels. Metal2 is taken at",
-        f"* {METAL2_FF_PER_UM} fF/um, and each unit adds {VIA_FRINGE_FF} fF for its via stack and fringe.",
-    ]
-    for group in PORTS[:-2]:
-        units = [(row, col) for row, col, name in cells if name == group]
-        length = drain_route_um(units)
-        value = length * METAL2_FF_PER_UM + len(units) * VIA_FRINGE_FF
-        stacks = "via stack" if len(units) == 1 else "via stacks"
-        lines.append(f"* estimated wire load of {group}, {length:.0f} um of Metal2 and {len(units)} {stacks}")
-        lines.append(f"cw_{group} {group} vssa {value:.1f}f")
-
-    length = gate_route_um()
-    value = length * METAL2_FF_PER_UM + len(cells) * VIA_FRINGE_FF
-    lines.append(f"* estimated wire load of vbias, {length:.0f} um of Metal2 and {len(cells)} gate contacts")
-    lines.append(f"cw_vbias vbias vssa {value:.1f}f")
 
     lines += ["", ".ends unit_array", ""]
     return "\n".join(lines)

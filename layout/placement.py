@@ -184,13 +184,14 @@ def main():
         print(f"placement plan fails with {len(faults)} faults, tables not written")
         return 1
 
-    # write and read back both tables
-    for path, cells, common_centroid in plans:
-        write_table(path, cells)
-        if read_table(path) != sorted(cells):
-            print(f"{path} does not read back as written")
-            return 1
-        print(f"wrote {path} ({len(cells)} units)")
+    # The layout script writes the common-centroid table with the drawn coordinates,
+    # so only the row-order table is written here.
+    write_table(ROW_ORDER_TABLE, row_order_cells())
+    if read_table(ROW_ORDER_TABLE) != sorted(row_order_cells()):
+        print(f"{ROW_ORDER_TABLE} does not read back as written")
+        return 1
+    print(f"wrote {ROW_ORDER_TABLE} ({len(row_order_cells())} units)")
+    print(f"{TABLE.name} is written by layout/unit_array.py")
     return 0
 
 

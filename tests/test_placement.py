@@ -207,6 +207,14 @@ def test_script_refuses_a_doctored_plan(monkeypatch, tmp_path, capsys):
     assert "FAULT" in capsys.readouterr().out
 
 
+def test_script_writes_only_the_row_order_table(monkeypatch, tmp_path):
+    monkeypatch.setattr(placement, "TABLE", tmp_path / "placement.csv")
+    monkeypatch.setattr(placement, "ROW_ORDER_TABLE", tmp_path / "placement_row_order.csv")
+    assert placement.main() == 0
+    assert placement.read_table(tmp_path / "placement_row_order.csv") == sorted(placement.row_order_cells())
+    assert not (tmp_path / "placement.csv").exists()
+
+
 # table reader
 
 
@@ -268,19 +276,9 @@ def test_netlist_has_no_multiplier(netlist_lines):
     assert not any(" m=" in line.lower() for line in netlist_lines)
 
 
-def test_netlist_wire_loads(netlist_lines):
-    nets = array_netlist.PORTS[:-1]
-    for net in nets:
-        index = next(i for i, line in enumerate(netlist_lines) if line.startswith(f"cw_{net} "))
-        words = netlist_lines[index].split()
-        assert words[1:3] == [net, "vssa"]
-        assert words[3].endswith("f") and 1 < float(words[3][:-1]) < 1000
-        assert netlist_lines[index - 1].startswith(f"* estimated wire load of {net},")
-
-
-def test_segment_loads_match(netlist_lines):
-    values = {line.split()[0]: float(line.split()[3][:-1]) for line in netlist_lines if line.startswith("cw_t")}
-    assert max(values.values()) - min(values.values()) < 0.05 * min(values.values())
+def test_netlist_has_only_subcircuit_instances(netlist_lines):
+    elements = [line for line in netlist_lines if line and line[0] not in "*.+"]
+    assert elements and all(line.startswith("x") for line in elements)
 
 
 @pytest.mark.parametrize("damage", ["drop", "duplicate", "garble", "header"])
