@@ -261,3 +261,43 @@ def test_layer_numbers_match_the_kit():
     for name, number in readback.LAYERS.items():
         print(name, number, kit.get(name))
         assert kit[name] == f"{number}/{readback.DRAWING}"
+
+
+def write_netlist(path, plan, dummies=2):
+    lines = ["* extracted", ".subckt unit_array t0 t1 t2 t3 vbias vssa"]
+    number = 0
+    for line in plan:
+        for group in line:
+            lines.append(f"X{number} {group} vbias vssa vssa sg13_hv_nmos w=5u l=2u")
+            number += 1
+    for _ in range(dummies):
+        lines.append(f"X{number} vssa vssa vssa vssa sg13_hv_nmos w=5u l=2u")
+        number += 1
+    Path(path).write_text("\n".join(lines + [".ends", ""]))
+    return path
+
+
+def test_matching_netlist_is_accepted(array, tmp_path):
+    gds, table = array
+    netlist = write_netlist(tmp_path / "cells.spice", PLAN)
+    result = run(gds, table, "--any-groups", "--netlist", str(netlist))
+    assert result.returncode == 0
+    assert result.figures == {"table_differences": 0}
+    assert "agree with" in result.stdout
+
+
+def test_netlist_of_another_layout_fails(array, tmp_path):
+    gds, table = array
+    other = [["t0", "t0", "t2", "t3"], ["t3", "t2", "t1", "t0"]]
+    netlist = write_netlist(tmp_path / "cells.spice", other)
+    result = run(gds, table, "--any-groups", "--netlist", str(netlist))
+    assert result.returncode != 0
+    assert "t0 (2 drawn, 3 extracted)" in result.stdout
+    assert "table_differences" not in result.figures
+
+
+def test_missing_netlist_fails(array, tmp_path):
+    gds, table = array
+    result = run(gds, table, "--any-groups", "--netlist", str(tmp_path / "absent.spice"))
+    assert result.returncode != 0
+    assert "table_differences" not in result.figures

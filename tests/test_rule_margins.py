@@ -81,8 +81,8 @@ def violations(spaces):
     return sum(len(space.violations) for space in spaces)
 
 
-def run(gds):
-    command = [sys.executable, str(ROOT / "layout" / "rule_margins.py"), "--gds", str(gds)]
+def run(gds, *options):
+    command = [sys.executable, str(ROOT / "layout" / "rule_margins.py"), "--gds", str(gds), *options]
     print("running", " ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120,
                             env=dict(os.environ, SIGNOFF_DIR=str(Path(gds).parent)))
@@ -254,3 +254,18 @@ def test_missing_or_garbled_gds_fails(tmp_path):
 
 def test_layers_come_from_readback():
     assert all(readback.LAYERS[name] == LAYER[name][0] for name in LAYER)
+
+
+@pytest.mark.parametrize("transistors, accepted", [(2, True), (3, False)])
+def test_gate_count_against_the_netlist(tmp_path, transistors, accepted):
+    drawing = Drawing()
+    for x in (30.0, 40.0):
+        drawing.add("Activ", x, 0.0, x + 3.0, 5.0)
+        drawing.add("GatPoly", x + 1.0, -0.5, x + 2.0, 5.5)
+    gds = drawing.write(tmp_path / "unit_array.gds")
+    lines = [f"X{n} t0 vbias vssa vssa sg13_hv_nmos w=5u l=1u" for n in range(transistors)]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    result = run(gds, "--netlist", str(netlist))
+    assert (result.returncode == 0) == accepted
+    assert ("lu_b_worst_um" in result.figures) == accepted
