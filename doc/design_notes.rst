@@ -33,7 +33,52 @@ Fix: the power-down deck gives every node 1 TOhm to ground (``rshunt``), which a
 Runs at the crossings of the ranges
 -----------------------------------
 
-The shortest benches were run once outside CI with ``signoff sim`` on the schematic netlists, at the crossings that the ranges allow: the fast corner at 3.0 V, the slow corner at 3.6 V, and the fast corner with ``vddd`` at 1.08 V. Full scale was 2.5556, 2.5530 and 2.5567 mA, and the lowest switch common node was 1.72, 2.14 and 2.26 V. Runs with passives against the transistor corner and with the outputs held at 1.75 V have not been made yet.
+``make crossings`` runs the shortest bench of every block once at the crossings that the ranges allow, with its own configuration (``crossings/dash_steer.toml``), which CI does not run. The corners are ss at 3.0 V and -40 C with typical passives (``ss_cold``), ff at 3.0 V and 105 C (``ff_hot_low``), ss at 3.0 V and 105 C with ``wcs`` passives, where the unit Vdsat is largest (``ss_hot_low``), ss at 3.0 V and -40 C with ``bcs`` passives (``ss_passives_bcs``) and ff at 3.6 V and 105 C with ``wcs`` passives (``ff_passives_wcs``). ``vddd`` is 1.08 V at the 3.0 V corners and 1.32 V at 3.6 V. The figures below come from that run on the schematic netlists, before the array was drawn, except the power-down figure at ``ff_hot_low``, which comes from the rerun with the fix described in the next note and the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full scale (mA)
+     - Wake-up (us)
+     - Power-down current (uA)
+     - Lowest common node (V)
+   * - ``ss_cold``
+     - 2.5518
+     - 0.693
+     - 0.0056
+     - 1.62
+   * - ``ff_hot_low``
+     - 2.5555
+     - 0.693
+     - 0.0217
+     - 1.70
+   * - ``ss_hot_low``
+     - 2.5536
+     - 0.694
+     - 0.0148
+     - 1.56
+   * - ``ss_passives_bcs``
+     - 2.5518
+     - 0.693
+     - 0.0056
+     - 1.62
+   * - ``ff_passives_wcs``
+     - 2.5566
+     - 0.692
+     - 0.0257
+     - 2.22
+
+The ``held_outputs`` bench of the same configuration sweeps all 256 codes with both outputs held at 1.75 V by a bench source, over the 8 fixed-seed mismatch samples, at the slow corner and at ``ss_hot_low``, on the extracted array. Full scale was 2.5433 to 2.5700 mA, INL at most 0.257 LSB and DNL at most 0.226 LSB, so every linearity row holds at the lowest output that the pins must accept. The nominal sweep at the slow corner gave 0.0035 LSB of INL, since a held output removes the bow that the output conductance gives with the load.
+
+The power-down bench at ``ff_hot_low`` failed
+---------------------------------------------
+
+The first crossings run stopped the power-down bench at ``ff_hot_low`` at 490 ns with "Timestep too small", trouble with node ``clk``. Every other corner ran.
+
+Cause: the clock reached the logic through a behavioural source that switched between the running pulse and zero on ``time``. The mechanism inside ngspice was not traced further. The same deck with the clock from a piecewise-linear source ran at this corner, and the deck without KLU failed at the same edge.
+
+Fix: the clock is a piecewise-linear source that runs 45 periods and then stays low, so every edge is a breakpoint and the clock stops at the same instant as before. The rerun at ``ff_hot_low`` gave 0.0217 uA. The case stays in CI as the project row ``powerdown_current_low_supply``, the power-down bench at the fast corner with the analog supply at 3.0 V and ``vddd`` at 1.08 V.
 
 The power-down bench lost convergence at the fast corner
 --------------------------------------------------------

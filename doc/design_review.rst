@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
+The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14, and a read of the plan for the drawn array added cases 15 to 18. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reads that had only the requirements
      - The only configuration is of kind models, which runs no DRC, LVS or extraction, so a drawn array with a spacing error or an untied ring would pass.
      - serious
      - The drawn array gets its own configuration of kind analog with one row on the array alone, and the models configuration simulates the extracted array.
-     - *open*: the array is not drawn yet (pending ``unit-array-layout``, ``unit-array-config``, ``layout-fault``)
+     - ``signoff run signoff/unit_array.toml`` (DRC, LVS, extraction and the ``inl`` row of the extracted array alone), and ``unit_array`` extracted with its capacitance in every row of ``signoff/dash_steer.toml``
    * - 2
      - Function and wake-up measured against a fixed 10 uA LSB fail on a 0.5 % replica gain error that full scale accepts.
      - serious
@@ -66,12 +66,12 @@ The plan was reviewed before design work by reads that had only the requirements
      - The lowest output is 1.82 V, 20 mV above the stated compliance.
      - minor
      - Headroom is budgeted at that point, and every row holds with the output down to 1.75 V.
-     - ``linearity`` at the slow corner, ``common_node`` row; a run at 1.75 V is *open*
+     - ``linearity`` at the slow corner, ``common_node`` row, and the ``held_outputs`` bench of ``make crossings`` (both outputs held at 1.75 V at the slow corner and at ss, 3.0 V, 105 C, see the design notes)
    * - 12
      - The gradient bench groups units by drain net and trusts the table, so a drawn array wired in row order passes LVS and shows below 0.01 LSB while the real figure is about 0.44 LSB.
      - serious
      - Once the array is drawn, the unit coordinates and drain nets taken from the layout are compared with the placement table, and any difference fails the gradient bench.
-     - *open*: the array is not drawn yet (pending ``placement-from-layout``); until then the schematic array is generated from the table
+     - project row ``layout_table_differences`` (bench ``readback`` in ``signoff/unit_array.toml``) and its planted fault ``exchanged_drain_lines``
    * - 13
      - A bias with a 10 us tail passes wake-up and function when each is judged against its own end value, and so does inverted steering.
      - serious
@@ -80,5 +80,25 @@ The plan was reviewed before design work by reads that had only the requirements
    * - 14
      - Extraction with capacitance only hides the ``vssa`` return resistance, whose drop can take full scale 2.9 % low and add INL that mirrored placement does not cancel.
      - serious
-     - Budget: the mean source rise of the array at most 0.75 mV (0.5 % of full scale), that is at most 0.9 ohm for a trunk fed from one end. The return resistances are to be computed from the drawn metal and inserted in the extracted array for the full-scale and linearity benches.
-     - *open*: the array is not drawn yet (pending ``vssa-return``)
+     - Budget: the mean source rise of the array at most 0.75 mV (0.5 % of full scale), that is at most 0.9 ohm for a trunk fed from one end. The layout script solves the source rise of every unit from the drawn metal, and the gradient bench applies it unit by unit in one operating point.
+     - project rows ``source_rise_mean`` and ``inl_source_drop`` (bench ``gradient``) at every corner, from the mesh solve of the drawn ``vssa`` metal in the placement table
+   * - 15
+     - The code sweeps ran about 270 Newton iterations a code, because the level-shifter latches flip at most code steps and ngspice falls back to gmin stepping, so the runs summed to about 230 core-minutes against a budget of 180 with the benches still to come.
+     - serious
+     - RUNTIME_FIX
+     - CI run time and the summed ``signoff run`` time in the README
+   * - 16
+     - A DC point that ngspice reaches through a transient operating point can leave a latch on the wrong side, and the sweep still prints a figure.
+     - serious
+     - Every bench that sweeps reads its own log and fails on a transient operating point or a failed gmin or source step.
+     - ``linearity`` and ``gradient`` benches, their pytest cases
+   * - 17
+     - Two units of equal size that exchange drain lines pass LVS and move the gradient figures by about 0.01 LSB. A single exchange breaks the mirror symmetry of the segment metal, which the layout script checks, but an exchange mirrored about both centre lines passes that check too.
+     - moderate
+     - The ``readback`` bench extracts the built layout with KLayout, compares each unit's gate centre and drain net with the placement table, and prints the number of differences, held at zero.
+     - project row ``layout_table_differences`` and the planted fault ``exchanged_drain_lines``, which exchanges the t3 and t5 drain lines of unit rows 0 and 15
+   * - 18
+     - Metal sheet resistance rises about 30 % from 27 C to 105 C, so a source rise solved at room temperature understates the fast corner.
+     - minor
+     - The table holds the rise at 27 C and the gradient bench scales it to its corner's temperature with the temperature coefficient of aluminium.
+     - project row ``source_rise_mean`` at the fast corner

@@ -70,9 +70,26 @@ The model agreement, logic, flow, SFDR and glitch rows are not built yet and sta
 
 In the CI run above, `signoff run` took 28 minutes for the rows and 5 minutes for the planted fault on 8 cores. The longest single runs were the slow-corner function bench (686 s), the slow-corner power-down bench (332 s) and the slow-corner gradient command (789 s for its four sweeps, two at a time). The planted fault reruns the power-down bench at every corner. The whole CI run, from installing packages to the last line of `signoff run`, took 33 minutes.
 
-## Placement
+## Placement and layout
 
-`layout/placement.py` writes `layout/placement.csv`, one row per unit with its row, column and group. Each group takes four cells of the top-right 8 x 8 quadrant and their mirror images about both centre lines, so every segment's centroid lies on the array centre and a linear gradient cancels. The four quadrant rows and columns of a group are taken from {0, 3, 5, 6} or {1, 2, 4, 7} counted from the centre lines, two sets with equal sums of squares, so a quadratic gradient shifts every segment alike. Only `b0` and `dump` are off centre. The array netlist and the gradient bench read the same table, and `layout/placement_row_order.csv` is kept beside it for comparison.
+`layout/placement.py` holds the placement plan. Each group takes four cells of the top-right 8 x 8 quadrant and their mirror images about both centre lines, so every segment's centroid lies on the array centre and a linear gradient cancels. The four quadrant rows and columns of a group are taken from {0, 3, 5, 6} or {1, 2, 4, 7} counted from the centre lines, two sets with equal sums of squares, so a quadratic gradient shifts every segment alike. Only `b0` and `dump` are off centre. The script also writes `layout/placement_row_order.csv`, the row-order table that the gradient bench runs for comparison.
+
+`layout/unit_array.py` draws the array from that plan with klayout.db and writes `build/gds/unit_array.gds` and the placement table `layout/placement.csv`. The table holds one row per unit with its row, column, group, gate centre in um and source rise at 27 C, and the array netlist, the gradient bench and the read-back read it. The script first plans the diffusion chains and checks the plan against the placement, then draws the metal and checks it.
+
+![Unit array layout](doc/unit_array.png)
+
+| Item | Drawn as |
+|---|---|
+| units | sg13_hv_nmos, W 5 um, L 2 um, in pairs drain, gate, shared source, gate, drain on one diffusion |
+| pitch | 3.2 um of poly pitch everywhere, 7.2 um of row pitch, the upper half mirrored |
+| dummies | 68 grounded devices at the same pitch, columns -1 and 16 closing every row, rows -1 and 16 |
+| drains | Metal1 and Metal2 strips over each drain (9.6 um of metal, 8 Via1 and 1 Via2 for every unit) onto the group's Metal3 line over its row, Metal4 trunks on both sides |
+| `vbias` | Metal1 gate rail on every row, lifted to its own Metal3 line |
+| `vssa` | Metal1 rail and substrate tie under every row, a Metal2 strap over every shared source, Metal1 and Metal2 ring |
+| guard ring | p+ ring with ties, on `vssa` |
+| size | 87.3 um by 132.4 um (11,559 um2) |
+
+The segment metal is mirrored about both centre lines like the units, and the script refuses a drawing in which it is not. The source rise of each unit comes from a resistor-mesh solve of the drawn `vssa` Metal1 and Metal2 with every unit sinking 10 uA (`layout/vssa_mesh.py`, typical sheet resistances, Via1 at 9 ohm). At 27 C its mean is 0.069 mV and its largest value 0.115 mV, against a budget of 0.75 mV for the mean. The gradient bench scales it to its corner's temperature with the temperature coefficient of aluminium (0.39 %/K), since neither of the kit's parasitic files gives one.
 
 ## Benches
 
@@ -86,20 +103,29 @@ In the CI run above, `signoff run` took 28 minutes for the rows and 5 minutes fo
 | `power` | deck | logic acting, codes 0 and 255 alternating at 50 MS/s, power from `vdda` and the reference |
 | `function` | deck and post script | logic acting, 30 codes at 50 MS/s, each settled level against the endpoint line of the run, code 255 against the reference core and code 0 against zero |
 | `switching` | deck | core with its lines driven through full-scale and major-carry changes, lowest switch common node |
+| `array` | deck and post script | in `signoff/unit_array.toml`: operating point of the extracted array alone, every group drain held by a bench source at the cascode source level that one unit under one cascode gives at the corner, `vbias` from the bias block fed with 50 uA, group currents summed code by code |
+| `readback` | command | in `signoff/unit_array.toml`: KLayout extracts the built GDS, and each unit's gate centre and drain net are compared with the placement table |
+| `margins` | command | in `signoff/unit_array.toml`: LU.b tie distance and the wide-metal spaces of the built GDS (`layout/rule_margins.py`) |
 
 Every bench loads both outputs with 400 ohm of `rppd` to a separate load supply and 0.5 pF of `cap_cmim`, and feeds every logic input through 1 kOhm with 100 ps edges. The settling detector, the INL and DNL fit and the function figure are in the `dash_steer` package, with their tests in `tests/`.
 
-The planted fault `tests/faults/vbias_park_open.patch` leaves the `vbias` park switch open, and `signoff run` must see it fail the `powerdown_current` row.
+The read-back and margin scripts also compare the layout that they read with the extracted netlist of the run, and stop when the device counts differ.
+
+| Planted fault | Slip | Row that must fail |
+|---|---|---|
+| `tests/faults/vbias_park_open.patch` | the `vbias` park switch never closes | `powerdown_current` |
+| `tests/faults/exchanged_drain_lines.patch` | in unit rows 0 and 15 the `t3` and `t5` drains go to each other's line, mirrored, so LVS and the layout script pass it | `layout_table_differences` |
 
 ## Building and testing
 
-You need the tools of this machine image: ngspice 45, Yosys with `read_slang`, Icarus Verilog, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine. It judges every row of the specification over the corners, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine image: ngspice 45, Yosys with `read_slang`, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with numpy, scipy, pytest and the `klayout` package, and the IHP SG13G2 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine. It judges every row of the specification over the corners, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make build` | synthesises the front end and writes its SPICE netlist to `build/` |
+| `make build` | synthesises the front end and writes its SPICE netlist to `build/`, draws the unit array to `build/gds/unit_array.gds` and rewrites `layout/placement.csv` |
 | `make sim` | runs the function bench at the typical corner and prints its figures |
-| `make test` | runs the pytest suite (measurement code, placement, gradient netlist rewriting, logic in Icarus) and `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the pytest suite (measurement code, placement, layout, read-back, margins, gradient netlist rewriting, logic in Icarus) and `signoff run` on every configuration in `signoff/` (`dash_steer.toml` and `unit_array.toml`) |
 | `make netlists` | regenerates the typed-out netlists and tables and shows any drift from git |
+| `make crossings` | runs the shortest benches at the crossings of the ranges with `crossings/dash_steer.toml`, outside CI (about an hour on 2 cores) |
 
 `.ci/run` installs the Python packages that the project imports and calls `make test`.
