@@ -36,7 +36,8 @@ pytest: build
 signoff: build
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  TIMEFORMAT="signoff run $$config took %R s of wall time and %U s of user and %S s of system time"; \
+	  time $(SIGNOFF) run $$config || exit 1; \
 	done
 
 test: pytest signoff

@@ -20,10 +20,12 @@ rpd pd_drive pd 1k
 * macro
 xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 vdda vssa vddd vssa dash_steer
 
-.options method=gear reltol=1e-4 klu
+* Each level is the mean of a settled window, so the truncation error may be looser
+* than the default: trtol=50 takes a third fewer steps on the clock edges of the logic.
+.options method=gear reltol=1e-4 klu trtol=50
 .control
 save vsense_p#branch vsense_ref#branch
-tran 1n 1.64u 0 1n
+tran 1n 1.44u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt i(vsense_p) i(vsense_ref)

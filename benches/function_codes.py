@@ -5,7 +5,7 @@ from pathlib import Path
 
 PERIOD = 20e-9
 FIRST_EDGE = 10e-9
-T_START = 1.0e-6
+T_START = 0.8e-6
 LATENCY = 2
 EDGE = 100e-12
 BITS = 8

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-# Threshold gradient bench
+# Threshold gradient and source drop bench
 
+import csv
 import os
 import re
 import subprocess
@@ -8,29 +9,37 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "layout"))
 
-from dash_steer.linearity import endpoint_inl_dnl, read_sweep, worst  # noqa: E402
+from dash_steer import waveform  # noqa: E402
+from dash_steer.groups import GROUPS, code_currents  # noqa: E402
+from dash_steer.linearity import CODES, HOLD_S, endpoint_inl_dnl, read_staircase, solver_faults, worst  # noqa: E402
+from dash_steer.metal import scale_to  # noqa: E402
 from placement import GROUP_SIZES, ROW_ORDER_TABLE, TABLE, check_table, read_table  # noqa: E402
-
-# The bench trusts that each unit sits where the placement table says. Once the array
-# is drawn, the unit coordinates and drain nets extracted from the layout must be
-# compared with the table, and any difference must fail the bench. Until then the
-# schematic array is generated from the table itself.
 
 GRADIENT_V = 2e-3
 CENTRE = 7.5
 SPAN = 15.0
 GROUND = "vssa"
 UNIT_MODEL = "sg13_hv_nmos"
+RISE_COLUMN = "source_rise_mv"
 
 CORE = ROOT / "analog" / "dash_steer_core.spice"
 STIMULUS = ROOT / "benches" / "sweep.inc"
+ARRAY_PATH = "xcore.xarray"
 TIMEOUT_S = 1200
 PARALLEL_RUNS = 2
 INCLUDE_DEPTH = 8
+
+# The staircase runs as the linearity bench does. The operating points are taken at
+# full scale, although any code would do, since the array current does not change with it.
+STAIRCASE_OPTIONS = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-13 trtol=200"
+OPERATING_OPTIONS = "reltol=1e-5 abstol=1e-13"
+OPERATING_CODE = 255
 
 
 def unit_shifts(cells, axis):
@@ -40,6 +49,38 @@ def unit_shifts(cells, axis):
         position = col if axis == "x" else row
         shifts[group].append(GRADIENT_V * (position - CENTRE) / SPAN)
     return shifts
+
+
+def read_source_rises(path):
+    """Return {(row, col): source rise in mV at 27 C} from the source_rise_mv column of a placement table."""
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        names = reader.fieldnames or []
+        if RISE_COLUMN not in names or "row" not in names or "col" not in names:
+            raise ValueError(f"{path}: no {RISE_COLUMN} column beside row and col (has {','.join(names)})")
+        rises = {}
+        for number, record in enumerate(reader, start=2):
+            try:
+                cell = int(record["row"]), int(record["col"])
+                rise = float(record[RISE_COLUMN])
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}:{number}: cannot read row, col and {RISE_COLUMN}") from None
+            if not np.isfinite(rise) or rise < 0:
+                raise ValueError(f"{path}:{number}: source rise {rise:g} mV is not a finite rise")
+            if cell in rises:
+                raise ValueError(f"{path}:{number}: unit at row {cell[0]}, col {cell[1]} is listed twice")
+            rises[cell] = rise
+    return rises
+
+
+def unit_rises(cells, rises_mv, temp_c):
+    """Return {group: [source rise in V at temp_c]} for the units of a placement table."""
+    rises = {group: [] for group in GROUP_SIZES}
+    for row, col, group in sorted(cells):
+        if (row, col) not in rises_mv:
+            raise ValueError(f"no source rise for the unit at row {row}, col {col}")
+        rises[group].append(scale_to(rises_mv[(row, col)], temp_c) * 1e-3)
+    return rises
 
 
 def logical_lines(lines):
@@ -65,13 +106,23 @@ def model_split(tokens):
     return tokens[1:first_parameter - 1], tokens[first_parameter - 1], tokens[first_parameter:]
 
 
-def rewrite_netlist(text, shifts, subckt="unit_array"):
-    """Put a threshold shift in series with every unit gate of the subcircuit.
+def rewrite_netlist(text, shifts=None, rises=None, ammeters=False, subckt="unit_array"):
+    """Rewrite the units of the array subcircuit for a gradient, a source drop or group currents.
 
-    shifts maps each group (drain net) to its units' threshold shifts in V. Return the
-    rewritten text and {group: unit count}. Raise ValueError when the subcircuit is
-    missing or twice defined, a line cannot be read, or a group has the wrong count.
+    shifts maps each group (drain net) to its units' threshold shifts in V, each put in
+    series with a unit gate. rises maps each group to its units' source rises in V, each
+    put between a unit source and vssa with the bulk left on vssa. ammeters puts a 0 V
+    source between each group net and its units. Return the rewritten text and
+    {group: unit count}. Raise ValueError when the subcircuit is missing or twice
+    defined, a line cannot be read, or a group has the wrong count.
     """
+    given = [values for values in (shifts, rises) if values is not None]
+    if not given:
+        raise ValueError("neither gate shifts nor source rises given")
+    expected = {group: len(values) for group, values in given[0].items()}
+    if any({group: len(values) for group, values in other.items()} != expected for other in given[1:]):
+        raise ValueError("gate shifts and source rises disagree on the groups or their sizes")
+
     lines = text.splitlines()
     joined = logical_lines(lines)
 
@@ -89,8 +140,8 @@ def rewrite_netlist(text, shifts, subckt="unit_array"):
         raise ValueError(f".subckt {subckt} has no .ends")
 
     # collect the units by drain net
-    groups = {group.lower(): group for group in shifts}
-    units = {group: [] for group in shifts}
+    groups = {group.lower(): group for group in expected}
+    units = {group: [] for group in expected}
     for k in range(start + 1, end):
         line = strip_comment(joined[k][1])
         if not line or line.startswith("*"):
@@ -112,7 +163,8 @@ def rewrite_netlist(text, shifts, subckt="unit_array"):
         if drain in groups and source in groups:
             raise ValueError(f"unit joins two group nets: {line}")
         if drain in groups or source in groups:
-            group = groups[drain if drain in groups else source]
+            side = 1 if drain in groups else 3
+            group = groups[tokens[side].lower()]
         elif drain == GROUND and source == GROUND:
             continue
         else:
@@ -123,35 +175,53 @@ def rewrite_netlist(text, shifts, subckt="unit_array"):
             name, _, value = parameter.partition("=")
             if name.lower() == "m" and value.strip() not in ("1", "1.0"):
                 raise ValueError(f"unit with {parameter}, expected one instance per unit: {line}")
-        units[group].append((k, tokens))
+        units[group].append((k, tokens, side))
 
     # check every group's count
-    wrong = [f"{group} has {len(units[group])} units, expected {len(shifts[group])}"
-             for group in shifts if len(units[group]) != len(shifts[group])]
+    wrong = [f"{group} has {len(units[group])} units, expected {expected[group]}"
+             for group in expected if len(units[group]) != expected[group]]
     if wrong:
         raise ValueError("; ".join(wrong))
 
-    # rewrite the unit lines with a source in series with the gate
+    # give every new node a name that the subcircuit does not use yet
     used = {token.lower() for _, line in joined[start:end] for token in strip_comment(line).split()}
+
+    def new_node(name):
+        if name in used:
+            raise ValueError(f"node name {name} is already used in {subckt}")
+        return name
+
+    # rewrite the unit lines
     replaced = {}
     index = 0
     for group, members in units.items():
-        for (k, tokens), shift in zip(members, shifts[group]):
-            node = f"gradient_g{index}"
-            if node in used:
-                raise ValueError(f"node name {node} is already used in {subckt}")
-            gate = tokens[2]
-            tokens = tokens[:2] + [node] + tokens[3:]
-            replaced[k] = [" ".join(tokens), f"vgradient{index} {node} {gate} dc {-shift:.10e}"]
+        for number, (k, tokens, side) in enumerate(members):
+            tokens = list(tokens)
+            added = []
+            if shifts is not None:
+                node = new_node(f"gradient_g{index}")
+                added.append(f"vgradient{index} {node} {tokens[2]} dc {-shifts[group][number]:.10e}")
+                tokens[2] = node
+            if rises is not None:
+                if tokens[4 - side].lower() != GROUND:
+                    raise ValueError(f"unit source on {tokens[4 - side]}, expected {GROUND}: {' '.join(tokens)}")
+                node = new_node(f"rise_s{index}")
+                added.append(f"vrise{index} {node} {tokens[4 - side]} dc {rises[group][number]:.10e}")
+                tokens[4 - side] = node
+            if ammeters:
+                tokens[side] = new_node(f"ammeter_{group}")
+            replaced[k] = [" ".join(tokens)] + added
             index += 1
 
-    # keep every other line as it was
+    # keep every other line as it was, and put the ammeters before .ends
     output = []
     for k in range(len(joined)):
         if k in replaced:
             output += replaced[k]
-        else:
-            output += lines_of(lines, joined, k)
+            continue
+        if k == end and ammeters:
+            output += [f"vammeter_{group} {group} ammeter_{group} 0" for group in units]
+        output += lines_of(lines, joined, k)
     counts = {group: len(members) for group, members in units.items()}
     return "\n".join(output) + "\n", counts
 
@@ -191,36 +261,64 @@ def write_spiceinit(folder):
     if not osdi:
         raise ValueError(f"no .osdi files under {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi")
     folder.mkdir(parents=True, exist_ok=True)
-    lines = ["set num_threads=1"] + [f"osdi {path}" for path in osdi]
+    lines = ["set num_threads=1", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return folder
 
 
-def deck_text(which, header, netlist, folder, core, stimulus):
+def staircase_deck(which, header, netlist, folder, core, stimulus):
     return "\n".join([
-        f"* gradient sweep {which}",
+        f"* gradient staircase {which}",
         f".include {header}",
         f".include {netlist}",
         f".include {core}",
         f".include {stimulus}",
+        f".options {STAIRCASE_OPTIONS}",
         ".control",
+        "save vsense_p#branch vsense_n#branch code",
+        f"tran 1n {CODES * HOLD_S:.6g} 0 40n",
         "set wr_singlescale",
         "set wr_vecnames",
-        "dc vcode 0 255 1",
-        f"wrdata {folder}/{which}.txt i(vsense_p) i(vsense_n)",
+        f"wrdata {folder}/{which}.txt i(vsense_p) i(vsense_n) v(code)",
         ".endc",
         ".end",
         "",
     ])
 
 
-def log_faults(log):
-    """Return the lines of an ngspice log that void the run."""
-    return [line for line in log.splitlines()
-            if line.lstrip().lower().startswith("error") or "timestep too small" in line.lower()]
+def operating_deck(which, header, netlist, folder, core, stimulus):
+    names = [f"group_{group}" for group in GROUPS]
+    return "\n".join([
+        f"* gradient operating point {which}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {core}",
+        f".include {stimulus}",
+        f".options {OPERATING_OPTIONS}",
+        ".control",
+        f"alter vcode dc = {OPERATING_CODE}",
+        "op",
+        *[f"let group_{group} = i(v.{ARRAY_PATH}.vammeter_{group})" for group in GROUPS],
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {folder}/{which}.txt {' '.join(names)}",
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
-def run_sweep(deck, folder, init_folder):
+def read_groups(path):
+    """Return {group: current} from the one operating point of a group-current file."""
+    columns = [f"group_{group}" for group in GROUPS]
+    table = waveform.read_table(path, columns)
+    rows = len(table[columns[0]])
+    if rows != 1:
+        raise ValueError(f"{path}: {rows} rows, expected one operating point")
+    return {group: float(table[f"group_{group}"][0]) for group in GROUPS}
+
+
+def run_deck(deck, folder, init_folder):
     """Run one deck in batch mode. Return a list of faults, empty when the run is clean."""
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(init_folder))
     log_path = deck.with_suffix(".log")
@@ -234,23 +332,23 @@ def run_sweep(deck, folder, init_folder):
     except subprocess.TimeoutExpired:
         return [f"{deck.name} ran past {TIMEOUT_S} s"]
 
-    faults = [f"{deck.name}: {line.strip()}" for line in log_faults(log_path.read_text(errors="replace"))]
+    faults = [f"{deck.name}: {line}" for line in solver_faults(log_path.read_text(errors="replace"))]
     if result.returncode != 0:
         faults.append(f"{deck.name}: ngspice exited with {result.returncode}")
     print(f"finished {deck.name} with {len(faults)} faults, log in {log_path}", flush=True)
     return faults
 
 
-def run_sweeps(decks, folder, init_folder):
-    """Run the decks, at most PARALLEL_RUNS at once. Return {deck: faults}."""
+def run_decks(decks, folder, init_folder):
+    """Run the decks in their order, at most PARALLEL_RUNS at once. Return {deck: faults}."""
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        results = pool.map(lambda deck: run_sweep(deck, folder, init_folder), decks)
+        results = pool.map(lambda deck: run_deck(deck, folder, init_folder), decks)
         return dict(zip(decks, results))
 
 
 def main():
     # read the environment
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         print(f"gradient bench cannot run without {', '.join(missing)}")
@@ -262,37 +360,49 @@ def main():
     print(f"gradient bench at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')} in {folder}")
 
     try:
-        # check that the shifted array is the only one the decks will see
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+
+        # check that the rewritten array is the only one the decks will see
         for path in (header, netlist, CORE, STIMULUS):
             if not path.is_file():
                 raise ValueError(f"{path} is missing")
         for path in (CORE, STIMULUS):
             if definitions(path, "unit_array"):
-                raise ValueError(f"{path} brings its own unit_array, which would hide the shifted one")
+                raise ValueError(f"{path} brings its own unit_array, which would hide the rewritten one")
 
-        # read the placement tables
+        # read the placement tables and the source rises
         tables = {}
-        for suffix, path, common_centroid in (("", TABLE, True), ("_row_order", ROW_ORDER_TABLE, False)):
+        for name, path, common_centroid in (("common", TABLE, True), ("row_order", ROW_ORDER_TABLE, False)):
             cells = read_table(path)
             faults = check_table(cells, common_centroid)
             if faults:
                 raise ValueError(f"{path}: " + "; ".join(faults))
-            tables[suffix] = cells
+            tables[name] = cells
+        rises = unit_rises(tables["common"], read_source_rises(TABLE), temp_c)
+        rise_mean_mv = 1e3 * float(np.mean([rise for values in rises.values() for rise in values]))
+        print(f"source rises from {TABLE}, scaled to {temp_c:g} C: mean {rise_mean_mv:.5f} mV")
 
-        # write one shifted netlist and deck for each gradient and table
+        # Units of one group are in parallel, so a group takes its units' shifts and rises
+        # in any order. Only the common-centroid gradients need every code simulated.
         text = netlist.read_text()
+        variants = {
+            "x": ("staircase", {"shifts": unit_shifts(tables["common"], "x")}),
+            "y": ("staircase", {"shifts": unit_shifts(tables["common"], "y")}),
+            "x_row_order": ("operating", {"shifts": unit_shifts(tables["row_order"], "x"), "ammeters": True}),
+            "y_row_order": ("operating", {"shifts": unit_shifts(tables["row_order"], "y"), "ammeters": True}),
+            "source_drop": ("operating", {"rises": rises, "ammeters": True}),
+        }
         init_folder = write_spiceinit(folder / "spiceinit")
         decks = {}
-        for axis in ("x", "y"):
-            for suffix, cells in tables.items():
-                which = f"{axis}{suffix}"
-                shifted, counts = rewrite_netlist(text, unit_shifts(cells, axis))
-                shifted_path = folder / f"netlist_{which}.spice"
-                shifted_path.write_text(shifted)
-                deck = folder / f"gradient_{which}.sp"
-                (folder / f"{which}.txt").unlink(missing_ok=True)
-                deck.write_text(deck_text(which, header, shifted_path, folder, CORE, STIMULUS))
-                decks[which] = deck
+        for which, (kind, rewrite) in variants.items():
+            rewritten, counts = rewrite_netlist(text, **rewrite)
+            rewritten_path = folder / f"netlist_{which}.spice"
+            rewritten_path.write_text(rewritten)
+            deck = folder / f"gradient_{which}.sp"
+            (folder / f"{which}.txt").unlink(missing_ok=True)
+            make = staircase_deck if kind == "staircase" else operating_deck
+            deck.write_text(make(which, header, rewritten_path, folder, CORE, STIMULUS))
+            decks[which] = deck
     except (OSError, ValueError) as error:
         print(f"gradient bench fails: {error}")
         return 1
@@ -300,29 +410,38 @@ def main():
     counts_text = ", ".join(f"{group} {count}" for group, count in counts.items())
     print(f"The unit_array subcircuit was read from {netlist}, with these units per group: {counts_text}.")
 
-    # run the sweeps
-    results = run_sweeps(list(decks.values()), folder, init_folder)
+    # run the staircases first, since they take longest
+    results = run_decks(list(decks.values()), folder, init_folder)
     failed = [fault for faults in results.values() for fault in faults]
 
-    # fit the endpoint INL of every sweep
+    # fit the endpoint INL of every run
     figures = {}
-    for which in decks:
-        if any(results[decks[which]]):
+    for which, (kind, _) in variants.items():
+        if results[decks[which]]:
             continue
+        path = folder / f"{which}.txt"
         try:
-            currents = read_sweep(folder / f"{which}.txt")
+            if kind == "staircase":
+                currents, _ = read_staircase(path)
+            else:
+                groups = read_groups(path)
+                print(f"Group currents of {which}: " + ", ".join(f"{group} {value * 1e6:.4f} uA"
+                                                                 for group, value in groups.items()) + ".")
+                currents = code_currents(groups)
             inl, _ = endpoint_inl_dnl(currents)
             code, value = worst(inl)
         except (OSError, ValueError) as error:
             failed.append(f"{which}.txt: {error}")
             continue
-        print(f"Sweep {which} has its worst INL of {value:+.4f} LSB at code {code}.")
-        figures[f"inl_{which}_lsb"] = abs(value)
+        print(f"Run {which} has its worst INL of {value:+.4f} LSB at code {code}.")
+        name = "inl_source_drop_lsb" if which == "source_drop" else f"inl_{which}_lsb"
+        figures[name] = abs(value)
 
     for fault in failed:
         print(f"FAILED {fault}")
     if failed:
         return 1
+    figures["source_rise_mean_mv"] = rise_mean_mv
     for name, value in figures.items():
         print(f"{name} = {value:.5f}")
     return 0

@@ -6,6 +6,19 @@ from dash_steer.waveform import read_table
 
 CODES = 256
 
+# Code staircase in transient. Every code step kicks vcas by about 0.1 mV, and vcas
+# and the bias loop need about 150 ns to bring the output within 0.001 LSB, so each
+# code is held for 200 ns.
+HOLD_S = 200e-9
+EDGE_S = 100e-12
+SETTLE_WINDOW_S = 40e-9
+SETTLE_LSB = 0.005
+
+# log lines that void a run: errors, and operating points that fell back to
+# transient stepping or failed a continuation
+FALLBACKS = ("transient op", "step failed", "stepping failed", "timestep too small", "solution failed",
+             "no convergence")
+
 
 def read_sweep(path, column="i(vsense_p)"):
     """Return the currents of a .dc code sweep, indexed by code."""
@@ -22,6 +35,62 @@ def read_sweep(path, column="i(vsense_p)"):
         raise ValueError(f"{path}: point {first} has {scale_name} = {scale[first]:g}, expected {first}")
 
     return table[column]
+
+
+def read_staircase(path, column="i(vsense_p)", code_column="v(code)"):
+    """Return (currents, drift) of a transient code staircase, indexed by code.
+
+    Code k is held from k * HOLD_S to (k + 1) * HOLD_S, and its current is taken at
+    the end of its step. drift is the change of that current over the last
+    SETTLE_WINDOW_S of the step, in LSB of the staircase. Raise ValueError when the
+    record stops early, a step holds the wrong code, or a code has not settled.
+    """
+    table = read_table(path, [column, code_column])
+    scale_name = next(iter(table))
+    time = table[scale_name]
+    if scale_name != "time":
+        raise ValueError(f"{path}: scale is {scale_name}, expected time")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time is not strictly increasing")
+
+    # check the record reaches the end of the last step
+    ends = HOLD_S * (np.arange(CODES) + 1)
+    if time[0] > 0 or time[-1] < ends[-1] - EDGE_S / 100:
+        last = min(int(time[-1] // HOLD_S), CODES - 1)
+        raise ValueError(f"{path}: record covers {time[0]:g} to {time[-1]:g} s and stops in the step "
+                         f"of code {last}, expected 0 to {ends[-1]:g} s")
+
+    # check each step holds its own code up to its end
+    for offset in (SETTLE_WINDOW_S, 0.0):
+        codes = np.interp(ends - offset, time, table[code_column])
+        wrong = np.abs(codes - np.arange(CODES)) > 1e-3
+        if np.any(wrong):
+            first = int(np.argmax(wrong))
+            raise ValueError(f"{path}: code {first} reads {codes[first]:g} at "
+                             f"{(ends[first] - offset) * 1e9:g} ns, {offset * 1e9:g} ns before the end of its step")
+
+    # take each code at the end of its step and check it has settled
+    currents = np.interp(ends, time, table[column])
+    lsb = (currents[-1] - currents[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise ValueError(f"{path}: full scale {currents[-1] - currents[0]:g} is not positive")
+    drift = (currents - np.interp(ends - SETTLE_WINDOW_S, time, table[column])) / lsb
+    moving = np.abs(drift) > SETTLE_LSB
+    if np.any(moving):
+        first = int(np.argmax(moving))
+        raise ValueError(f"{path}: code {first} moves by {drift[first]:+.4f} LSB in the last "
+                         f"{SETTLE_WINDOW_S * 1e9:g} ns of its step, more than {SETTLE_LSB} LSB")
+    return currents, drift
+
+
+def solver_faults(log):
+    """Return the lines of an ngspice log that void a sweep."""
+    faults = []
+    for line in log.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or any(text in lowered for text in FALLBACKS):
+            faults.append(line.strip())
+    return faults
 
 
 def endpoint_inl_dnl(currents):

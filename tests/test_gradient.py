@@ -1,9 +1,11 @@
-# Gradient bench netlist rewriting
+# Gradient bench netlist rewriting, source rises and figures
 
+import csv
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -82,6 +84,72 @@ def test_other_lines_stay_as_they_were():
     assert text.count("vgradient") == 4
 
 
+RISES = {"t0": [0.1e-3, 0.2e-3], "b0": [0.3e-3], "dump": [0.4e-3]}
+
+
+def rewritten_units(text):
+    """Return {instance: tokens} of the rewritten unit lines and {source name: tokens} of the added sources."""
+    units = {line.split()[0]: line.split() for line in text.splitlines()
+             if line.lower().startswith("x") and "sg13_hv_nmos" in line.lower()}
+    sources = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith(("vrise", "vammeter"))}
+    return units, sources
+
+
+def test_source_rises_sit_between_source_and_vssa():
+    text, counts = gradient.rewrite_netlist(EXTRACTED, rises=RISES)
+    print(text)
+    assert counts == {"t0": 2, "b0": 1, "dump": 1}
+    units, sources = rewritten_units(text)
+    rise = {words[1]: (words[2], float(words[4])) for words in sources.values()}
+
+    # the swapped unit has its source on the drain side
+    assert units["X99"][1:5] == ["b0", "vbias", units["X99"][3], "vssa"]
+    assert rise[units["X99"][3]] == ("vssa", pytest.approx(0.3e-3))
+    assert units["XM$3"][3] == "T0" and units["XM$3"][4] == "vssa"
+    assert rise[units["XM$3"][1]][0] == "vssa"
+    assert units["X5"][4] == "vssa" and rise[units["X5"][3]][1] == pytest.approx(0.4e-3)
+    assert sorted(value for node, (_, value) in rise.items()
+                  if node in (units["X17"][3], units["XM$3"][1])) == pytest.approx([0.1e-3, 0.2e-3])
+    assert "Xdummy1 vssa vssa vssa vssa sg13_hv_nmos w=5u l=2u" in text.splitlines()
+    assert text.count("vgradient") == 0 and text.count("vammeter") == 0
+
+
+def test_ammeters_take_each_group_net():
+    text, _ = gradient.rewrite_netlist(EXTRACTED, SHIFTS, ammeters=True)
+    units, sources = rewritten_units(text)
+    assert sorted(sources) == ["vammeter_b0", "vammeter_dump", "vammeter_t0"]
+    assert sources["vammeter_t0"][1:] == ["t0", "ammeter_t0", "0"]
+    assert units["X17"][1] == "ammeter_t0" and units["XM$3"][3] == "ammeter_t0"
+    assert units["X99"][1] == "ammeter_b0" and units["X5"][1] == "ammeter_dump"
+
+    # the capacitors stay on the group net, and the ammeters close the subcircuit
+    lines = text.splitlines()
+    assert "C1 t0 vssa 1.2f" in lines
+    assert lines.index(".ENDS unit_array") - lines.index("vammeter_dump dump ammeter_dump 0") == 1
+    assert gate_sources(text)["X99"] == ("vbias", pytest.approx(-0.2e-3))
+
+
+def test_gradient_and_rise_together():
+    text, _ = gradient.rewrite_netlist(EXTRACTED, SHIFTS, rises=RISES, ammeters=True)
+    units, _ = rewritten_units(text)
+    assert units["X99"][1:5] == ["ammeter_b0", units["X99"][2], units["X99"][3], "vssa"]
+    assert units["X99"][2].startswith("gradient_g") and units["X99"][3].startswith("rise_s")
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({}, "neither gate shifts nor source rises"),
+    ({"shifts": SHIFTS, "rises": {**RISES, "t0": [0.1e-3]}}, "disagree"),
+    ({"rises": RISES, "text": EXTRACTED.replace("X99 b0 vbias vssa", "X99 b0 vbias nsrc")}, "unit source on nsrc"),
+    ({"rises": RISES, "text": EXTRACTED.replace("C2 vbias", "C2 rise_s2")}, "rise_s2 is already used"),
+    ({"rises": RISES, "ammeters": True, "text": EXTRACTED.replace("C1 t0 vssa", "C1 ammeter_b0 vssa")},
+     "ammeter_b0 is already used"),
+])
+def test_bad_rewrites_fail(arguments, message):
+    text = arguments.pop("text", EXTRACTED)
+    with pytest.raises(ValueError, match=re.escape(message)):
+        gradient.rewrite_netlist(text, **arguments)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("X99 b0 vbias vssa vssa sg13_hv_nmos w=5u l=2u\n", ""), "b0 has 0 units, expected 1"),
     (lambda text: text.replace("X5 dump", "X6 t0 vbias vssa vssa sg13_hv_nmos w=5u l=2u\nX5 dump"), "t0 has 3 units, expected 2"),
@@ -143,21 +211,78 @@ def test_common_centroid_shifts_cancel_per_segment():
         assert sum(shifts[group]) == pytest.approx(0, abs=1e-15)
 
 
-# sweep deck and log
+# source rise table
 
 
-def test_deck_text(tmp_path):
-    deck = gradient.deck_text("y_row_order", "/h.spice", "/n.spice", tmp_path, "/core.spice", "/sweep.inc").splitlines()
-    assert deck[0] == "* gradient sweep y_row_order"
+def write_rise_table(path, rise_of=lambda row, col: 0.05 + 0.001 * row, column="source_rise_mv", edit=None):
+    """Write a placement table of the common-centroid cells with made-up coordinates and rises."""
+    rows = [["row", "col", "group", "x_um", "y_um", column]]
+    for row, col, group in placement.read_table(placement.TABLE):
+        rows.append([row, col, group, f"{5.0 * col:.3f}", f"{8.0 * row:.3f}", f"{rise_of(row, col):.4f}"])
+    if edit:
+        edit(rows)
+    with open(path, "w", newline="") as handle:
+        csv.writer(handle, lineterminator="\n").writerows(rows)
+    return path
+
+
+def test_rises_scale_with_temperature(tmp_path):
+    path = write_rise_table(tmp_path / "placement.csv", rise_of=lambda row, col: 0.1 if (row, col) == (0, 0) else 0.05)
+    cells = placement.read_table(path)
+    rises_mv = gradient.read_source_rises(path)
+    assert rises_mv[(0, 0)] == 0.1 and rises_mv[(7, 9)] == 0.05
+
+    # 27 C keeps the table value, 105 C is 30 % higher and -40 C 26 % lower
+    for temp_c, factor in ((27, 1.0), (105, 1.3042), (-40, 0.7387)):
+        rises = gradient.unit_rises(cells, rises_mv, temp_c)
+        assert {group: len(values) for group, values in rises.items()} == placement.GROUP_SIZES
+        assert max(max(values) for values in rises.values()) == pytest.approx(0.1e-3 * factor, rel=1e-4)
+        assert min(min(values) for values in rises.values()) == pytest.approx(0.05e-3 * factor, rel=1e-4)
+    unit_t8 = next(group for row, col, group in cells if (row, col) == (0, 0))
+    assert max(gradient.unit_rises(cells, rises_mv, 27)[unit_t8]) == pytest.approx(0.1e-3)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda rows: [row.pop() for row in rows], "no source_rise_mv column"),
+    (lambda rows: rows[5].__setitem__(5, "0.0x"), ":6: cannot read"),
+    (lambda rows: rows[9].__setitem__(5, "nan"), ":10: source rise nan"),
+    (lambda rows: rows[9].__setitem__(5, "-0.01"), ":10: source rise -0.01"),
+    (lambda rows: rows[9].__setitem__(0, "0") or rows[9].__setitem__(1, "0"), "listed twice"),
+])
+def test_bad_rise_tables_fail(tmp_path, edit, message):
+    path = write_rise_table(tmp_path / "placement.csv", edit=edit)
+    with pytest.raises(ValueError, match=re.escape(message)):
+        gradient.read_source_rises(path)
+
+
+def test_unit_without_rise_fails(tmp_path):
+    path = write_rise_table(tmp_path / "placement.csv")
+    rises_mv = gradient.read_source_rises(path)
+    del rises_mv[(3, 4)]
+    with pytest.raises(ValueError, match="row 3, col 4"):
+        gradient.unit_rises(placement.read_table(path), rises_mv, 27)
+
+
+# decks
+
+
+def test_staircase_deck(tmp_path):
+    deck = gradient.staircase_deck("y", "/h.spice", "/n.spice", tmp_path, "/core.spice", "/sweep.inc").splitlines()
+    assert deck[0] == "* gradient staircase y"
     assert deck[1:5] == [".include /h.spice", ".include /n.spice", ".include /core.spice", ".include /sweep.inc"]
-    assert "dc vcode 0 255 1" in deck
-    assert f"wrdata {tmp_path}/y_row_order.txt i(vsense_p) i(vsense_n)" in deck
+    assert "tran 1n 5.12e-05 0 40n" in deck
+    assert f"wrdata {tmp_path}/y.txt i(vsense_p) i(vsense_n) v(code)" in deck
+    assert (ROOT / "benches" / "linearity.sp").read_text().count(gradient.STAIRCASE_OPTIONS) == 1
 
 
-def test_log_faults():
-    log = "Note: fine\nError: unknown subckt: x1\n  warning: ok\ndoAnalyses: TRAN:  Timestep too small\nERROR here\n"
-    assert len(gradient.log_faults(log)) == 3
-    assert gradient.log_faults("Note: Simulation executed from .control section\nNo. of Data Rows : 256\n") == []
+def test_operating_deck(tmp_path):
+    deck = gradient.operating_deck("source_drop", "/h.spice", "/n.spice", tmp_path, "/core.spice", "/sweep.inc")
+    lines = deck.splitlines()
+    assert lines[0] == "* gradient operating point source_drop"
+    assert lines.index("alter vcode dc = 255") < lines.index("op")
+    assert "let group_t14 = i(v.xcore.xarray.vammeter_t14)" in lines
+    assert "let group_dump = i(v.xcore.xarray.vammeter_dump)" in lines
+    assert f"wrdata {tmp_path}/source_drop.txt group_t0 group_t1" in deck
 
 
 def test_second_array_definition_is_found(tmp_path):
@@ -188,9 +313,34 @@ def test_missing_pdk_fails(monkeypatch, tmp_path):
 # whole bench with the simulator replaced
 
 
+GROUP_ORDER = [f"t{k}" for k in range(15)] + ["b0", "b1", "b2", "b3", "dump"]
+WEIGHT = {**{f"t{k}": 16 for k in range(15)}, "b3": 8, "b2": 4, "b1": 2, "b0": 1, "dump": 1}
+
+
+def write_staircase(path, bow, stop=None):
+    """Write a made-up staircase of a bowed ramp, settled on every code."""
+    rows = ["0 0 2.56e-3 0"]
+    for code in range(256):
+        current = 1e-5 * (code + bow * 4 * code * (255 - code) / 255**2)
+        start = code * 200e-9
+        for time in (start + 1e-10, start + 1e-7, start + 2e-7):
+            if stop is None or time <= stop:
+                rows.append(f"{time:.12e} {current:.12e} {2.56e-3 - current:.12e} {code}")
+    path.write_text(" time i(vsense_p) i(vsense_n) v(code)\n" + "\n".join(rows) + "\n")
+
+
+def write_groups(path, high):
+    """Write a made-up operating point: every unit at 10 uA, one group high by some amount."""
+    currents = {group: 1e-5 * WEIGHT[group] for group in GROUP_ORDER}
+    for group, extra in high.items():
+        currents[group] += extra
+    path.write_text(" vdda " + " ".join(f"group_{group}" for group in GROUP_ORDER) + "\n"
+                    + " 3.3 " + " ".join(f"{currents[group]:.12e}" for group in GROUP_ORDER) + "\n")
+
+
 @pytest.fixture
 def bench(monkeypatch, tmp_path):
-    """Set up the bench's environment and replace ngspice by a writer of made-up sweeps."""
+    """Set up the bench's environment and replace ngspice by a writer of made-up results."""
     header = tmp_path / "header.spice"
     header.write_text("* corner header\n.param vdd=3.3\n.param vddd=1.2\n")
     netlist = tmp_path / "netlist.spice"
@@ -199,28 +349,32 @@ def bench(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast")
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
+    monkeypatch.setattr(gradient, "TABLE", write_rise_table(tmp_path / "placement.csv"))
     for name in ("CORE", "STIMULUS"):
         stand_in = tmp_path / f"{name.lower()}.spice"
         stand_in.write_text(f"* stand-in {name.lower()}\n")
         monkeypatch.setattr(gradient, name, stand_in)
 
-    sweeps = {"bow": {}, "damage": {}}
+    results = {"bow": {}, "high": {}, "damage": {}, "decks": []}
 
     def fake_runs(decks, run_folder, init_folder):
         faults = {}
         for deck in decks:
             which = deck.stem.removeprefix("gradient_")
-            damage = sweeps["damage"].get(which)
-            bow = sweeps["bow"].get(which, 0.0)
-            codes = range(200) if damage == "short" else range(256)
-            rows = [f"{code} {1e-5 * (code + bow * 4 * code * (255 - code) / 255**2):.12e} 0.0" for code in codes]
-            (run_folder / f"{which}.txt").write_text(" v-sweep i(vsense_p) i(vsense_n)\n" + "\n".join(rows) + "\n")
-            faults[deck] = [f"{deck.name}: Error: made up"] if damage == "error" else []
+            results["decks"].append(which)
+            damage = results["damage"].get(which)
+            if which in ("x", "y"):
+                write_staircase(run_folder / f"{which}.txt", results["bow"].get(which, 0.0),
+                                stop=30e-6 if damage == "short" else None)
+            elif damage != "short":
+                write_groups(run_folder / f"{which}.txt", results["high"].get(which, {}))
+            faults[deck] = [f"{deck.name}: Note: Transient op started"] if damage == "fallback" else []
         return faults
 
-    monkeypatch.setattr(gradient, "run_sweeps", fake_runs)
-    return sweeps
+    monkeypatch.setattr(gradient, "run_decks", fake_runs)
+    return results
 
 
 def figures_of(output):
@@ -233,19 +387,49 @@ def figures_of(output):
 
 
 def test_bench_prints_each_figure(bench, capsys):
-    bench["bow"].update(x=0.02, y=-0.01, x_row_order=0.05, y_row_order=0.4)
+    bench["bow"].update(x=0.02, y=-0.01)
+    bench["high"].update(x_row_order={"t0": 0.5e-6}, y_row_order={"t0": 4e-6}, source_drop={"t14": -1e-6})
     assert gradient.main() == 0
     output = capsys.readouterr().out
     print(output)
-    assert figures_of(output) == pytest.approx(
-        {"inl_x_lsb": 0.02, "inl_y_lsb": 0.01, "inl_x_row_order_lsb": 0.05, "inl_y_row_order_lsb": 0.4}, abs=5e-5)
+
+    # t0 high by 0.4 LSB steps up at code 16, t14 low by 0.1 LSB steps down at code 240
+    steps = {"x_row_order": 0.05, "y_row_order": 0.4}
+    expected = {name: (16 + step) / (1 + step / 255) - 16 for name, step in steps.items()}
+    assert figures_of(output) == pytest.approx({
+        "inl_x_lsb": 0.02, "inl_y_lsb": 0.01,
+        "inl_x_row_order_lsb": expected["x_row_order"], "inl_y_row_order_lsb": expected["y_row_order"],
+        "inl_source_drop_lsb": 239 / (1 - 0.1 / 255) - 239,
+        "source_rise_mean_mv": 1.3042 * float(np.mean([0.05 + 0.001 * row for row in range(16)])),
+    }, abs=5e-5)
     assert "with these units per group: t0 16," in output
     assert "b3 8, b2 4, b1 2, b0 1, dump 1." in output
+    assert bench["decks"][:2] == ["x", "y"]
+    assert sorted(bench["decks"][2:]) == ["source_drop", "x_row_order", "y_row_order"]
 
 
-@pytest.mark.parametrize("damage", ["short", "error"])
-def test_bench_fails_on_a_bad_run(bench, capsys, damage):
-    bench["damage"]["y_row_order"] = damage
+def test_bench_netlists(bench, capsys):
+    assert gradient.main() == 0
+    folder = Path(gradient.os.environ["SIGNOFF_DIR"])
+    source_drop = (folder / "netlist_source_drop.spice").read_text()
+    assert source_drop.count("vrise") == 256 and "vgradient" not in source_drop
+    assert source_drop.count("vammeter_") == 20
+    row_order = (folder / "netlist_y_row_order.spice").read_text()
+    assert row_order.count("vgradient") == 256 and "vrise" not in row_order and row_order.count("vammeter_") == 20
+    staircase = (folder / "netlist_x.spice").read_text()
+    assert staircase.count("vgradient") == 256 and "vammeter" not in staircase
+
+    # a unit in row 15 rises by (0.05 + 0.015) mV at 27 C, scaled to 105 C
+    unit = next(line for line in source_drop.splitlines() if line.startswith("xu_r15_c00"))
+    node = unit.split()[3]
+    rise = next(line for line in source_drop.splitlines() if line.startswith("vrise") and line.split()[1] == node)
+    assert float(rise.split()[4]) == pytest.approx(0.065e-3 * 1.3042, rel=1e-4)
+
+
+@pytest.mark.parametrize("which", ["x", "y_row_order", "source_drop"])
+@pytest.mark.parametrize("damage", ["short", "fallback"])
+def test_bench_fails_on_a_bad_run(bench, capsys, which, damage):
+    bench["damage"][which] = damage
     assert gradient.main() == 1
     output = capsys.readouterr().out
     assert "FAILED" in output
@@ -257,3 +441,17 @@ def test_bench_fails_on_a_short_array(bench, capsys):
     netlist.write_text(netlist.read_text().replace("xu_r00_c00", "* xu_r00_c00"))
     assert gradient.main() == 1
     assert "has 15 units, expected 16" in capsys.readouterr().out
+
+
+def test_bench_fails_without_the_rise_column(bench, capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(gradient, "TABLE", write_rise_table(tmp_path / "old.csv", column="x_rise"))
+    assert gradient.main() == 1
+    output = capsys.readouterr().out
+    assert "no source_rise_mv column" in output
+    assert bench["decks"] == [] and figures_of(output) == {}
+
+
+def test_bench_fails_without_a_temperature(bench, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert gradient.main() == 1
+    assert "SIGNOFF_TEMP" in capsys.readouterr().out

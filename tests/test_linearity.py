@@ -1,16 +1,44 @@
-"""Tests of the INL and DNL fit and the linearity post script."""
+"""Tests of the INL and DNL fit, the sweep readers and the linearity post script."""
 
 import numpy as np
 import pytest
 
-from dash_steer.linearity import endpoint_inl_dnl, read_sweep, worst
+from dash_steer.linearity import (EDGE_S, HOLD_S, SETTLE_LSB, SETTLE_WINDOW_S, endpoint_inl_dnl, read_staircase,
+                                  read_sweep, solver_faults, worst)
 
 CODES = np.arange(256)
+CLEAN_LOG = """
+Circuit: * linearity: code staircase on the core
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Initial Transient Solution
+No. of Data Rows : 6520
+Note: Simulation executed from .control section
+"""
 
 
 def bowed(bow, count=256):
     codes = np.arange(count, dtype=float)
     return codes + 4 * bow * codes * (count - 1 - codes) / (count - 1) ** 2
+
+
+def write_staircase(path, currents, tails=None, stop=None, codes=CODES):
+    """Write a made-up transient staircase: each code settles to its current, and tails[k]
+    (in A) is what code k still lacks SETTLE_WINDOW_S before the end of its step."""
+    tails = np.zeros(len(currents)) if tails is None else tails
+    rows = [(0.0, currents[0], codes[0])]
+    for k, (current, code) in enumerate(zip(currents, codes)):
+        start = k * HOLD_S
+        rows += [(start + EDGE_S, current + 50 * tails[k] + 1e-4, code),
+                 (start + HOLD_S / 2, current + 3 * tails[k], code),
+                 (start + HOLD_S - SETTLE_WINDOW_S, current + tails[k], code),
+                 (start + HOLD_S, current, code)]
+    if stop is not None:
+        rows = [row for row in rows if row[0] <= stop]
+    lines = [" time            i(vsense_p)     i(vsense_n)     v(code)"]
+    lines += [f" {time:.12e}  {current:.12e}  {2.56e-3 - current:.12e}  {code:.6e}" for time, current, code in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def write_sweep(path, currents, codes=CODES):
@@ -156,39 +184,153 @@ def test_garbled_sweep_raises(tmp_path, cases, edit_lines):
         read_sweep(path)
 
 
+# transient staircase
+
+
+def test_staircase_known_answer(tmp_path):
+    currents = 1e-5 * bowed(0.4) + np.where(CODES == 128, 3e-6, 0.0)
+    tails = np.full(256, 2e-9)
+    read, drift = read_staircase(write_staircase(tmp_path / "staircase.txt", currents, tails))
+    assert read == pytest.approx(currents, abs=1e-15)
+    inl, dnl = endpoint_inl_dnl(read)
+    assert worst(inl) == (128, pytest.approx(0.4 * 4 * 128 * 127 / 65025 + 0.3, abs=1e-6))
+    assert dnl[127] == pytest.approx(0.3, abs=1e-5)
+
+    # a current still rising at the end of its step drifts upwards
+    assert drift == pytest.approx(np.full(256, -2e-9 / 1e-5), rel=1e-6)
+
+
+def test_staircase_drift_sign(tmp_path):
+    tails = np.zeros(256)
+    tails[77] = -0.003 * 1e-5
+    tails[90] = 0.002 * 1e-5
+    _, drift = read_staircase(write_staircase(tmp_path / "staircase.txt", 1e-5 * CODES, tails))
+    assert worst(drift) == (77, pytest.approx(0.003, rel=1e-6))
+    assert drift[90] == pytest.approx(-0.002, rel=1e-6)
+
+
+@pytest.mark.parametrize("code, tail", [(77, 1.2), (0, -1.2), (255, 1.2)])
+def test_unsettled_code_fails(tmp_path, code, tail):
+    tails = np.zeros(256)
+    tails[code] = tail * SETTLE_LSB * 1e-5
+    path = write_staircase(tmp_path / "staircase.txt", 1e-5 * CODES, tails)
+    with pytest.raises(ValueError, match=f"code {code} moves"):
+        read_staircase(path)
+
+
+@pytest.mark.parametrize("stop", [200.5 * HOLD_S, 256 * HOLD_S - 1e-9, 0.5 * HOLD_S])
+def test_truncated_staircase_fails(tmp_path, stop):
+    path = write_staircase(tmp_path / "staircase.txt", 1e-5 * CODES, stop=stop)
+    with pytest.raises(ValueError, match=f"stops in the step of code {int(stop // HOLD_S)}"):
+        read_staircase(path)
+
+
+@pytest.mark.parametrize("codes, first", [
+    (np.where(CODES == 100, 101, CODES), 100),
+    (np.concatenate((CODES[:50], CODES[51:], [255])), 50),
+    (CODES[::-1], 0),
+], ids=["wrong-code", "skipped-code", "descending"])
+def test_staircase_with_wrong_codes_fails(tmp_path, codes, first):
+    path = write_staircase(tmp_path / "staircase.txt", 1e-5 * CODES, codes=codes)
+    with pytest.raises(ValueError, match=f"code {first} reads"):
+        read_staircase(path)
+
+
+def test_dc_sweep_is_no_staircase(cases):
+    with pytest.raises(ValueError, match=r"no column v\(code\)"):
+        read_staircase(cases / "sweep_bowed.txt")
+    with pytest.raises(ValueError, match="scale is v-sweep"):
+        read_staircase(cases / "sweep_bowed.txt", code_column="i(vsense_n)")
+
+
+@pytest.mark.parametrize("currents", [-1e-5 * CODES, np.zeros(256)], ids=["negated", "dead"])
+def test_staircase_with_swapped_or_dead_output_fails(tmp_path, currents):
+    with pytest.raises(ValueError, match="not positive"):
+        read_staircase(write_staircase(tmp_path / "staircase.txt", currents))
+
+
+def test_garbled_staircase_fails(tmp_path, edit_lines):
+    path = write_staircase(tmp_path / "good.txt", 1e-5 * CODES)
+
+    def garble(lines):
+        lines[300] = lines[300].replace("e-0", "e-#", 1)
+        return lines
+
+    edit_lines(path, tmp_path / "staircase.txt", garble)
+    with pytest.raises(ValueError, match="staircase.txt:301: not a number"):
+        read_staircase(tmp_path / "staircase.txt")
+
+
+# simulator log
+
+
+@pytest.mark.parametrize("line", [
+    "Note: Transient op started",
+    "Warning: Dynamic gmin stepping failed",
+    "Warning: source stepping failed",
+    "Note: Last gmin step failed",
+    "doAnalyses: TRAN:  Timestep too small; time = 2.3e-06, timestep = 1.25e-20: trouble with node xcore.x",
+    "DC solution failed -",
+    "Error: no such vector i(vsense_p)",
+])
+def test_fallbacks_void_the_run(line):
+    assert solver_faults(CLEAN_LOG + line + "\n") == [line.strip()]
+
+
+def test_clean_log_passes():
+    assert solver_faults(CLEAN_LOG) == []
+
+
 # post script
 
 
-def test_post_known_answer(tmp_path, cases, run_post):
-    (tmp_path / "sweep.txt").write_bytes((cases / "sweep_bowed.txt").read_bytes())
-    result = run_post("linearity_post.py", tmp_path)
+def post_folder(folder, currents, log=CLEAN_LOG, **staircase):
+    write_staircase(folder / "staircase.txt", currents, **staircase)
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    return folder
+
+
+def test_post_known_answer(tmp_path, run_post):
+    currents = 1e-5 * bowed(0.4) + np.where(CODES == 128, 3e-6, 0.0)
+    result = run_post("linearity_post.py", post_folder(tmp_path, currents))
     assert result.returncode == 0
     assert result.figures == {"dnl_lsb": pytest.approx(0.3, abs=1e-3), "inl_lsb": pytest.approx(0.7, abs=1e-3)}
     assert "-0.3000 LSB from code 128 to 129" in result.stdout
     assert "+0.7000 LSB at code 128" in result.stdout
 
 
-def test_post_fails_without_sweep(tmp_path, run_post):
+def test_post_fails_without_staircase(tmp_path, run_post):
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
     result = run_post("linearity_post.py", tmp_path)
     assert result.returncode != 0
-    assert "sweep.txt" in result.stderr
+    assert "staircase.txt" in result.stderr
     assert not result.figures
 
 
-def test_post_fails_on_garbled_sweep(tmp_path, cases, run_post, edit_lines):
-    def garble(lines):
-        lines[200] = lines[200].replace("e-03", "e-0#", 1)
-        return lines
-
-    edit_lines(cases / "sweep_bowed.txt", tmp_path / "sweep.txt", garble)
-    result = run_post("linearity_post.py", tmp_path)
+def test_post_fails_without_log(tmp_path, run_post):
+    result = run_post("linearity_post.py", post_folder(tmp_path, 1e-5 * CODES, log=None))
     assert result.returncode != 0
-    assert "not a number" in result.stderr
+    assert "run.log" in result.stderr
+    assert not result.figures
+
+
+def test_post_fails_on_a_fallback(tmp_path, run_post):
+    log = CLEAN_LOG + "Warning: Dynamic gmin stepping failed\nNote: Transient op started\n"
+    result = run_post("linearity_post.py", post_folder(tmp_path, 1e-5 * CODES, log=log))
+    assert result.returncode != 0
+    assert "Transient op started" in result.stderr
+    assert not result.figures
+
+
+def test_post_fails_on_a_truncated_staircase(tmp_path, run_post):
+    result = run_post("linearity_post.py", post_folder(tmp_path, 1e-5 * CODES, stop=128.5 * HOLD_S))
+    assert result.returncode != 0
+    assert "code 128" in result.stderr
     assert not result.figures
 
 
 def test_post_fails_on_swapped_sign(tmp_path, run_post):
-    write_sweep(tmp_path / "sweep.txt", -1e-5 * CODES)
-    result = run_post("linearity_post.py", tmp_path)
+    result = run_post("linearity_post.py", post_folder(tmp_path, -1e-5 * CODES))
     assert result.returncode != 0
     assert not result.figures
