@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dash_steer.groups import GROUPS, code_currents
-from dash_steer.linearity import endpoint_inl_dnl, worst
+from dash_steer.linearity import print_figures
 from dash_steer.waveform import read_table, run_file
 
 
@@ -24,18 +24,7 @@ def main():
     print(f"drains held at {table['v(level)'][0]:.4f} V")
     for group, current in groups.items():
         print(f"  {group:5s} {current * 1e6:10.4f} uA")
-    currents = code_currents(groups)
-    inl, dnl = endpoint_inl_dnl(currents)
-
-    dnl_index, dnl_value = worst(dnl)
-    inl_index, inl_value = worst(inl)
-    print(f"full scale {currents[-1] - currents[0]:.6e} A over 255 steps")
-    print(f"dnl_lsb = {abs(dnl_value):.4f}")
-    print(f"inl_lsb = {abs(inl_value):.4f}")
-    print(
-        f"Worst DNL is {dnl_value:+.4f} LSB from code {dnl_index} to {dnl_index + 1}, "
-        f"and worst INL is {inl_value:+.4f} LSB at code {inl_index}."
-    )
+    print_figures(code_currents(groups))
 
 
 if __name__ == "__main__":

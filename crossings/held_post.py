@@ -6,21 +6,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dash_steer.linearity import endpoint_inl_dnl, read_sweep, worst
+from dash_steer.linearity import check_log, print_figures, read_sweep
 from dash_steer.waveform import run_file
 
 
 def main():
+    # refuse a sweep whose points fell back or failed
+    log = run_file("run.log")
+    print(f"checking the simulator log {log}")
+    check_log(log)
+
     path = run_file("sweep.txt")
     print(f"reading the held-output sweep from {path}")
     currents = read_sweep(path, "isink_p")
-    inl, dnl = endpoint_inl_dnl(currents)
-    dnl_index, dnl_value = worst(dnl)
-    inl_index, inl_value = worst(inl)
     print(f"ifs_ma = {currents[-1] * 1e3:.4f}")
-    print(f"dnl_lsb = {abs(dnl_value):.4f}")
-    print(f"inl_lsb = {abs(inl_value):.4f}")
-    print(f"Worst DNL is {dnl_value:+.4f} LSB at code {dnl_index}, worst INL {inl_value:+.4f} LSB at code {inl_index}.")
+    print_figures(currents)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """Endpoint INL and DNL."""
 
+from pathlib import Path
+
 import numpy as np
 
 from dash_steer.waveform import read_table
@@ -93,6 +95,17 @@ def solver_faults(log):
     return faults
 
 
+def check_log(path):
+    """Raise ValueError when the ngspice log at path is missing or holds a fallback."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    faults = solver_faults(text)
+    if faults:
+        raise ValueError(f"{path}: " + "; ".join(faults[:5]))
+
+
 def endpoint_inl_dnl(currents):
     """Return (inl, dnl) in LSB against the endpoint line of the same sweep."""
     currents = np.asarray(currents, dtype=float)
@@ -119,3 +132,18 @@ def worst(values):
         raise ValueError("worst of an empty or non-finite array")
     index = int(np.argmax(np.abs(values)))
     return index, float(values[index])
+
+
+def print_figures(currents):
+    """Print the endpoint INL and DNL figures of a code record and return (inl, dnl)."""
+    inl, dnl = endpoint_inl_dnl(currents)
+    dnl_index, dnl_value = worst(dnl)
+    inl_index, inl_value = worst(inl)
+    print(f"full scale {currents[-1] - currents[0]:.6e} A over 255 steps")
+    print(f"dnl_lsb = {abs(dnl_value):.4f}")
+    print(f"inl_lsb = {abs(inl_value):.4f}")
+    print(
+        f"Worst DNL is {dnl_value:+.4f} LSB from code {dnl_index} to {dnl_index + 1}, "
+        f"and worst INL is {inl_value:+.4f} LSB at code {inl_index}."
+    )
+    return inl, dnl

@@ -85,7 +85,7 @@ The plan was reviewed before design work by reads that had only the requirements
    * - 15
      - The code sweeps ran about 270 Newton iterations a code, because the level-shifter latches flip at most code steps and ngspice falls back to gmin stepping, so the runs summed to about 230 core-minutes against a budget of 180 with the benches still to come.
      - serious
-     - RUNTIME_FIX
+     - The linearity and gradient benches step the codes in a transient staircase of 200 ns a code, in which every latch flips through its own dynamics, and agree with the ``.dc`` sweep within 0.0004 LSB on the same seeds. The row-order and source-drop figures come from one operating point each, with the group currents summed code by code. The transient benches take a looser truncation tolerance (``trtol=50``) for static figures, and the function run starts its codes 0.2 us earlier.
      - CI run time and the summed ``signoff run`` time in the README
    * - 16
      - A DC point that ngspice reaches through a transient operating point can leave a latch on the wrong side, and the sweep still prints a figure.

@@ -1,11 +1,12 @@
 """Shared helpers of the measurement tests."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from scripts import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,25 +28,7 @@ def run_post():
     """Return a runner of post scripts that works as the sign-off tool does."""
 
     def run(script, folder, *arguments):
-        environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-        print(f"running {script} {' '.join(arguments)} in {folder}")
-        result = subprocess.run(
-            [sys.executable, str(ROOT / "benches" / script), *arguments],
-            cwd=ROOT,
-            env=environment,
-            capture_output=True,
-            text=True,
-            timeout=60,
-        )
-        print(result.stdout, result.stderr)
-
-        # collect the name = number lines
-        result.figures = {}
-        for line in result.stdout.splitlines():
-            name, equals, number = line.partition(" = ")
-            if equals:
-                result.figures[name.strip()] = float(number)
-        return result
+        return run_script(Path("benches") / script, folder, *arguments, timeout=60)
 
     return run
 

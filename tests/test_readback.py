@@ -1,7 +1,6 @@
 # Layout readback against the placement table
 
 import os
-import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
 import readback  # noqa: E402
+from scripts import run_script  # noqa: E402
 
 # kit layer numbers, typed out here so that a wrong number in the script shows
 ACTIV = (1, 0)
@@ -127,18 +127,7 @@ def write_table(path, plan, change=None):
 
 
 def run(gds, table, *options):
-    command = [sys.executable, str(ROOT / "layout" / "readback.py"), "--gds", str(gds), "--table", str(table),
-               *options]
-    print("running", " ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120,
-                            env=dict(os.environ, SIGNOFF_DIR=str(Path(gds).parent)))
-    print(result.stdout, result.stderr)
-    result.figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals:
-            result.figures[name.strip()] = float(number)
-    return result
+    return run_script("layout/readback.py", Path(gds).parent, "--gds", gds, "--table", table, *options)
 
 
 @pytest.fixture

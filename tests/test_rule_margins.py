@@ -1,7 +1,5 @@
 # Latch-up and wide-metal space margins
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import readback  # noqa: E402
 import rule_margins  # noqa: E402
+from scripts import run_script  # noqa: E402
 
 # kit layer numbers, typed out here so that a wrong number in the script shows
 LAYER = {
@@ -82,17 +81,7 @@ def violations(spaces):
 
 
 def run(gds, *options):
-    command = [sys.executable, str(ROOT / "layout" / "rule_margins.py"), "--gds", str(gds), *options]
-    print("running", " ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120,
-                            env=dict(os.environ, SIGNOFF_DIR=str(Path(gds).parent)))
-    print(result.stdout, result.stderr)
-    result.figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals:
-            result.figures[name.strip()] = float(number)
-    return result
+    return run_script("layout/rule_margins.py", Path(gds).parent, "--gds", gds, *options)
 
 
 @pytest.mark.parametrize("distance, count", [(19.0, 0), (21.0, 1)])
