@@ -88,3 +88,12 @@ Once every node had its 1 TOhm to ground, the power-down run at the fast corner 
 Cause: while the macro is asleep the bench reference drives its 50 uA into the clamp diode, which holds the pin above ``vdda``. When the path switch closes, the pin falls by about 3 V through nothing but a junction, so the node is stiff.
 
 Fix: the bench reference has 0.2 pF of ``cap_cmim`` at its output, as a real reference output would have.
+
+The code sweeps took most of the CI time
+----------------------------------------
+
+In the first cut, the ``.dc`` code sweeps of the linearity and gradient benches took 108 to 267 s for one mismatch sample, and the runs of ``signoff run`` summed to about 230 core-minutes against a budget of 140 for the benches of the drawn array.
+
+Cause: the level-shifter latches flip at most code steps, and at each flip Newton fails from the previous code's solution and ngspice falls back to gmin stepping. One sweep at typical took 52,907 Newton iterations with 150 gmin-stepping events even with ``itl2=10``. Sweeping the lower nibble in Gray order halved the iterations at typical but still needed about 80 gmin-stepping events and was slower at the slow corner.
+
+Fix: the codes are stepped in a transient staircase, so every latch flips through its own dynamics. Each code is held for 200 ns and read at the end of its step, because every step kicks ``vcas`` by about 0.1 mV and the bias takes about 150 ns to recover (a 40 ns hold left errors of up to 44 nA). Since only the static end of each step counts, the staircase runs with ``trtol=200`` and a largest step of 40 ns. On the same seeds the staircase agreed with the ``.dc`` sweep within 0.0004 LSB in INL and DNL at every corner, and took 94 to 115 s on the extracted array against 218 to 286 s. The row-order and source-drop figures come from one operating point each, and the transient benches take ``trtol=50``. These times were measured with ``signoff sim`` outside CI on a machine shared with other runs, so they vary by about 30 %. The CI figures are in the README.
