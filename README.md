@@ -47,28 +47,63 @@ code[7:0], clk, rst_n, pd (1.2 V)
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/dash_steer.toml` inside the CI run (`.ci/run` on a clean clone) of the commit that gave the bench reference its output capacitance, on the schematic netlists (no layout is drawn yet, so nothing is extracted). The logic acts as its synthesised gate netlist at transistor level. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs).
+Every figure below comes from the `signoff run` of each configuration inside one CI run (`.ci/run` on a clean clone with an empty HOME) of the commit that brought the staircase sweeps and the pending list up to date. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The bias, cascode row, switch pairs and drivers are schematic netlists, and the logic acts as its synthesised gate netlist at transistor level. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs).
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| `dnl`, worst of 8 samples | at most 0.5 LSB | 0.233 | 0.251 | 0.209 |
-| `inl`, endpoint, worst of 8 samples | at most 1.0 LSB | 0.324 | 0.355 | 0.285 |
+| `dnl`, worst of 8 samples | at most 0.5 LSB | 0.237 | 0.257 | 0.210 |
+| `inl`, endpoint, worst of 8 samples | at most 1.0 LSB | 0.314 | 0.343 | 0.278 |
 | `inl_gradient_x`, 2 mV threshold gradient | at most 0.25 LSB | 0.0070 | 0.0091 | 0.0053 |
-| `inl_gradient_y` | at most 0.25 LSB | 0.0038 | 0.0046 | 0.0033 |
-| `inl_gradient_x_row_order`, reported | none | 0.028 | 0.030 | 0.024 |
-| `inl_gradient_y_row_order`, reported | none | 0.439 | 0.479 | 0.387 |
+| `inl_gradient_y` | at most 0.25 LSB | 0.0039 | 0.0048 | 0.0032 |
+| `inl_gradient_x_row_order`, reported | none | 0.027 | 0.030 | 0.024 |
+| `inl_gradient_y_row_order`, reported | none | 0.436 | 0.476 | 0.386 |
 | `full_scale` | 2.4735 to 2.6265 mA | 2.5532 | 2.5518 | 2.5567 |
 | `wakeup` | at most 1 us | 0.693 | 0.693 | 0.693 |
-| `powerdown_current` | at most 2 uA | 0.0087 | 0.0056 | 0.026 |
-| `power` | at most 2 mW | 0.664 | | |
-| `function_typical`, `function` | at most 1 LSB | 0.212 | 0.252 | 0.177 |
+| `powerdown_current` | at most 2 uA | 0.0103 | 0.0058 | 0.0239 |
+| `power` | at most 2 mW | 0.662 | | |
+| `function_typical`, `function` | at most 1 LSB | 0.225 | 0.269 | 0.186 |
 | `common_node` (the project's own row) | at least 0.95 V | 1.94 | 1.61 | 2.26 |
+| `source_rise_mean` (the project's own row) | at most 0.75 mV | 0.069 | 0.051 | 0.090 |
+| `inl_source_drop` (the project's own row) | at most 0.1 LSB | 0.0024 | 0.0037 | 0.0019 |
+| `powerdown_current_low_supply` (the project's own row, fast corner at 3.0 V and 1.08 V) | at most 2 uA | | | 0.0215 |
 
-The model agreement, logic, flow, SFDR and glitch rows are not built yet and stand in `signoff/pending` with every other open part. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner.
+The drawn array alone, from `signoff run signoff/unit_array.toml` in the same CI run, ends SIGNOFF PASS:
+
+| Check or row | Limit | Result |
+|---|---|---|
+| DRC, the kit's KLayout deck | no error | no error |
+| LVS, Magic and Netgen | match | 324 devices and 22 ports match |
+| `inl` of the extracted array alone, worst of 8 samples at 3 corners | at most 1.0 LSB | 0.313 LSB |
+| `layout_table_differences` (the project's own row) | 0 | 0 |
+| `latchup_tie_distance` (the project's own row, LU.b) | at most 20 um | 5.55 um |
+| `wide_metal_spacing` (the project's own row) | 0 | 0, closest wide-line space 0.18 um above its rule |
+| planted fault `exchanged_drain_lines` | caught | caught by `layout_table_differences` |
+
+The shortest benches were also run outside CI at the crossings of the ranges (`make crossings`, the low supplies with both temperature ends, passives against the transistor corner, and both outputs held at 1.75 V), on the schematic netlists. Every row held there, and the figures are in the design notes. The model agreement, logic, flow, SFDR and glitch rows are not built yet and stand in `signoff/pending` with every other open part. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner. The INL of the whole core exceeds that of the array alone by the bow that the output conductance gives with the 400 ohm loads.
 
 ### Run times
 
-In the CI run above, `signoff run` took 28 minutes for the rows and 5 minutes for the planted fault on 8 cores. The longest single runs were the slow-corner function bench (686 s), the slow-corner power-down bench (332 s) and the slow-corner gradient command (789 s for its four sweeps, two at a time). The planted fault reruns the power-down bench at every corner. The whole CI run, from installing packages to the last line of `signoff run`, took 33 minutes.
+The CI run above took 1,028 s (17 minutes) on 8 cores, from installing packages to the last line of `signoff run`. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
+
+| Configuration | Wall time | Summed run time |
+|---|---|---|
+| `signoff/dash_steer.toml`, rows and the park-switch fault | 988 s | 98.7 core-minutes |
+| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 23 s | 1.1 core-minutes |
+| both | | 99.8 core-minutes, against a budget of 140 |
+
+The sum of the simulation runs in `build/signoff/dash_steer/spec` is split as follows, taken from the time stamps of each run folder. The gradient command runs its ngspice decks two at a time, so its core time is up to twice its wall time.
+
+| Bench | Runs | Sum of run wall times | Longest run |
+|---|---|---|---|
+| `linearity` | 24 | 39.4 min | 107 s (slow, sample 6) |
+| `function` | 3 | 17.2 min | 355 s (fast) |
+| `wakeup` | 3 | 12.8 min | 262 s (fast) |
+| `powerdown` | 4, one of them for `powerdown_current_low_supply` | 11.1 min | 195 s (typical) |
+| `gradient` | 3 | 7.5 min | 170 s (slow) |
+| `power` | 1 | 4.2 min | 254 s |
+| `switching`, `fullscale` | 6 | 0.8 min | 13 s |
+
+The planted park-switch fault reruns the power-down bench at every corner and took 132 s of wall time.
 
 ## Placement and layout
 
@@ -96,8 +131,8 @@ The segment metal is mirrored about both centre lines like the units, and the sc
 | Bench | Kind | What it does |
 |---|---|---|
 | `fullscale` | deck | operating point of the core at code 255 |
-| `linearity` | deck and post script | `.dc` sweep of all 256 codes on the core, endpoint INL and DNL |
-| `gradient` | command | series gate sources from the placement tables, 2 mV edge to edge in x and y, four sweeps |
+| `linearity` | deck and post script | all 256 codes on the core as a transient staircase of 200 ns a code, each read at the end of its step, endpoint INL and DNL; the run fails on any solver fallback in its log or a code still moving at the end of its step |
+| `gradient` | command | series gate sources from the placement tables, 2 mV edge to edge in x and y: two staircases on the common-centroid table, one operating point for each row-order figure, and one with every unit source raised by its own source rise, the group currents summed code by code |
 | `wakeup` | deck and post script | logic acting, `pd` released at code 255, time to stay within 0.5 LSB of a reference core that is awake from its operating point |
 | `powerdown` | deck | logic acting, awake with the reference on, then `pd`, reference removed and clock stopped at once, supply current averaged from 2 us after entry |
 | `power` | deck | logic acting, codes 0 and 255 alternating at 50 MS/s, power from `vdda` and the reference |
