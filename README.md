@@ -79,7 +79,7 @@ The drawn array alone, from `signoff run signoff/unit_array.toml` in the same CI
 | `wide_metal_spacing` (the project's own row) | 0 | 0, closest wide-line space 0.18 um above its rule |
 | planted fault `exchanged_drain_lines` | caught | caught by `layout_table_differences` |
 
-The shortest benches were also run outside CI at the crossings of the ranges (`make crossings`, the low supplies with both temperature ends, passives against the transistor corner, and both outputs held at 1.75 V), on the schematic netlists. Every row held there, and the figures are in the design notes. The model agreement, logic, flow, SFDR and glitch rows are not built yet and stand in `signoff/pending` with every other open part. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner. The INL of the whole core exceeds that of the array alone by the bow that the output conductance gives with the 400 ohm loads.
+The shortest benches were also run outside CI at the crossings of the ranges (`make crossings`, the low supplies with both temperature ends, passives against the transistor corner, and both outputs held at 1.75 V). Every row held there, and the figures are in the design notes. The model agreement, logic, flow, SFDR and glitch rows are not built yet and stand in `signoff/pending` with every other open part. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner. The INL of the whole core exceeds that of the array alone by the bow that the output conductance gives with the 400 ohm loads.
 
 ### Run times
 
