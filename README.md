@@ -113,6 +113,8 @@ The planted park-switch fault reruns the power-down bench at every corner and to
 
 ![Unit array layout](doc/unit_array.png)
 
+The picture is drawn from the built GDS by `python3 layout/unit_array.py --png doc/unit_array.png`.
+
 | Item | Drawn as |
 |---|---|
 | units | sg13_hv_nmos, W 5 um, L 2 um, in pairs drain, gate, shared source, gate, drain on one diffusion |
