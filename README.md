@@ -47,7 +47,7 @@ code[7:0], clk, rst_n, pd (1.2 V)
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside one CI run (`.ci/run` on a clean clone with an empty HOME) of the commit that brought the staircase sweeps and the pending list up to date. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The bias, cascode row, switch pairs and drivers are schematic netlists, and the logic acts as its synthesised gate netlist at transistor level. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs).
+Every figure below comes from the `signoff run` of each configuration inside the last CI run (`.ci/run` on a clean clone with an empty HOME) before these results were written down. An earlier clean-clone run of the same benches gave the same figures. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The bias, cascode row, switch pairs and drivers are schematic netlists, and the logic acts as its synthesised gate netlist at transistor level. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs).
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -83,27 +83,27 @@ The shortest benches were also run outside CI at the crossings of the ranges (`m
 
 ### Run times
 
-The CI run above took 1,028 s (17 minutes) on 8 cores, from installing packages to the last line of `signoff run`. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
+The CI run above took 972 s (16 minutes) on 8 cores, from installing packages to the last line of `signoff run`, against an aim of 30 minutes. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
 
 | Configuration | Wall time | Summed run time |
 |---|---|---|
-| `signoff/dash_steer.toml`, rows and the park-switch fault | 988 s | 98.7 core-minutes |
-| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 23 s | 1.1 core-minutes |
-| both | | 99.8 core-minutes, against a budget of 140 |
+| `signoff/dash_steer.toml`, rows and the park-switch fault | 933 s | 94.1 core-minutes |
+| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 22 s | 1.2 core-minutes |
+| both | | 95.3 core-minutes, against a budget of 140 |
 
-The sum of the simulation runs in `build/signoff/dash_steer/spec` is split as follows, taken from the time stamps of each run folder. The gradient command runs its ngspice decks two at a time, so its core time is up to twice its wall time.
+The simulation runs in `build/signoff/dash_steer/spec` split as follows, taken from the time stamps of each run folder. The gradient command runs its ngspice decks two at a time, so its core time is up to twice its wall time.
 
 | Bench | Runs | Sum of run wall times | Longest run |
 |---|---|---|---|
-| `linearity` | 24 | 39.4 min | 107 s (slow, sample 6) |
-| `function` | 3 | 17.2 min | 355 s (fast) |
-| `wakeup` | 3 | 12.8 min | 262 s (fast) |
-| `powerdown` | 4, one of them for `powerdown_current_low_supply` | 11.1 min | 195 s (typical) |
-| `gradient` | 3 | 7.5 min | 170 s (slow) |
-| `power` | 1 | 4.2 min | 254 s |
-| `switching`, `fullscale` | 6 | 0.8 min | 13 s |
+| `linearity` | 24 | 37.7 min | 109 s (slow, sample 5) |
+| `function` | 3 | 15.8 min | 323 s (fast) |
+| `wakeup` | 3 | 12.6 min | 261 s (fast) |
+| `powerdown` | 4, one of them for `powerdown_current_low_supply` | 10.0 min | 175 s (slow) |
+| `gradient` | 3 | 7.1 min | 148 s (fast) |
+| `power` | 1 | 3.9 min | 232 s |
+| `switching`, `fullscale` | 6 | 0.7 min | 11 s |
 
-The planted park-switch fault reruns the power-down bench at every corner and took 132 s of wall time.
+The planted park-switch fault reruns the power-down bench at every corner and took 130 s of wall time.
 
 ## Placement and layout
 
