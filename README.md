@@ -79,7 +79,7 @@ The drawn array alone, from `signoff run signoff/unit_array.toml` in the same CI
 | `wide_metal_spacing` (the project's own row) | 0 | 0, closest wide-line space 0.18 um above its rule |
 | planted fault `exchanged_drain_lines` | caught | caught by `layout_table_differences` |
 
-The shortest benches were also run outside CI at the crossings of the ranges (`make crossings`, the low supplies with both temperature ends, passives against the transistor corner, and both outputs held at 1.75 V). Every row held there, and the figures are in the design notes. The model agreement, logic, flow, SFDR and glitch rows are not built yet and stand in `signoff/pending` with every other open part. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner. The INL of the whole core exceeds that of the array alone by the bow that the output conductance gives with the 400 ohm loads.
+The shortest benches were also run outside CI at the crossings of the ranges (`make crossings`, the low supplies with both temperature ends, passives against the transistor corner, and both outputs held at 1.75 V). Every row held there, and the figures are in the design notes. The model agreement, logic, flow, SFDR and glitch rows are not built yet and stand in `signoff/pending` with every other open part. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner.
 
 ### Run times
 
@@ -126,7 +126,7 @@ The picture is drawn from the built GDS by `python3 layout/unit_array.py --png d
 | guard ring | p+ ring with ties, on `vssa` |
 | size | 87.3 um by 132.4 um (11,559 um2) |
 
-The segment metal is mirrored about both centre lines like the units, and the script refuses a drawing in which it is not. The source rise of each unit comes from a resistor-mesh solve of the drawn `vssa` Metal1 and Metal2 with every unit sinking 10 uA (`layout/vssa_mesh.py`, typical sheet resistances, Via1 at 9 ohm). At 27 C its mean is 0.069 mV and its largest value 0.115 mV, against a budget of 0.75 mV for the mean. The gradient bench scales it to its corner's temperature with the temperature coefficient of aluminium (0.39 %/K), since neither of the kit's parasitic files gives one.
+The segment metal is mirrored about both centre lines like the units, and the script refuses a drawing in which it is not. The source rise of each unit comes from a resistor-mesh solve of the drawn `vssa` Metal1 and Metal2 with every unit sinking 10 uA (`layout/vssa_mesh.py`, typical sheet resistances, Via1 at 9 ohm). In the `make build` of the CI run in the Results section, the script printed a mean of 0.069 mV at 27 C and a largest value of 0.115 mV, against a budget of 0.75 mV for the mean. The gradient bench scales it to its corner's temperature with the temperature coefficient of aluminium (0.39 %/K), since neither of the kit's parasitic files gives one.
 
 ## Benches
 
