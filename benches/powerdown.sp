@@ -71,5 +71,8 @@ meas tran iasleep avg itotal from=2.9u to=3.3u
 let idd_ua = iasleep * 1e6
 let awake_ma = iawake * 1e3
 print idd_ua awake_ma
+set wr_singlescale
+set wr_vecnames
+wrdata powerdown.txt itotal i(vsense_p)
 .endc
 .end
