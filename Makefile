@@ -15,8 +15,9 @@ build: build/front_end.spice build/gds/unit_array.gds
 build/gds/unit_array.gds: layout/unit_array.py layout/vssa_mesh.py layout/placement.py layout/array_netlist.py dash_steer/metal.py
 	$(PYTHON) layout/unit_array.py
 
-build/front_end.spice: rtl/front_end.sv synth/build_front_end.sh synth/gate_to_spice.py
-	bash synth/build_front_end.sh
+build/front_end.spice: rtl/front_end.sv synth/flow.sh synth/flow/config.mk synth/flow/constraint.sdc \
+		synth/flow/make_tracks.tcl synth/flow/fastroute.tcl synth/gate_to_spice.py
+	bash synth/flow.sh
 
 # Regenerate the typed-out netlists and tables, then show any drift from git
 netlists:

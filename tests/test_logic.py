@@ -2,16 +2,17 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+import logic
+from scripts import run_script
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "front_end.sv"
-BENCH = ROOT / "tests" / "logic" / "front_end_tb.sv"
 GATES = ROOT / "build" / "front_end.v"
 CONVERTER = ROOT / "synth" / "gate_to_spice.py"
 CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
@@ -28,83 +29,105 @@ def kit_cells():
     return cells
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
+def rtl_copy(folder, original, replacement, title):
+    """Copy of the RTL with one deliberate test bug planted in it."""
+    text = RTL.read_text()
+    assert original in text, f"{original!r} not found in the RTL"
+    broken = folder / "front_end_broken.sv"
+    broken.write_text(f"// Deliberate test bug: {title}\n" + text.replace(original, replacement, 1))
+    return broken
 
 
-def run_bench(sources, folder):
-    """Compile and run the bench; return the exit code and the output."""
-    for source in sources:
-        if not Path(source).is_file():
-            pytest.fail(f"missing {source}")
-    image = folder / "front_end_tb.vvp"
-    print(f"compiling {', '.join(Path(s).name for s in sources)}", flush=True)
-    compiled = subprocess.run(
-        [tool("iverilog"), "-g2012", "-o", str(image), *map(str, sources)],
-        cwd=folder, capture_output=True, text=True, timeout=300,
-    )
-    # The kit's cell models draw 'sorry' notes on their ifnone timing paths
-    notes = [line for line in compiled.stderr.splitlines() if "sorry: ifnone" not in line]
-    print("\n".join(notes), flush=True)
-    assert compiled.returncode == 0, f"iverilog failed:\n{compiled.stderr}"
+# Logic bench
 
-    print("running the bench", flush=True)
-    result = subprocess.run(
-        [tool("vvp"), "-n", str(image)], cwd=folder, capture_output=True, text=True, timeout=600
-    )
-    print(result.stdout, result.stderr, flush=True)
-    return result.returncode, result.stdout
-
-
-def closing_counts(output):
-    found = CLOSING.findall(output)
-    assert found, "the bench printed no 'N passed, N failed' line"
-    passed, failed = found[-1]
-    return int(passed), int(failed)
-
-
-def assert_bench_passed(code, output):
-    lines = [line for line in output.splitlines() if line.strip()]
-    assert lines, "the bench printed nothing"
-    assert CLOSING.fullmatch(lines[-1]), f"last line is not the closing line: {lines[-1]!r}"
-    passed, failed = closing_counts(output)
-    assert code == 0, f"vvp exited with {code}"
-    assert failed == 0
-    assert passed >= MIN_CHECKS, f"only {passed} checks ran"
-
-
-def test_rtl_bench(tmp_path):
-    code, output = run_bench([BENCH, RTL], tmp_path)
-    assert_bench_passed(code, output)
-
-
-def test_gate_bench(tmp_path):
-    if not GATES.is_file():
-        pytest.fail(f"{GATES} is missing, run synth/build_front_end.sh first")
-    models = kit_cells() / "verilog"
-    sources = [BENCH, GATES, models / "sg13g2_stdcell.v", models / "sg13g2_udp.v"]
-    code, output = run_bench(sources, tmp_path)
-    assert_bench_passed(code, output)
+def test_logic_bench(tmp_path):
+    """The whole bench on the RTL and the routed netlist, as sign-off runs it."""
+    if not logic.ROUTED.is_file():
+        pytest.fail(f"{logic.ROUTED} is missing, run make build first")
+    result = run_script("benches/logic.py", tmp_path, timeout=900)
+    assert result.returncode == 0
+    for view in ("rtl", "gates"):
+        assert result.figures[f"failures_{view}"] == 0
+        assert result.figures[f"unknown_outputs_{view}"] == 0
+    assert result.figures["failures"] == 0
+    assert result.figures["unknown_outputs"] == 0
+    passed, failed = (int(n) for n in CLOSING.findall((tmp_path / "checks_gates.log").read_text())[-1])
+    assert failed == 0 and passed >= MIN_CHECKS
 
 
 def test_bench_catches_broken_decoder(tmp_path):
-    """Plants a deliberate test bug in a copy of the RTL: the decoder's
-    comparison becomes >=, which turns on one segment too many."""
-    text = RTL.read_text()
-    original = "code_q[7:4] > k"
-    assert original in text, "decoder comparison not found in the RTL"
-    broken = tmp_path / "front_end_broken.sv"
-    broken.write_text(
-        "// Deliberate test bug: decoder comparison made >=\n"
-        + text.replace(original, "code_q[7:4] >= k")
-    )
-    code, output = run_bench([BENCH, broken], tmp_path)
-    passed, failed = closing_counts(output)
-    assert code != 0, "the bench exited 0 on a broken decoder"
-    assert failed > 0
+    broken = rtl_copy(tmp_path, "code_q[7:4] > k", "code_q[7:4] >= k", "decoder comparison made >=")
+    assert logic.run_checks("checks_broken", [broken], tmp_path) > 0
+
+
+def test_bench_catches_one_stage_release(tmp_path):
+    broken = rtl_copy(tmp_path, "assign sleep = ~awake;", "assign sleep = ~awake_meta;",
+                      "asleep flag taken from the first release stage")
+    assert logic.run_checks("checks_broken", [broken], tmp_path) > 0
+
+
+def test_reset_test_counts_unreset_lines(tmp_path):
+    broken = rtl_copy(tmp_path, "      seg <= '0;\n      bin <= '0;\n    end else if",
+                      "      seg <= '0;\n    end else if", "binary lines left out of the clear")
+    assert logic.run_reset("reset_broken", [broken], tmp_path) == 4
+
+
+CHECK_OUTPUT = "front_end_tb: case 9 passed\n{passed} passed, {failed} failed\n"
+RESET_OUTPUT = "front_end_reset_tb: {samples} samples since the first reset\n{count} unknown outputs\n"
+
+
+def test_closing_counts_read():
+    assert logic.failed_checks("run", 0, CHECK_OUTPUT.format(passed=7000, failed=0)) == 0
+    output = CHECK_OUTPUT.format(passed=6990, failed=12) + "FATAL: front_end_tb.sv:311:\n"
+    assert logic.failed_checks("run", 1, output) == 12
+    assert logic.unknown_outputs("run", 0, RESET_OUTPUT.format(samples=8000, count=0)) == 0
+    assert logic.unknown_outputs("run", 0, RESET_OUTPUT.format(samples=8000, count=3)) == 3
+
+
+@pytest.mark.parametrize(
+    "code, output",
+    [
+        (0, ""),
+        (0, "front_end_tb: case 1, reset, wake-up and all codes\n"),
+        (0, "7000 passed, x failed\n"),
+        (1, CHECK_OUTPUT.format(passed=7000, failed=0)),
+        (0, CHECK_OUTPUT.format(passed=6990, failed=12)),
+        (139, CHECK_OUTPUT.format(passed=6990, failed=12)),
+        (0, CHECK_OUTPUT.format(passed=40, failed=0)),
+    ],
+    ids=["empty", "no closing line", "garbled count", "exit 1 with no failure",
+         "exit 0 with failures", "crash", "too few checks"],
+)
+def test_closing_counts_refused(code, output):
+    with pytest.raises(logic.BenchError):
+        logic.failed_checks("run", code, output)
+
+
+@pytest.mark.parametrize(
+    "code, output",
+    [
+        (0, ""),
+        (1, RESET_OUTPUT.format(samples=8000, count=0)),
+        (0, "front_end_reset_tb: 8000 samples since the first reset\n"),
+        (0, RESET_OUTPUT.format(samples=100, count=0)),
+        (0, RESET_OUTPUT.format(samples=8000, count=21)),
+    ],
+    ids=["empty", "fatal exit", "no closing line", "too few samples", "more than every output"],
+)
+def test_unknown_counts_refused(code, output):
+    with pytest.raises(logic.BenchError):
+        logic.unknown_outputs("run", code, output)
+
+
+def test_missing_design_refused(tmp_path):
+    with pytest.raises(logic.BenchError, match="missing"):
+        logic.run_checks("checks_missing", [tmp_path / "front_end.sv"], tmp_path)
+
+
+def test_design_that_does_not_compile_refused(tmp_path):
+    broken = rtl_copy(tmp_path, "endmodule", "endmodul", "module left unclosed")
+    with pytest.raises(logic.BenchError, match="iverilog"):
+        logic.run_checks("checks_broken", [broken], tmp_path)
 
 
 # Converter
@@ -129,7 +152,7 @@ def kit_pin_orders():
 @pytest.fixture
 def gates():
     if not GATES.is_file():
-        pytest.fail(f"{GATES} is missing, run synth/build_front_end.sh first")
+        pytest.fail(f"{GATES} is missing, run make build first")
     return GATES.read_text()
 
 

@@ -3,11 +3,12 @@
 
 module front_end_tb;
 
-  localparam int WakeEdges   = 2;
-  localparam int HoldEdges   = 32;
-  localparam int FirstLive   = WakeEdges + HoldEdges + 1;
-  localparam int RandomCodes = 500;
-  localparam int Seed        = 20240611;
+  localparam int WakeEdges    = 2;
+  localparam int HoldEdges    = 32;
+  localparam int FirstLive    = WakeEdges + HoldEdges + 1;
+  localparam int RandomCodes  = 500;
+  localparam int RandomPulses = 24;
+  localparam int Seed         = 20240611;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -83,10 +84,38 @@ module front_end_tb;
            $sformatf("%s (expected sleep %b, lines %b)", what, sleep_expected, lines_expected));
   endtask
 
-  // Compare with the model after every rising edge
+  // Compare with the model on both clock edges
   always @(posedge clk) begin
     #2;
     if (watch_unknown) check_model("rising edge");
+  end
+
+  always @(negedge clk)
+    if (watch_unknown) check_model("falling edge");
+
+  // Check the carry codes against typed-out lines
+  // These do not go through the model's decoder, so a slip shared by the model
+  // and the design still shows at the major carry and at both ends of the range.
+  always @(posedge clk) begin
+    #2;
+    if (watch_unknown && edges >= FirstLive)
+      case (older)
+        8'd0:   record(seg === 15'h0000 && bin === 4'h0, "code 0 on the lines");
+        8'd127: record(seg === 15'h007f && bin === 4'hf, "code 127 on the lines");
+        8'd128: record(seg === 15'h00ff && bin === 4'h0, "code 128 on the lines");
+        8'd255: record(seg === 15'h7fff && bin === 4'hf, "code 255 on the lines");
+        default: ;
+      endcase
+  end
+
+  // Note every line seen at both levels
+  logic [18:0] seen_high = '0, seen_low = '0;
+  always @(posedge clk) begin
+    #2;
+    if (watch_unknown && edges >= FirstLive) begin
+      seen_high |= outputs[19:1];
+      seen_low  |= ~outputs[19:1];
+    end
   end
 
   // Watch for unknown outputs
@@ -109,6 +138,12 @@ module front_end_tb;
     end
   endtask
 
+  // Drive one code a cycle
+  task automatic drive(input logic [7:0] value);
+    @(negedge clk);
+    code = value;
+  endtask
+
   task automatic start_case(input string name);
     case_failed = 0;
     $display("front_end_tb: %s", name);
@@ -120,6 +155,8 @@ module front_end_tb;
   endtask
 
   initial begin
+    int offset, width, early;
+
     // Case 1: reset, wake-up and the code run
     start_case("case 1, reset, wake-up and all codes");
     #1 rst_n = 1'b0;
@@ -133,19 +170,42 @@ module front_end_tb;
     #1 record(!$isunknown(outputs), "outputs known right after the release of rst_n");
     expect_wake_up("reset release");
 
-    for (int value = 0; value < 256; value++) begin
-      @(negedge clk);
-      code = value[7:0];
-    end
-    for (int count = 0; count < RandomCodes; count++) begin
-      @(negedge clk);
-      code = $random(seed);
-    end
+    for (int value = 0; value < 256; value++) drive(value[7:0]);
+    for (int value = 255; value >= 0; value--) drive(value[7:0]);
+    for (int count = 0; count < RandomCodes; count++) drive($random(seed));
     repeat (3) @(negedge clk);
     end_case("case 1");
 
-    // Case 2: pd with the clock stopped
-    start_case("case 2, pd asserted as the clock stops");
+    // Case 2: directed codes
+    start_case("case 2, major carry, full-scale steps and single bits");
+    for (int count = 0; count < 8; count++) begin
+      drive(8'd127);
+      drive(8'd128);
+    end
+    for (int count = 0; count < 4; count++) begin
+      drive(8'd0);
+      drive(8'd255);
+    end
+    for (int segment = 1; segment < 16; segment++) begin
+      drive(8'(16 * segment - 1));
+      drive(8'(16 * segment));
+      drive(8'(16 * segment - 1));
+    end
+    for (int bit_index = 0; bit_index < 8; bit_index++) begin
+      drive(8'(1 << bit_index));
+      drive(8'h00);
+      drive(~8'(1 << bit_index));
+      drive(8'hff);
+    end
+    repeat (3) @(negedge clk);
+    for (int line = 0; line < 19; line++)
+      record(seen_high[line] && seen_low[line],
+             $sformatf("line %0d seen at 0 and at 1 (%b%b)", line, seen_low[line],
+                       seen_high[line]));
+    end_case("case 2");
+
+    // Case 3: pd with the clock stopped
+    start_case("case 3, pd asserted as the clock stops");
     code = 8'hff;
     repeat (3) @(negedge clk);
     check_state("awake before pd", 1'b0, 19'h7ffff);
@@ -157,21 +217,40 @@ module front_end_tb;
     #200 check_state("pd released, clock still stopped", 1'b1, '0);
     clock_on = 1'b1;
     expect_wake_up("clock restart after pd");
-    end_case("case 2");
+    end_case("case 3");
 
-    // Case 3: short pd pulse
-    start_case("case 3, 10 ns pd pulse between rising edges");
+    // Case 4: short pd pulses
+    start_case("case 4, 10 ns pd pulses between and across rising edges");
     repeat (4) @(negedge clk);
     @(posedge clk);
     #3 pd = 1'b1;
     #1 check_state("1 ns into the pd pulse", 1'b1, '0);
     #9 pd = 1'b0;
     #1 check_state("1 ns after the pd pulse", 1'b1, '0);
-    expect_wake_up("pd pulse");
-    end_case("case 3");
+    expect_wake_up("pd pulse between edges");
+    repeat (4) @(negedge clk);
+    #5 pd = 1'b1;
+    #1 check_state("1 ns into a pd pulse across a rising edge", 1'b1, '0);
+    #9 pd = 1'b0;
+    #1 check_state("1 ns after the pd pulse across a rising edge", 1'b1, '0);
+    expect_wake_up("pd pulse across an edge");
+    end_case("case 4");
 
-    // Case 4: rst_n pulsed while pd is high
-    start_case("case 4, rst_n pulsed while pd is high");
+    // Case 5: pd pulse during the wake-up count
+    start_case("case 5, pd pulse while the count runs");
+    repeat (4) @(negedge clk);
+    pd = 1'b1;
+    #10 pd = 1'b0;
+    code = 8'hff;
+    repeat (WakeEdges + 20) @(posedge clk);
+    #3 pd = 1'b1;
+    #10 pd = 1'b0;
+    #1 check_state("1 ns after a pd pulse 20 edges into the count", 1'b1, '0);
+    expect_wake_up("count restarted by pd");
+    end_case("case 5");
+
+    // Case 6: rst_n pulsed while pd is high
+    start_case("case 6, rst_n pulsed while pd is high");
     repeat (4) @(negedge clk);
     pd = 1'b1;
     #1 check_state("pd asserted", 1'b1, '0);
@@ -188,12 +267,43 @@ module front_end_tb;
     pd = 1'b0;
     expect_wake_up("pd release after the rst_n pulse");
     repeat (3) @(negedge clk);
-    end_case("case 4");
+    end_case("case 6");
 
-    // Case 5: no unknown output since the reset release
-    start_case("case 5, no x or z on any output after the reset release");
+    // Case 7: short rst_n pulse while awake
+    start_case("case 7, 10 ns rst_n pulse while awake");
+    repeat (4) @(negedge clk);
+    #3 rst_n = 1'b0;
+    #1 check_state("1 ns into the rst_n pulse", 1'b1, '0);
+    #9 rst_n = 1'b1;
+    expect_wake_up("rst_n pulse");
+    end_case("case 7");
+
+    // Case 8: pd pulses of seeded width and phase
+    start_case("case 8, pd pulses of random width and phase with random codes");
+    for (int count = 0; count < RandomPulses; count++) begin
+      offset = 1 + {$random(seed)} % 19;
+      width  = 1 + {$random(seed)} % 30;
+      early  = {$random(seed)} % FirstLive;
+      repeat (4) drive($random(seed));
+      @(posedge clk);
+      #(offset) pd = 1'b1;
+      #1 check_state($sformatf("pulse %0d, %0d ns after an edge", count, offset), 1'b1, '0);
+      #(width - 1) pd = 1'b0;
+      code = $random(seed);
+      repeat (early) drive($random(seed));
+
+      // Restart the count part of the way through
+      @(posedge clk);
+      #3 pd = 1'b1;
+      #10 pd = 1'b0;
+      expect_wake_up($sformatf("pulse %0d of %0d ns", count, width));
+    end
+    end_case("case 8");
+
+    // Case 9: no unknown output since the reset release
+    start_case("case 9, no x or z on any output after the reset release");
     record(unknown_events == 0, $sformatf("%0d unknown output events", unknown_events));
-    end_case("case 5");
+    end_case("case 9");
 
     watch_unknown = 1'b0;
     clock_on = 1'b0;

@@ -1,0 +1,211 @@
+"""Tests of the routed front end's timing, routing and leakage figures."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "synth"))
+
+import flow_figures  # noqa: E402
+from flow_figures import FigureError  # noqa: E402
+from scripts import run_script  # noqa: E402
+
+
+def case_text(cases, name):
+    return (cases / name).read_text()
+
+
+def edited(text, old, new):
+    assert old in text, f"{old!r} not in the case"
+    return text.replace(old, new, 1)
+
+
+# Timing report
+
+def test_timing_report_read(cases):
+    figures = flow_figures.read_timing(case_text(cases, "flow_timing.rpt"))
+    assert figures["setup_ns"] == pytest.approx(1.2345, abs=1e-6)
+    assert figures["hold_ns"] == pytest.approx(0.0567, abs=1e-6)
+    assert figures["leakage_w"] == pytest.approx(2.5e-7, rel=1e-6)
+
+
+def test_negative_slack_keeps_its_sign(cases):
+    text = edited(case_text(cases, "flow_timing.rpt"), "worst slack min 0.0567", "worst slack min -0.0567")
+    assert flow_figures.read_timing(text)["hold_ns"] == pytest.approx(-0.0567, abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("figures: end\n", ""),
+        ("worst slack max 1.2345\n", ""),
+        ("worst slack max 1.2345", "worst slack max INF"),
+        ("worst slack min 0.0567", "worst slack min 0.05x7"),
+        ("Total                5.600000e-05", "Total                5.600000e-05 9.9e-01"),
+        ("Group                    Internal", "Group                    Dynamic"),
+        ("Found 0 unannotated drivers.", "Found 3 unannotated drivers."),
+        ("Found 0 partially unannotated drivers.\n", ""),
+        ("figures: check_setup\n", "figures: check_setup\nWarning: There is 1 unconstrained endpoint.\n"),
+        ("figures: annotation\n", ""),
+    ],
+    ids=["truncated", "no setup line", "infinite slack", "garbled slack", "long total row",
+         "other power table", "unannotated drivers", "no partial count", "unconstrained endpoint",
+         "no annotation section"],
+)
+def test_timing_report_refused(cases, old, new):
+    with pytest.raises(FigureError):
+        flow_figures.read_timing(edited(case_text(cases, "flow_timing.rpt"), old, new))
+
+
+def test_timing_report_with_two_corners_refused(cases):
+    text = case_text(cases, "flow_timing.rpt")
+    with pytest.raises(FigureError):
+        flow_figures.read_timing(text + text)
+
+
+def test_worst_picks_in_both_orders():
+    assert flow_figures.worst_slack([2.0, 0.5]) == 0.5
+    assert flow_figures.worst_slack([0.5, 2.0]) == 0.5
+    assert flow_figures.worst_slack([-0.1, 0.3]) == -0.1
+    assert flow_figures.worst_slack([0.3, -0.1]) == -0.1
+    assert flow_figures.worst_leakage([1.5e-7, 0.7e-7]) == 1.5e-7
+    assert flow_figures.worst_leakage([0.7e-7, 1.5e-7]) == 1.5e-7
+
+
+# Router log and report
+
+def test_route_log_gives_the_last_count(cases):
+    assert flow_figures.read_route_log(case_text(cases, "flow_route.log")) == 2
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("[INFO DRT-0198] Complete detail routing.\n", ""),
+        ("Number of violations = 2.", "Number of violations = two."),
+    ],
+    ids=["unfinished", "garbled last count"],
+)
+def test_route_log_refused(cases, old, new):
+    text = edited(case_text(cases, "flow_route.log"), old, new)
+    with pytest.raises(FigureError):
+        flow_figures.read_route_log(text)
+
+
+def test_route_report_counted(cases):
+    assert flow_figures.count_route_report(case_text(cases, "flow_route_drc.rpt")) == 2
+    assert flow_figures.count_route_report("") == 0
+
+
+def test_truncated_route_report_refused(cases):
+    text = case_text(cases, "flow_route_drc.rpt")
+    with pytest.raises(FigureError):
+        flow_figures.count_route_report(text[: text.rindex("\tbbox")])
+
+
+# Netlist agreement
+
+NETLIST = """* front_end
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends sg13g2_inv_1
+.subckt front_end vddd vssd clk a y
+x_1_ n1 a vddd vssd sg13g2_inv_1
+x_2_ y n1 vddd vssd sg13g2_inv_1
+.ends front_end
+"""
+
+
+def test_equal_netlists_agree():
+    reordered = NETLIST.replace("x_1_ n1 a vddd vssd sg13g2_inv_1\nx_2_ y n1 vddd vssd sg13g2_inv_1",
+                                "X_2_ y n1 vddd vssd sg13g2_inv_1\nx_1_ n1 a vddd vssd sg13g2_inv_1")
+    flow_figures.compare_netlists(flow_figures.subcircuit_instances(reordered),
+                                  flow_figures.subcircuit_instances(NETLIST))
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("x_2_ y n1 vddd vssd sg13g2_inv_1", "x_2_ y n1 vddd vssd sg13g2_inv_2"),
+        ("x_2_ y n1 vddd", "x_2_ y a vddd"),
+        ("x_2_ y n1 vddd vssd sg13g2_inv_1\n", ""),
+        ("x_2_ y n1 vddd vssd sg13g2_inv_1\n", "x_2_ y n1 vddd vssd sg13g2_inv_1\nx_3_ y n1 vddd vssd sg13g2_inv_1\n"),
+    ],
+    ids=["other cell", "other net", "missing cell", "extra cell"],
+)
+def test_different_netlists_refused(old, new):
+    with pytest.raises(FigureError):
+        flow_figures.compare_netlists(flow_figures.subcircuit_instances(edited(NETLIST, old, new)),
+                                      flow_figures.subcircuit_instances(NETLIST))
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        NETLIST.replace(".subckt front_end", ".subckt other_block"),
+        NETLIST.replace(".ends front_end\n", ""),
+        NETLIST + NETLIST[NETLIST.index(".subckt front_end"):],
+    ],
+    ids=["no front_end", "unclosed", "defined twice"],
+)
+def test_unreadable_netlist_refused(text):
+    with pytest.raises(FigureError):
+        flow_figures.subcircuit_instances(text)
+
+
+# Whole bench on the built flow
+
+def routed_build():
+    if not (ROOT / flow_figures.RESULTS / "6_final.odb").is_file():
+        pytest.fail("the flow's results are missing, run make build first")
+    return ROOT / "build" / "front_end.spice"
+
+
+def test_bench_on_the_build(tmp_path):
+    netlist = routed_build()
+    result = run_script("synth/flow_figures.py", tmp_path, "--netlist", netlist)
+    assert result.returncode == 0
+    figures = result.figures
+    for name in ("setup_slack_ns", "hold_slack_ns", "route_violations", "leakage_uw"):
+        assert name in figures
+    assert figures["setup_slack_ns"] == min(figures["setup_slack_slow_ns"], figures["setup_slack_fast_ns"])
+    assert figures["hold_slack_ns"] == min(figures["hold_slack_slow_ns"], figures["hold_slack_fast_ns"])
+    assert figures["leakage_uw"] == max(figures["leakage_slow_uw"], figures["leakage_fast_uw"])
+    assert (tmp_path / "timing_slow.rpt").is_file() and (tmp_path / "timing_fast.rpt").is_file()
+
+
+def test_bench_refuses_another_netlist(tmp_path):
+    text = routed_build().read_text()
+    lines = text.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.endswith(" sg13g2_inv_1"))
+    lines[index] = lines[index][: -len("sg13g2_inv_1")] + "sg13g2_inv_2"
+    other = tmp_path / "cells.spice"
+    other.write_text("\n".join(lines) + "\n")
+    result = run_script("synth/flow_figures.py", tmp_path, "--netlist", other)
+    assert result.returncode != 0
+    assert "not the routed one" in result.stderr
+    assert not result.figures
+
+
+def test_bench_without_netlist_fails(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_NETLIST"}
+    result = subprocess.run([sys.executable, str(ROOT / "synth/flow_figures.py")], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "SIGNOFF_NETLIST" in result.stderr
+
+
+def test_bench_without_flow_results_fails(tmp_path, monkeypatch):
+    netlist = routed_build()
+    monkeypatch.setattr(flow_figures, "RESULTS", tmp_path / "results")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["flow_figures.py", "--netlist", str(netlist)])
+    cwd = os.getcwd()
+    try:
+        with pytest.raises(FigureError, match="6_final.v"):
+            flow_figures.main()
+    finally:
+        os.chdir(cwd)
