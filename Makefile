@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build netlists sim test pytest signoff crossings clean
+.PHONY: build netlists sim test pytest signoff crossings plots clean
 
 build: build/front_end.spice build/gds/unit_array.gds
 
@@ -46,6 +46,7 @@ test: pytest signoff
 # Shortest benches at the crossings of the ranges, outside CI
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_hot_low,ss_passives_bcs,ff_passives_wcs
 CROSSING_JOBS ?= 2
+PLOT_LABEL ?= signoff run of $(shell git rev-parse --short HEAD)
 
 crossings: build
 	mkdir -p build/crossings
@@ -53,6 +54,10 @@ crossings: build
 	  --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings/shortest | tee build/crossings/shortest.log
 	$(SIGNOFF) sim crossings/dash_steer.toml held_outputs \
 	  --corner slow,ss_hot_low -j $(CROSSING_JOBS) --out build/crossings/held | tee build/crossings/held.log
+
+# Datasheet curves from the run folders of the last make test, outside CI
+plots:
+	$(PYTHON) doc/plots.py build/signoff/dash_steer/spec --label "$(PLOT_LABEL)"
 
 clean:
 	rm -rf build spec

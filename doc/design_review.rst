@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14, and a read of the plan for the drawn array added cases 15 to 18. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
+The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14, a read of the plan for the drawn array added cases 15 to 18, and a read of the plan for the model, the logic and the glitch bench added cases 19 to 22. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reads that had only the requirements
      - 4 MOhm per segment exceeds the 0.1 LSB output-resistance budget at the corner loads.
      - minor
      - Cascodes of 1 um length at unit density, at least 4.6 MOhm per segment.
-     - ``linearity`` at every corner; the model's output-resistance parameter is *open* (pending ``model``)
+     - ``linearity`` at every corner, and the ``model`` bench, which steps the load supply by 0.1 V and prints each group's output conductance (about 10 nS a segment, 100 MOhm, at typical)
    * - 10
      - Run time of the longest benches and of fault reruns was not counted.
      - minor
@@ -102,3 +102,23 @@ The plan was reviewed before design work by reads that had only the requirements
      - minor
      - The table holds the rise at 27 C and the gradient bench scales it to its corner's temperature with the temperature coefficient of aluminium.
      - project row ``source_rise_mean`` at the fast corner
+   * - 19
+     - The kit draws mismatch in the order in which the netlist expands, so an operating-point deck of the array alone draws another array than the sweep on the same seed. Two independent arrays differ by a median of 0.29 LSB in per-code INL, so the model would miss its 0.15 LSB agreement in most samples.
+     - serious
+     - The ``model`` bench takes the unit currents (a 0 V source in every unit's source lead), the output conductances and the code staircase from one ngspice run of the core, and prints the largest difference between the group currents of its operating point and those of the staircase.
+     - locked row ``model_agreement`` and the printed ``model.group_difference_lsb``
+   * - 20
+     - A planted fault in ``analog/unit_array.spice`` moves nothing once the array is simulated from its layout, and a fault on the seeded model runs reruns a code sweep.
+     - moderate
+     - The model-moving fault narrows one segment's cascode in the schematic cascode row to the ``b0`` width and is caught by the yield row, which the model prints from the unseeded operating points alone.
+     - project row ``model_yield`` and the planted fault ``segment_cascode_narrow``
+   * - 21
+     - An exact 1 MHz record at 50 MS/s repeats 50 codes, so an ideal 8-bit quantiser gives 55 to 60 dBc on it and half of the mismatched arrays fall below 55 dBc.
+     - moderate
+     - The tone record is 83 cycles in 4,096 samples (1.013 MHz), where the ideal quantiser gives 67.4 dBc, and the reported SFDR is the level that 99 % of the model's population reaches.
+     - stretch row ``sfdr`` and the ideal-quantiser case in ``tests/test_model.py``
+   * - 22
+     - At each full-scale change the outputs kick about 0.1 V above the supply and the differential current dips by 0.25 mA for about half a nanosecond at slow, since both switch gates stay above 1.5 V for 0.9 ns at the raised crossing. A driver-only transient put the entering segment's crossing 33 to 50 ps ahead of the leaving bits, about 5.5 pV s at the major carry from the overlap alone, against the stretch limit of 5 pV s.
+     - minor
+     - No circuit change. With the logic acting and the array extracted, the segment's gates cross after the bits' (7 to 25 ps at 127 to 128, 31 to 52 ps at 128 to 127, where the segment leaves through the driver's slower falling path), and the impulse is 4.0, 4.6 and 4.0 pV s at typical, slow and fast. The common-mode kick cancels in the differential output. Doubling the segment drivers' output stage made the impulse four times larger, so it was not taken.
+     - stretch row ``glitch`` and project row ``common_node``

@@ -1,0 +1,50 @@
+* glitch: major-carry code changes of the whole macro at 50 MS/s
+.include ../analog/dash_steer_core.spice
+.include ../analog/dash_steer.spice
+.include supplies.inc
+.include next_stage.inc
+
+* Reset ends before the first rise of clk, so the wake-up count releases the lines
+* near 690 ns. Code 127 is held until the fall of clk at carry, then code 128 and
+* code 127 again for hold each. A change reaches the lines on the second rise of
+* clk after it is applied, at carry + 30 ns.
+.param carry=700n hold=20n
+
+* reference
+iref vdda_ref iref 50u
+
+* clock, reset and power-down, each through 1 kOhm
+vclk clk_drive 0 pulse(0 {vddd} 9.95n 100p 100p 9.9n 20n)
+rclk clk_drive clk 1k
+vrst rst_drive 0 pwl(0 0 5n 0 5.1n {vddd})
+rrst rst_drive rst_n 1k
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
+* code 127, 128 and 127 again, through 1 kOhm
+vlow low_drive 0 pwl(0 {vddd} {carry} {vddd} {carry + 100p} 0 {carry + hold} 0 {carry + hold + 100p} {vddd})
+vhigh high_drive 0 pwl(0 0 {carry} 0 {carry + 100p} {vddd} {carry + hold} {vddd} {carry + hold + 100p} 0)
+rcode0 low_drive code0 1k
+rcode1 low_drive code1 1k
+rcode2 low_drive code2 1k
+rcode3 low_drive code3 1k
+rcode4 low_drive code4 1k
+rcode5 low_drive code5 1k
+rcode6 low_drive code6 1k
+rcode7 high_drive code7 1k
+
+* macro
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 vdda vssa vddd vssa dash_steer
+
+* Trapezoidal steps at reltol=5e-5 cost about what gear costs at 1e-4, and the
+* impulse agrees with gear at 3e-5 within 0.06 pV s at every corner, where gear at
+* 1e-4 was up to 0.13 pV s away.
+.options method=trap reltol=5e-5 klu
+.control
+save v(ioutp) v(ioutn) v(xdut.seg7)
+tran 1n 771n 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata glitch.txt v(ioutp) v(ioutn) v(xdut.seg7)
+.endc
+.end
