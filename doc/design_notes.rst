@@ -97,3 +97,21 @@ In the first cut, the ``.dc`` code sweeps of the linearity and gradient benches 
 Cause: the level-shifter latches flip at most code steps, and at each flip Newton fails from the previous code's solution and ngspice falls back to gmin stepping. One sweep at typical took 52,907 Newton iterations with 150 gmin-stepping events even with ``itl2=10``. Sweeping the lower nibble in Gray order halved the iterations at typical but still needed about 80 gmin-stepping events and was slower at the slow corner.
 
 Fix: the codes are stepped in a transient staircase, so every latch flips through its own dynamics. Each code is held for 200 ns and read at the end of its step, because every step kicks ``vcas`` by about 0.1 mV and the bias takes about 150 ns to recover (a 40 ns hold left errors of up to 44 nA). Since only the static end of each step counts, the staircase runs with ``trtol=200`` and a largest step of 40 ns. On the same seeds the staircase agreed with the ``.dc`` sweep within 0.0004 LSB in INL and DNL at every corner, and took 94 to 115 s on the extracted array against 218 to 286 s. The row-order and source-drop figures come from one operating point each, and the transient benches take ``trtol=50``. These times were measured with ``signoff sim`` outside CI on a machine shared with other runs, so they vary by about 30 %. The CI figures are in the README.
+
+The routed front end could not be written to SPICE
+---------------------------------------------------
+
+The first run of the stock flow ended with a final netlist that ``synth/gate_to_spice.py`` refused, because some instances had an unconnected output.
+
+Cause: the flow's clock-tree step adds dummy-load inverters to balance the tree, and their outputs drive nothing.
+
+Fix: the clock-tree step runs with ``-dont_use_dummy_load`` (``CTS_ARGS`` in ``synth/flow/config.mk``), so the converter keeps refusing open pins. The routed netlist has 134 cells against 82 after synthesis: 31 port buffers, 9 clock buffers, 8 hold-fix delay cells on the code inputs and a few repair buffers. The wake-up time on it stayed at 0.693 us at typical (``signoff sim``, extracted array).
+
+The glitch impulse moved with the solver tolerance
+--------------------------------------------------
+
+The impulse is a few pV s on an 8 mV step, and the first glitch runs at ``reltol=1e-4`` read up to 0.19 pV s away from runs at ``reltol=1e-5``. A looser truncation tolerance (``trtol=50``), as the static benches use, moved it by about 0.6 pV s.
+
+Cause: the area is the small difference between the output and an ideal step, so a level error of a few microvolts over the 30 ns window already counts.
+
+Fix: the glitch deck runs the trapezoidal method at ``reltol=5e-5`` with a largest step of 2 ns and the default truncation tolerance. It agreed with gear at ``reltol=3e-5`` (itself within 0.04 pV s of ``1e-5``) within 0.06 pV s at every corner, and the three runs took 15.1 core-minutes in ``signoff sim`` outside CI.

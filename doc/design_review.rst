@@ -36,7 +36,7 @@ The plan was reviewed before design work by reads that had only the requirements
      - ``pd`` reached the park switches only through a clocked synchroniser, so a stopped clock, a short pulse or a reset during power-down left the bias running.
      - serious
      - An asleep flag in flip-flops that clear asynchronously on ``pd`` or reset drives the park switches and forces every line to the dump side. Release clocks a one through two stages, then the 32-cycle count.
-     - ``tests/test_logic.py`` (clock stopped at the ``pd`` rise, a 10 ns pulse, ``rst_n`` pulsed during ``pd``), ``powerdown`` and ``wakeup`` rows
+     - ``logic_bench`` and ``logic_reset`` rows, whose Icarus benches on the RTL and the routed netlist stop the clock at the ``pd`` rise, send 10 ns pulses and pulse ``rst_n`` during ``pd``; ``powerdown`` and ``wakeup`` rows
    * - 6
      - With the reference off from time zero the power-down bench reads the same leakage whether the bias parks or not.
      - serious

@@ -102,10 +102,11 @@ def read_columns(path, names):
 def spectrum(spec, out, label):
     table = read_columns(run_folder(spec, "model", "typical") / "spectrum.csv", ["frequency_hz", "level_dbc"])
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot(table["frequency_hz"] / 1e6, np.maximum(table["level_dbc"], -140), lw=0.7)
-    axis.set_xlabel("frequency (MHz)")
+    # leave out the DC bin, which holds the mid-scale current
+    axis.plot(table["frequency_hz"][1:] / 1e6, np.maximum(table["level_dbc"][1:], -140), lw=0.7)
+    axis.set_xlabel("frequency (MHz), 1.013 MHz tone at 50 MS/s")
     axis.set_ylabel("level (dBc)")
-    axis.set_title("Model output spectrum, 1.013 MHz at 50 MS/s, array at the 99 % SFDR level")
+    axis.set_title("Model output spectrum of the array at the 99 % SFDR level")
     axis.set_ylim(-140, 5)
     axis.grid(alpha=0.3)
     save(figure, out / "spectrum.png", f"{label}, model bench at typical")

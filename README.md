@@ -47,7 +47,7 @@ code[7:0], clk, rst_n, pd (1.2 V)
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside the last CI run (`.ci/run` on a clean clone with an empty HOME) before these results were written down. An earlier clean-clone run of the same benches gave the same figures. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The bias, cascode row, switch pairs and drivers are schematic netlists, and the logic acts as its synthesised gate netlist at transistor level. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs).
+Every figure below comes from the `signoff run` of each configuration inside the last CI run (`.ci/run` on a clean clone of commit d614ac9 with an empty HOME), which ended SIGNOFF PASS for both configurations. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The bias, cascode row, switch pairs and drivers are schematic netlists, and the logic acts as the routed gate netlist of the stock flow at transistor level. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -61,11 +61,21 @@ Every figure below comes from the `signoff run` of each configuration inside the
 | `wakeup` | at most 1 us | 0.693 | 0.693 | 0.693 |
 | `powerdown_current` | at most 2 uA | 0.0103 | 0.0058 | 0.0239 |
 | `power` | at most 2 mW | 0.662 | | |
-| `function_typical`, `function` | at most 1 LSB | 0.225 | 0.269 | 0.186 |
+| `function_typical`, `function` | at most 1 LSB | 0.226 | 0.273 | 0.187 |
+| `model_agreement`, worst of 3 samples | at most 0.15 LSB | 0.0020 | | |
+| `sfdr` (stretch, model) | at least 55 dBc | 59.3 | 58.5 | 60.3 |
+| `glitch` (stretch) | at most 5 pV s | 3.99 | 4.63 | 4.00 |
+| `logic_bench`, `logic_reset` (Icarus) | 0 | 0, 0 | | |
+| `logic_setup_slack`, `logic_hold_slack` (flow, worst of its slow and fast corners) | at least 0 ns | 2.00, 0.116 | | |
+| `logic_route` | 0 | 0 | | |
+| `logic_leakage` (reported, flow's slow corner) | none | 0.149 uW | | |
+| `model_yield` (the project's own row, model) | at least 99.9 % | 100 | 100 | 100 |
 | `common_node` (the project's own row) | at least 0.95 V | 1.94 | 1.61 | 2.26 |
 | `source_rise_mean` (the project's own row) | at most 0.75 mV | 0.069 | 0.051 | 0.090 |
 | `inl_source_drop` (the project's own row) | at most 0.1 LSB | 0.0024 | 0.0037 | 0.0019 |
 | `powerdown_current_low_supply` (the project's own row, fast corner at 3.0 V and 1.08 V) | at most 2 uA | | | 0.0215 |
+
+The three planted faults of this configuration were caught in the same run: the park-switch fault by `powerdown_current` (4.62 to 4.98 uA), the narrow segment cascode by `model_yield` (0 % at every corner, and a DNL of 7.5 LSB where segment `t7` enters in an earlier `signoff sim` of the patched copy at typical), and the short wake-up count by `logic_bench` (1625 failures).
 
 The drawn array alone, from `signoff run signoff/unit_array.toml` in the same CI run, ends SIGNOFF PASS:
 
@@ -79,31 +89,34 @@ The drawn array alone, from `signoff run signoff/unit_array.toml` in the same CI
 | `wide_metal_spacing` (the project's own row) | 0 | 0, closest wide-line space 0.18 um above its rule |
 | planted fault `exchanged_drain_lines` | caught | caught by `layout_table_differences` |
 
-The shortest benches were also run outside CI at the crossings of the ranges (`make crossings`, the low supplies with both temperature ends, passives against the transistor corner, and both outputs held at 1.75 V). Every row held there, and the figures are in the design notes. The model agreement, logic, flow, SFDR and glitch rows are not built yet and stand in `signoff/pending` with every other open part. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner.
+The shortest benches were also run outside CI at the crossings of the ranges (`make crossings`, the low supplies with both temperature ends, passives against the transistor corner, and both outputs held at 1.75 V). Every row held there, and the figures are in the design notes. Those runs predate the model, glitch and logic benches and the routed front end, and were not repeated with them. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner.
 
 ### Run times
 
-The CI run above took 972 s (16 minutes) on 8 cores, from installing packages to the last line of `signoff run`, against an aim of 30 minutes. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
+The CI run above took 1484 s (25 minutes) on 8 cores, from installing packages to the last line of `signoff run`, against an aim of 30 minutes. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
 
 | Configuration | Wall time | Summed run time |
 |---|---|---|
-| `signoff/dash_steer.toml`, rows and the park-switch fault | 933 s | 94.1 core-minutes |
-| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 22 s | 1.2 core-minutes |
-| both | | 95.3 core-minutes, against a budget of 140 |
+| `signoff/dash_steer.toml`, rows and three faults | 1395 s | 133.3 core-minutes |
+| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 23 s | 1.2 core-minutes |
+| both | | 134.5 core-minutes, against a budget of 180 |
 
-The simulation runs in `build/signoff/dash_steer/spec` split as follows, taken from the time stamps of each run folder. The gradient command runs its ngspice decks two at a time, so its core time is up to twice its wall time.
+The simulation runs in `build/signoff/dash_steer/spec` split as follows, taken from the time stamps of the files in each run folder, with eight runs sharing the 8 cores. The gradient command runs its ngspice decks two at a time, so its core time is up to twice its wall time.
 
 | Bench | Runs | Sum of run wall times | Longest run |
 |---|---|---|---|
-| `linearity` | 24 | 37.7 min | 109 s (slow, sample 5) |
-| `function` | 3 | 15.8 min | 323 s (fast) |
-| `wakeup` | 3 | 12.6 min | 261 s (fast) |
-| `powerdown` | 4, one of them for `powerdown_current_low_supply` | 10.0 min | 175 s (slow) |
-| `gradient` | 3 | 7.1 min | 148 s (fast) |
-| `power` | 1 | 3.9 min | 232 s |
-| `switching`, `fullscale` | 6 | 0.7 min | 11 s |
+| `linearity` | 24 | 35.0 min | 96 s (slow, sample 5) |
+| `function` | 3 | 23.6 min | 479 s (typical) |
+| `wakeup` | 3 | 17.1 min | 352 s (slow) |
+| `glitch` | 3 | 14.3 min | 297 s (slow) |
+| `powerdown` | 4, one of them for `powerdown_current_low_supply` | 14.0 min | 246 s (slow) |
+| `gradient` | 3 | 7.0 min | 145 s (slow) |
+| `power` | 1 | 6.2 min | 371 s |
+| `model` | 6, three of them seeded with the code staircase | 4.7 min | 90 s (typical, sample 3) |
+| `switching`, `fullscale` | 6 | 0.8 min | 12 s |
+| `logic`, `flow` | 4 | under 0.1 min | 1 s |
 
-The planted park-switch fault reruns the power-down bench at every corner and took 130 s of wall time.
+The transient benches with the logic took about half as long again as in the previous CI run, on the synthesised netlist of 82 cells. The routed netlist has 134 cells (port buffers, clock buffers and hold-fix delay cells), and the runs shared the machine with more benches. The three fault reruns took 410 s of wall time. `make build` runs the stock flow once, in about a minute on 2 threads.
 
 ## Placement and layout
 

@@ -1,0 +1,132 @@
+# dash-steer datasheet
+
+dash-steer is an 8-bit current-steering DAC hard macro for IHP SG13G2. It sets the modulation current of a VCSEL driver: you give it an 8-bit code on a 50 MHz clock, and it sinks the code times 10 uA from `ioutp` and the rest of a constant 2.56 mA from `ioutn`. It is untrimmed. Its linearity comes from a 16 x 16 array of sg13_hv unit sinks placed in two-dimensional common-centroid order, and a power-down input parks the bias without a clock. After power-down the output is back within 0.5 LSB in under 1 us.
+
+| Item | Value |
+|---|---|
+| Resolution | 8 bits, 255 steps of 10 uA |
+| Full scale | 2.55 mA into `ioutp` |
+| Architecture | 15 thermometer segments of 16 units and a 4-bit binary section, cascoded NMOS sinks, sg13_hv switch pairs with 3.3 V drivers |
+| Sample rate | 50 MS/s |
+| Analog supply | 3.0 to 3.6 V |
+| Logic supply | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| Unit array | 87.3 um by 132.4 um, drawn and extracted |
+
+## Pins
+
+| Pin | Direction | Domain | Range and function |
+|---|---|---|---|
+| `code[7:0]` | input | `vddd` | sample code, registered on the rising edge of `clk`; it may change up to 4 ns after an edge |
+| `clk` | input | `vddd` | 50 MHz sample clock; it must run while the macro wakes |
+| `rst_n` | input | `vddd` | asynchronous reset, active low; parks the bias and steers every unit to `ioutn` |
+| `pd` | input | `vddd` | power-down, active high; acts at once without a clock, and a pulse of 10 ns is enough |
+| `iref` | input | `vdda` | 50 uA reference sunk by the macro; no current flows in power-down |
+| `ioutp` | output | `vdda` | steered current, 0 to 2.55 mA; pin voltage 1.75 V to `vdda` |
+| `ioutn` | output | `vdda` | complementary current, 2.56 mA less the `ioutp` current; pin voltage 1.75 V to `vdda` |
+| `vdda`, `vssa` | supply | | analog supply 3.0 to 3.6 V and its ground |
+| `vddd`, `vssd` | supply | | logic supply 1.08 to 1.32 V and its ground, joined to `vssa` outside the macro |
+
+## Operating conditions
+
+| Condition | Minimum | Typical | Maximum |
+|---|---|---|---|
+| `vdda` | 3.0 V | 3.3 V | 3.6 V |
+| `vddd` | 1.08 V | 1.2 V | 1.32 V |
+| Temperature | -40 C | 27 C | 105 C |
+| `iref` | | 50 uA | |
+| Load on each output | | 400 ohm to `vdda` with 0.5 pF | |
+| Clock | | 50 MHz | |
+
+Every figure below was measured with each output loaded by 400 ohm of `rppd` to the analog supply and 0.5 pF of `cap_cmim`, which stands for the driver stage that follows, and with the logic inputs driven through 1 kOhm.
+
+## Operation
+
+A code sampled on a rising edge of `clk` reaches the steering lines on the next rising edge, since the decoder output is registered as well. The flow holds the lines to within 3 ns of the clock edge at both of its corners, with 2.0 ns to spare, so the output has the rest of the period to settle.
+
+When `pd` rises or `rst_n` falls, an asleep flag is set without a clock. It parks every gate and cascode node of the bias at `vssa`, opens the `iref` path and steers every unit to `ioutn`. You may stop the clock and remove the reference at the same instant. When `pd` falls, the flag is cleared through two clocked stages, and a count of 32 clock edges then holds every unit on the dump side while the bias settles. The output is within 0.5 LSB of its full-scale level 0.69 us after `pd` falls at every corner. This time is set by the count, because the bias settles before the lines are released.
+
+## Characteristics
+
+The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit d614ac9, which ended SIGNOFF PASS. The source column tells you what each figure was computed from:
+
+- *extracted*: ngspice at transistor level, with the unit array extracted from its layout with its capacitance, the bias, cascode row, switch pairs and drivers as schematics with estimated wire loads, and the logic (where it acts) as the routed gate netlist on the kit's cells;
+- *model*: the static-error model, fitted to an operating point of the same extracted netlist at the same corner;
+- *flow*: the kit's stock OpenROAD flow and OpenSTA on the routed front end;
+- *Icarus*: the front end's testbenches in Icarus Verilog.
+
+The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives at their worst case) and fast (ff, 3.6 V, 1.32 V, 105 C, passives at their best case). Linearity is the worst of 8 fixed-seed mismatch samples at each corner.
+
+| Parameter | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|
+| DNL, worst of 8 samples | at most 0.5 LSB | 0.237 | 0.257 | 0.210 | extracted |
+| Endpoint INL, untrimmed, worst of 8 samples | at most 1.0 LSB | 0.314 | 0.343 | 0.278 | extracted |
+| INL under a 2 mV threshold gradient along x | at most 0.25 LSB | 0.0070 | 0.0091 | 0.0053 | extracted |
+| INL under a 2 mV threshold gradient along y | at most 0.25 LSB | 0.0039 | 0.0048 | 0.0032 | extracted |
+| INL along x with a row-order placement, for comparison | none | 0.027 | 0.030 | 0.024 | extracted |
+| INL along y with a row-order placement, for comparison | none | 0.436 | 0.476 | 0.386 | extracted |
+| Full-scale current | 2.4735 to 2.6265 mA | 2.5532 | 2.5518 | 2.5567 | extracted |
+| Wake-up from `pd` release to within 0.5 LSB | at most 1 us | 0.693 | 0.693 | 0.693 | extracted |
+| Power-down current from `vdda`, reference off | at most 2 uA | 0.010 | 0.006 | 0.024 | extracted |
+| Power-down current, fast at 105 C with `vdda` 3.0 V and `vddd` 1.08 V | at most 2 uA | | | 0.022 | extracted |
+| Power at codes 0 and 255 alternating at 50 MS/s, less the steered current and the logic | at most 2 mW | 0.662 | | | extracted |
+| Worst settled error over a code sequence at 50 MS/s | at most 1 LSB | 0.226 | 0.273 | 0.187 | extracted |
+| Lowest switch common node through code changes | at least 0.95 V | 1.94 | 1.61 | 2.26 | extracted |
+| Mean source rise of the units over the drawn `vssa` metal | at most 0.75 mV | 0.069 | 0.051 | 0.090 | extracted, with the project's own resistance solve |
+| INL from the source rises alone | at most 0.1 LSB | 0.0024 | 0.0037 | 0.0019 | extracted |
+| Major-carry glitch impulse, 127 to 128 and back | at most 5 pV s | 3.99 | 4.63 | 4.00 | extracted |
+| SFDR of a 1.013 MHz tone at 50 MS/s, level that 99 % of arrays reach | at least 55 dBc | 59.3 | 58.5 | 60.3 | model |
+| Share of 10,000 arrays that meet the DNL and INL limits | at least 99.9 % | 100 | 100 | 100 | model |
+| Largest per-code INL difference, model against transistors, 3 samples | at most 0.15 LSB | 0.002 | | | model and extracted |
+| Setup slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 2.00 | | | flow |
+| Hold slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 0.116 | | | flow |
+| Detailed-route violations of the front end | 0 | 0 | | | flow |
+| Logic leakage, slow corner of the flow | reported | 0.149 uW | | | flow |
+| Failed checks of the front end's testbench, RTL and routed netlist | 0 | 0 | | | Icarus |
+| Outputs unknown after reset or power-down | 0 | 0 | | | Icarus |
+
+The flow's timing corners are its own: slow at 1.08 V and 125 C, fast at 1.32 V and -40 C. The logic leakage at its fast corner is 0.068 uW. The glitch impulse is larger from 128 to 127, where the entering bits switch before the leaving segment. The glitch and SFDR rows are stretch goals of the specification and gate nothing.
+
+The model takes these parameters from its operating points:
+
+| Model parameter | Typical | Slow | Fast |
+|---|---|---|---|
+| Unit gm/I, mean of 256 units | 6.5 /V | 7.1 /V | 5.7 /V |
+| sigma(I)/I of one unit, from the kit's mismatch constants | 1.46 % | 1.59 % | 1.29 % |
+| Output conductance of one segment | 9.8 nS | 14.1 nS | 7.4 nS |
+| Load seen at full scale | 399.9 ohm | 435.2 ohm | 365.7 ohm |
+| Median SFDR of the population | 67.3 dBc | 67.2 dBc | 67.4 dBc |
+
+In the three seeded runs at typical the measured spread of the 256 unit currents was 1.43, 1.51 and 1.48 %, against 1.46 % from the kit's constants, and the group currents of the operating point agreed with those of the code staircase within 0.0006 LSB, which shows that both saw one mismatch draw.
+
+## Curves
+
+Each plot is drawn by `doc/plots.py` from the run folders of the same CI run (`make plots` after `make test`).
+
+![INL and DNL against code](inl_dnl.png)
+
+The worst of the 24 mismatch samples, slow sample 1, from the transient code staircase of the linearity bench with the extracted array.
+
+![Wake-up](wakeup.png)
+
+The `ioutp` current at code 255 as `pd` falls at 0.1 us, with the logic acting. The brief spike at release is the switching transient of the outputs.
+
+![Power-down entry](powerdown.png)
+
+The current from the analog supply, the load supply included, as the macro leaves reset, wakes, and enters power-down at 0.9 us with the reference removed and the clock stopped. The power-down row averages the last 0.4 us.
+
+![Model output spectrum](spectrum.png)
+
+The spectrum of the array at the 99 % SFDR level of the model's population at typical. Only static errors are in the model, so the spectrum holds no settling or glitch energy.
+
+![Model population](yield.png)
+
+Worst |INL| and |DNL| of each of the 10,000 model arrays at typical, with the limits dashed.
+
+![Unit array layout](unit_array.png)
+
+The unit array as drawn by `layout/unit_array.py`, with the p+ guard ring, the dummy ring and the `vssa` grid.
+
+## Limits of this data
+
+Only the unit array is drawn. The bias, cascode row, switch pairs and drivers are simulated as schematics with estimated wire loads, so the glitch, wake-up and power figures will move once they are drawn and extracted. Only capacitance is extracted, and the array's `vssa` resistance enters through the project's own mesh solve. The SFDR is a static figure from the model and leaves out settling and glitch energy. Noise is not characterised.
