@@ -93,7 +93,7 @@ The shortest benches were also run outside CI at the crossings of the ranges (`m
 
 ### Run times
 
-The CI run above took 1484 s (25 minutes) on 8 cores, from installing packages to the last line of `signoff run`, against an aim of 30 minutes. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
+The CI run above took 1484 s (25 minutes) on 8 cores, from installing packages to the last line of `signoff run`, against an aim of 30 minutes. A second clean-clone CI run, of commit 2368472, which adds the datasheet and changes no bench, gave the same figure for every row in 1366 s, with `signoff run` summed to 126.8 + 1.1 = 127.9 core-minutes. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
 
 | Configuration | Wall time | Summed run time |
 |---|---|---|
@@ -161,7 +161,7 @@ The segment metal is mirrored about both centre lines like the units, and the sc
 | `readback` | command | in `signoff/unit_array.toml`: KLayout extracts the built GDS, and each unit's gate centre and drain net are compared with the placement table |
 | `margins` | command | in `signoff/unit_array.toml`: LU.b tie distance and the wide-metal spaces of the built GDS (`layout/rule_margins.py`) |
 
-Every bench loads both outputs with 400 ohm of `rppd` to a separate load supply and 0.5 pF of `cap_cmim`, and feeds every logic input through 1 kOhm with 100 ps edges. The settling detector, the INL and DNL fit and the function figure are in the `dash_steer` package, with their tests in `tests/`.
+Every bench loads both outputs with 400 ohm of `rppd` to a separate load supply and 0.5 pF of `cap_cmim`, and feeds every logic input through 1 kOhm with 100 ps edges. The settling detector, the INL and DNL fit, the function figure, the static-error model and the glitch impulse are in the `dash_steer` package, with their tests in `tests/`.
 
 The read-back and margin scripts also compare the layout that they read with the extracted netlist of the run, and stop when the device counts differ.
 

@@ -109,7 +109,7 @@ The worst of the 24 mismatch samples, slow sample 1, from the transient code sta
 
 ![Wake-up](wakeup.png)
 
-The `ioutp` current at code 255 as `pd` falls at 0.1 us, with the logic acting. The brief spike at release is the switching transient of the outputs.
+The `ioutp` current at code 255 as `pd` falls at 0.1 us, with the logic acting. The short spike at release is the switching transient of the outputs.
 
 ![Power-down entry](powerdown.png)
 
