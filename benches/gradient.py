@@ -252,6 +252,18 @@ def definitions(path, subckt, depth=0):
     return found
 
 
+def check_inputs(header, netlist):
+    """Raise ValueError when a deck input is missing or the core brings its own array."""
+    for path in (header, netlist, CORE, STIMULUS):
+        if not path.is_file():
+            raise ValueError(f"{path} is missing")
+
+    # check that the rewritten array is the only one the decks will see
+    for path in (CORE, STIMULUS):
+        if definitions(path, "unit_array"):
+            raise ValueError(f"{path} brings its own unit_array, which would hide the rewritten one")
+
+
 def write_spiceinit(folder):
     """Write a start-up file with one thread and the kit's compiled models."""
     pdk_root = os.environ.get("PDK_ROOT")
@@ -362,13 +374,7 @@ def main():
     try:
         temp_c = float(os.environ["SIGNOFF_TEMP"])
 
-        # check that the rewritten array is the only one the decks will see
-        for path in (header, netlist, CORE, STIMULUS):
-            if not path.is_file():
-                raise ValueError(f"{path} is missing")
-        for path in (CORE, STIMULUS):
-            if definitions(path, "unit_array"):
-                raise ValueError(f"{path} brings its own unit_array, which would hide the rewritten one")
+        check_inputs(header, netlist)
 
         # read the placement tables and the source rises
         tables = {}

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 from dash_steer import model, waveform  # noqa: E402
 from dash_steer.groups import GROUPS, SEGMENTS  # noqa: E402
 from dash_steer.linearity import CODES, HOLD_S, check_log, endpoint_inl_dnl, read_staircase, worst  # noqa: E402
-from gradient import CORE, STIMULUS, definitions, rewrite_netlist, run_deck, write_spiceinit  # noqa: E402
+from gradient import CORE, STIMULUS, check_inputs, rewrite_netlist, run_deck, write_spiceinit  # noqa: E402
 from placement import GROUP_SIZES, TABLE  # noqa: E402
 
 ARRAY_PATH = "xcore.xarray"
@@ -265,13 +265,7 @@ def main():
         temp_c = float(os.environ["SIGNOFF_TEMP"])
         vdd = float(os.environ["SIGNOFF_VDD"])
 
-        # check that the rewritten array is the only one the deck will see
-        for path in (header, netlist, CORE, STIMULUS):
-            if not path.is_file():
-                raise ValueError(f"{path} is missing")
-        for path in (CORE, STIMULUS):
-            if definitions(path, "unit_array"):
-                raise ValueError(f"{path} brings its own unit_array, which would hide the rewritten one")
+        check_inputs(header, netlist)
 
         # put a 0 V source in every unit's source lead
         zero = {group: [0.0] * GROUP_SIZES[group] for group in GROUPS}
