@@ -93,7 +93,7 @@ The shortest benches were also run outside CI at the crossings of the ranges (`m
 
 ### Run times
 
-The CI run above took 1484 s (25 minutes) on 8 cores, from installing packages to the last line of `signoff run`, against an aim of 30 minutes. A second clean-clone CI run, of commit 2368472, which adds the datasheet and changes no bench, gave the same figure for every row in 1366 s, with `signoff run` summed to 126.8 + 1.1 = 127.9 core-minutes. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
+The CI run above took 1484 s (25 minutes) on 8 cores, from installing packages to the last line of `signoff run`, against an aim of 30 minutes. Two later clean-clone CI runs gave the same figure for every row: commit 2368472, which adds the datasheet and changes no bench, in 1366 s with `signoff run` summed to 126.8 + 1.1 = 127.9 core-minutes, and commit cd566fe, the last CI run, in which the gradient and model benches share one input check, in 1415 s (24 minutes) with 127.5 + 1.2 = 128.8 core-minutes, against 30 minutes and 180 core-minutes. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
 
 | Configuration | Wall time | Summed run time |
 |---|---|---|
