@@ -384,6 +384,9 @@ def main():
             if faults:
                 raise ValueError(f"{path}: " + "; ".join(faults))
             tables[name] = cells
+
+        # The table's rises are solved against the array's vssa pins, where the bias replica's
+        # source joins too, so each goes between a unit source and the core's vssa node.
         rises = unit_rises(tables["common"], read_source_rises(TABLE), temp_c)
         rise_mean_mv = 1e3 * float(np.mean([rise for values in rises.values() for rise in values]))
         print(f"source rises from {TABLE}, scaled to {temp_c:g} C: mean {rise_mean_mv:.5f} mV")

@@ -37,6 +37,13 @@ CUT, VIA = 0.16, 0.19
 UNIT_AMPS = 10e-6
 RISE_BUDGET_MV = 0.75
 
+# The vssa pins are Metal2 straps along the top and bottom of the ring. Each must carry
+# the whole array current twice over at the Metal2 limit of 2 mA/um for 11 years at
+# 105 C (SG13G2 Process Specification, section 2.15), in case the macro joins one side.
+PIN_LAYER, PIN_WIDTH = "Metal2", 3.0
+PIN_MA_PER_UM = 2.0
+PIN_MARGIN = 2.0
+
 # typical resistance of one Via1 cut, from Magic's extraction file for the kit
 VIA1_OHM = 9.0
 
@@ -329,14 +336,18 @@ def ring_points(step):
     return points + [(side * RING_X, step * (i - (along - 1) / 2)) for i in range(along) for side in (-1, 1)]
 
 
+def pin_boxes():
+    """Return the vssa pin straps, bottom and top, each over the ring side and outward from it."""
+    inner, outer = TOP - RING_METAL, TOP - RING_METAL + PIN_WIDTH
+    return [(-RING_OUTER, -outer, RING_OUTER, -inner), (-RING_OUTER, inner, RING_OUTER, outer)]
+
+
 def draw_frame(drawing):
-    # draw the guard ring, its Metal1 and Metal2 held at 0 V in the mesh
+    # draw the guard ring
     widths = {"Activ": RING_ACTIV, "pSD": RING_ACTIV + 0.1, "Metal1": RING_METAL, "Metal2": RING_METAL}
     for layer, width in widths.items():
         for box in ring_boxes(width):
             drawing.add(layer, None if layer == "pSD" else "vssa", *box)
-            if layer in METALS:
-                drawing.grounds.append((layer, box))
     for layer, size, step in (("Cont", CUT, 0.4), ("Via1", VIA, 0.6)):
         for x, y in ring_points(step):
             drawing.square(layer, "vssa", x, y, size)
@@ -353,7 +364,12 @@ def draw_frame(drawing):
         for side in (-1, 1):
             drawing.add("Metal4", net, side * x - TRUNK_WIDTH / 2, -TOP, side * x + TRUNK_WIDTH / 2, TOP)
         drawing.labels.append(("Metal4", net, (-x - TRUNK_WIDTH / 2, TOP - 0.6, -x + TRUNK_WIDTH / 2, TOP)))
-    drawing.labels.append(("Metal2", "vssa", (-0.5, TOP - RING_METAL, 0.5, TOP)))
+
+    # draw the vssa pins, the only metal held at 0 V in the mesh
+    for box in pin_boxes():
+        drawing.add(PIN_LAYER, "vssa", *box)
+        drawing.labels.append((PIN_LAYER, "vssa", box))
+        drawing.grounds.append((PIN_LAYER, box))
 
 
 def draw(cells, chains):
@@ -397,11 +413,37 @@ def check_mirrors(drawing, nets):
     return faults
 
 
+def check_vssa_pins(drawing, array_amps):
+    """Return the faults of the vssa pins, empty when full-length pins on two opposite sides are the only grounds."""
+    pins = [(layer, box) for layer, net, box in drawing.labels if net == "vssa"]
+    faults = []
+    for layer, box in pins:
+        width = min(box[2] - box[0], box[3] - box[1])
+        if layer != PIN_LAYER or width * PIN_MA_PER_UM * 1e-3 < PIN_MARGIN * array_amps:
+            faults.append(f"vssa pin {layer} {box} is {width:.2f} um wide, it must be {PIN_LAYER} carrying "
+                          f"{PIN_MARGIN:g} x {array_amps * 1e3:.2f} mA at {PIN_MA_PER_UM:g} mA/um")
+
+    # find the sides that a pin spans from corner to corner of the ring
+    sides = set()
+    for _, (x1, y1, x2, y2) in pins:
+        if x1 <= -RING_X and x2 >= RING_X:
+            sides.add("top" if y1 + y2 > 0 else "bottom")
+        if y1 <= -RING_Y and y2 >= RING_Y:
+            sides.add("right" if x1 + x2 > 0 else "left")
+    if not ({"top", "bottom"} <= sides or {"left", "right"} <= sides):
+        faults.append(f"vssa pins span only the {', '.join(sorted(sides)) or 'no'} side, not two opposite sides")
+    if sorted(drawing.grounds) != sorted(pins):
+        faults.append("the mesh holds metal other than the vssa pins at 0 V")
+    return faults
+
+
 def source_rises(drawing, chains):
     """Return {unit name: source rise in V} at 27 C, each unit sinking UNIT_AMPS into its source contacts."""
+    # Only the pins are held at 0 V, so the ring and straps take their rise from the mesh.
+    # The bias replica's source must join vssa at the pins too, which makes each rise the
+    # offset between a unit's source and the replica's.
     metal = {layer: drawing.boxes[layer, "vssa"] for layer in ("Metal1", "Metal2")}
-    vias = [("Metal1", "Metal2", box, VIA1_OHM) for box in drawing.boxes["Via1", "vssa"]
-            if abs(box[0]) < RING_X - RING_METAL and abs(box[1]) < RING_Y - RING_METAL]
+    vias = [("Metal1", "Metal2", box, VIA1_OHM) for box in drawing.boxes["Via1", "vssa"]]
     names, loads = [], []
     for chain in chains:
         row = Row(None, chain.row)
@@ -489,11 +531,15 @@ def main(argv=None):
     faults = check_drain_routes(routes) + check_mirrors(drawing, SEGMENTS + ["b3", "b2", "vbias"])
     if len(routes) != len(cells):
         faults.append(f"{len(routes)} drain routes for {len(cells)} units")
-    labels = sorted(net for _, net, _ in drawing.labels)
+    labels = sorted({net for _, net, _ in drawing.labels})
     if labels != sorted(PORTS):
         faults.append(f"labels {labels} differ from the ports {sorted(PORTS)}")
+    faults += check_vssa_pins(drawing, len(cells) * UNIT_AMPS)
 
-    # solve the source rise
+    # solve the source rise from the pins
+    for box in pin_boxes():
+        print(f"vssa pin on {PIN_LAYER}, {box[2] - box[0]:.2f} um by {box[3] - box[1]:.2f} um "
+              f"at y {(box[1] + box[3]) / 2:+.2f} um, held at 0 V")
     rises = source_rises(drawing, chains)
     mean, worst = 1e3 * sum(rises.values()) / len(rises), 1e3 * max(rises.values())
     print(f"source rise at 27 C: mean {mean:.4f} mV, largest {worst:.4f} mV, budget {RISE_BUDGET_MV} mV mean")

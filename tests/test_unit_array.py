@@ -155,6 +155,58 @@ def test_mirror_check_names_a_lopsided_net():
     assert unit_array.check_mirrors(drawing, ["t0", "t1"]) == ["t1 Metal3 is not mirrored about the y axis"]
 
 
+# vssa pins and the source rise
+
+
+@pytest.fixture(scope="module")
+def drawing(cells, chains):
+    return unit_array.draw(cells, chains)[0]
+
+
+def copy_of(drawing, labels=None, grounds=None):
+    copy = unit_array.Drawing()
+    copy.boxes = drawing.boxes
+    copy.labels = list(drawing.labels if labels is None else labels)
+    copy.grounds = list(drawing.grounds if grounds is None else grounds)
+    return copy
+
+
+def test_pins_on_top_and_bottom_are_the_only_grounds(drawing, cells):
+    pins = [(layer, box) for layer, net, box in drawing.labels if net == "vssa"]
+    assert [layer for layer, _ in pins] == ["Metal2", "Metal2"]
+    assert sorted((box[1] + box[3]) / 2 for _, box in pins) == pytest.approx([-66.5, 66.5])
+    assert all(box[3] - box[1] == pytest.approx(3.0) for _, box in pins)
+    assert sorted(drawing.grounds) == sorted(pins)
+    assert unit_array.check_vssa_pins(drawing, len(cells) * unit_array.UNIT_AMPS) == []
+
+
+def test_pin_check_names_a_lone_narrow_pin_and_a_held_ring(drawing):
+    top = max(unit_array.pin_boxes(), key=lambda box: box[1])
+    others = [label for label in drawing.labels if label[1] != "vssa"]
+    narrow = (-0.5, top[1], 0.5, top[1] + 1.0)
+    lone = copy_of(drawing, others + [("Metal2", "vssa", narrow)], [("Metal2", narrow)])
+    faults = unit_array.check_vssa_pins(lone, 2.56e-3)
+    assert len(faults) == 2
+    assert faults[0].startswith("vssa pin Metal2 (-0.5, 65.0, 0.5, 66.0) is 1.00 um wide")
+    assert faults[1] == "vssa pins span only the no side, not two opposite sides"
+
+    ring = copy_of(drawing, grounds=drawing.grounds + [("Metal1", box) for box in unit_array.ring_boxes(1.0)])
+    assert unit_array.check_vssa_pins(ring, 2.56e-3) == ["the mesh holds metal other than the vssa pins at 0 V"]
+    assert unit_array.check_vssa_pins(drawing, 3.1e-3)[0].endswith("carrying 2 x 3.10 mA at 2 mA/um")
+
+
+def test_one_tap_at_the_top_raises_the_rise(drawing, chains):
+    # hold only 1 um of the top pin, so the ring and the bottom pin float on the mesh
+    top = max(unit_array.pin_boxes(), key=lambda box: box[1])
+    tap = copy_of(drawing, grounds=[("Metal2", (-0.5, top[1], 0.5, top[1] + 1.0))])
+    single = 1e3 * np.array(list(unit_array.source_rises(tap, chains).values()))
+    both = 1e3 * np.array(list(unit_array.source_rises(drawing, chains).values()))
+    print(f"mean source rise {both.mean():.4f} mV from both pins, {single.mean():.4f} mV from one tap")
+    assert single.mean() == pytest.approx(0.679, abs=0.01)
+    assert both.mean() == pytest.approx(0.1275, abs=0.005)
+    assert np.all(both > 0) and both.max() < single.min()
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("array")
