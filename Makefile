@@ -41,23 +41,25 @@ signoff: build
 	  time $(SIGNOFF) run $$config || exit 1; \
 	done
 
+# Draw the datasheet curves last, from the run folders that signoff has just written
 test: pytest signoff
+	$(MAKE) --no-print-directory plots
 
 # Shortest benches at the crossings of the ranges, outside CI
-CROSSING_CORNERS := ss_cold,ff_hot_low,ss_hot_low,ss_passives_bcs,ff_passives_wcs
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_hot_low,ss_passives_bcs,ff_passives_wcs,ss_cold_high_vdda
 CROSSING_JOBS ?= 2
 PLOT_LABEL ?= signoff run of $(shell git rev-parse --short HEAD)
 
 crossings: build
 	mkdir -p build/crossings
-	$(SIGNOFF) sim crossings/dash_steer.toml fullscale switching wakeup powerdown \
+	$(SIGNOFF) sim crossings/dash_steer.toml fullscale switching wakeup powerdown function \
 	  --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings/shortest | tee build/crossings/shortest.log
 	$(SIGNOFF) sim crossings/dash_steer.toml held_outputs \
 	  --corner slow,ss_hot_low -j $(CROSSING_JOBS) --out build/crossings/held | tee build/crossings/held.log
 
-# Datasheet curves from the run folders of the last make test, outside CI
+# Datasheet curves from the run folders of the last signoff run, into build/plots
 plots:
-	$(PYTHON) doc/plots.py build/signoff/dash_steer/spec --label "$(PLOT_LABEL)"
+	$(PYTHON) doc/plots.py build/signoff/dash_steer/spec --label "$(PLOT_LABEL)" --out build/plots
 
 clean:
 	rm -rf build spec

@@ -1,7 +1,8 @@
 * driver
 * A cross-coupled level shifter pulls down fast and pulls up slowly, so each output
-* inverter rises early and falls late. Both switch gates then cross high (about
-* 0.75 vdda) and one side of the pair always conducts.
+* inverter rises early and falls late. The rising gate nears vdda before the falling
+* gate leaves it, so the gates cross at 0.994 vdda or above at the slow corner
+* (switching bench) and one side of the pair always conducts.
 .subckt driver in gp gn vdda vssa vddd vssd
 
 * complement in the logic domain

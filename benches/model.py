@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "layout"))
 
 from dash_steer import model, waveform  # noqa: E402
-from dash_steer.groups import GROUPS, SEGMENTS  # noqa: E402
+from dash_steer.groups import BITS, GROUPS, SEGMENTS  # noqa: E402
 from dash_steer.linearity import CODES, HOLD_S, check_log, endpoint_inl_dnl, read_staircase, worst  # noqa: E402
 from gradient import CORE, STIMULUS, check_inputs, rewrite_netlist, run_deck, write_spiceinit  # noqa: E402
 from placement import GROUP_SIZES, TABLE  # noqa: E402
@@ -25,6 +25,10 @@ ARRAY_PATH = "xcore.xarray"
 DEVICE = "nsg13_hv_nmos"
 FULL_SCALE_CODE = 255
 LOAD_STEP_V = 0.1
+
+# Only the agreement row needs the code staircase, and it runs at typical alone, so
+# seeded runs at the other corners stop after the two operating points.
+AGREEMENT_CORNER = "typical"
 
 # The operating points and the staircase share one set of options, those of the
 # linearity bench, so that the model and the sweep see one solution of one circuit.
@@ -158,6 +162,30 @@ def sweep_group_currents(currents):
     return found
 
 
+def runs_staircase(seeded, corner):
+    return seeded and corner == AGREEMENT_CORNER
+
+
+def spread_error_pct(currents, sigma):
+    """Return (measured spread, its error against sigma) in %, from the unit currents of one draw."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size < 2 or not np.all(np.isfinite(currents)) or np.min(currents) <= 0:
+        raise ValueError(f"cannot take a spread of {currents.size} unit currents that are not all positive")
+    if not (np.isfinite(sigma) and sigma > 0):
+        raise ValueError(f"population sigma {sigma} is not positive")
+    spread = float(np.std(currents, ddof=1) / np.mean(currents))
+    return 100 * spread, 100 * abs(spread / sigma - 1)
+
+
+def lowest_resistance(conductances, groups):
+    """Return (group, MOhm) of the lowest output resistance among the groups."""
+    bad = [group for group in groups if not conductances[group] > 0]
+    if bad:
+        raise ValueError(f"output conductance not positive for {', '.join(bad)}")
+    group = max(groups, key=lambda name: conductances[name])
+    return group, 1e-6 / conductances[group]
+
+
 def print_figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}")
 
@@ -169,8 +197,8 @@ def spectrum_levels(currents):
         return 10 * np.log10(power / power[model.CYCLES])
 
 
-def report(folder, outputs, conductances, temp_c, seeded):
-    """Fit the model to the operating point, compare it with the staircase or run the population."""
+def report(folder, outputs, conductances, temp_c, seeded, swept):
+    """Fit the model to the operating point, hold a seeded draw against it or run the population."""
     units = model.read_units(folder / "units.csv")
     conductance = model.group_vector(conductances)
     load_v, v_op = outputs["load"], outputs["out_p"]
@@ -192,8 +220,24 @@ def report(folder, outputs, conductances, temp_c, seeded):
     print_figure("segment_conductance_ns", 1e9 * float(np.mean([conductances[g] for g in SEGMENTS])))
     print_figure("load_ohm", load_ohm, 2)
 
-    # compare with the staircase of the same draw
+    # report the lowest output resistance
+    segment, segment_mohm = lowest_resistance(conductances, SEGMENTS)
+    binary, binary_mohm = lowest_resistance(conductances, BITS)
+    print(f"Lowest output resistance: segment {segment} {segment_mohm:.1f} MOhm, binary group {binary} "
+          f"{binary_mohm:.1f} MOhm.")
+    print_figure("segment_rout_min_mohm", segment_mohm, 2)
+    print_figure("binary_rout_min_mohm", binary_mohm, 2)
+
+    # hold a seeded draw against the population's spread
+    spread, spread_error = spread_error_pct(currents, sigma)
     if seeded:
+        print_figure("unit_spread_pct", spread)
+        print_figure("spread_error_pct", spread_error, 3)
+    else:
+        print(f"Spread of the units without mismatch {spread:.4f} %.")
+
+    # compare with the staircase of the same draw
+    if swept:
         sweep, _ = read_staircase(folder / "staircase.txt")
         lsb = (sweep[-1] - sweep[0]) / (CODES - 1)
         from_sweep, from_model = sweep_group_currents(sweep), sweep_group_currents(codes)
@@ -201,9 +245,9 @@ def report(folder, outputs, conductances, temp_c, seeded):
         sweep_inl, _ = endpoint_inl_dnl(sweep)
         code, error = worst(model.inl_dnl(codes)[0] - sweep_inl)
         print(f"The model's INL differs most from the staircase's at code {code}, by {error:+.4f} LSB.")
-        print_figure("unit_spread_pct", 100 * float(np.std(currents) / np.mean(currents)))
         print_figure("group_difference_lsb", difference)
         print_figure("inl_error_lsb", model.agreement_lsb(sweep, codes))
+    if seeded:
         return 0
 
     # add the placement table's systematic offsets
@@ -259,7 +303,9 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     seeded = seed not in ("", "0", "none")
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    print(f"model bench at corner {corner}, seed {seed or 'none'}, in {folder}")
+    swept = runs_staircase(seeded, corner)
+    print(f"model bench at corner {corner}, seed {seed or 'none'}, "
+          f"{'with' if swept else 'without'} the code staircase, in {folder}")
 
     try:
         temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -278,7 +324,7 @@ def main():
         deck = folder / "model.sp"
         for name in ("op.txt", "step.txt", "staircase.txt"):
             (folder / name).unlink(missing_ok=True)
-        deck.write_text(model_deck(header, rewritten_path, units, vdd, seeded))
+        deck.write_text(model_deck(header, rewritten_path, units, vdd, swept))
     except (OSError, ValueError) as error:
         print(f"model bench fails: {error}")
         return 1
@@ -297,7 +343,7 @@ def main():
         stepped, stepped_outputs = read_operating_point(folder / "step.txt", units, "step")
         write_units(folder / "units.csv", base)
         conductances = output_conductances(base, stepped, base_outputs, stepped_outputs)
-        return report(folder, base_outputs, conductances, temp_c, seeded)
+        return report(folder, base_outputs, conductances, temp_c, seeded, swept)
     except (OSError, ValueError) as error:
         print(f"model bench fails: {error}")
         return 1

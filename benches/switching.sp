@@ -91,5 +91,42 @@ if low_b3 < vcommon_min_v
   let vcommon_min_v = low_b3
 end
 print vcommon_min_v
+
+* take the gate level where gp and gn cross after every edge of t0 and b0
+meas tran vdda_v find v(vdda) at=10n
+meas tran cross_t0_20n find v(xcore.gpt0) when v(xcore.gpt0)=v(xcore.gnt0) td=20n cross=1
+meas tran cross_t0_40n find v(xcore.gpt0) when v(xcore.gpt0)=v(xcore.gnt0) td=40n cross=1
+meas tran cross_t0_60n find v(xcore.gpt0) when v(xcore.gpt0)=v(xcore.gnt0) td=60n cross=1
+meas tran cross_t0_160n find v(xcore.gpt0) when v(xcore.gpt0)=v(xcore.gnt0) td=160n cross=1
+meas tran cross_t0_180n find v(xcore.gpt0) when v(xcore.gpt0)=v(xcore.gnt0) td=180n cross=1
+meas tran cross_b0_20n find v(xcore.gpb0) when v(xcore.gpb0)=v(xcore.gnb0) td=20n cross=1
+meas tran cross_b0_40n find v(xcore.gpb0) when v(xcore.gpb0)=v(xcore.gnb0) td=40n cross=1
+meas tran cross_b0_60n find v(xcore.gpb0) when v(xcore.gpb0)=v(xcore.gnb0) td=60n cross=1
+meas tran cross_b0_80n find v(xcore.gpb0) when v(xcore.gpb0)=v(xcore.gnb0) td=80n cross=1
+meas tran cross_b0_100n find v(xcore.gpb0) when v(xcore.gpb0)=v(xcore.gnb0) td=100n cross=1
+meas tran cross_b0_120n find v(xcore.gpb0) when v(xcore.gpb0)=v(xcore.gnb0) td=120n cross=1
+meas tran cross_b0_140n find v(xcore.gpb0) when v(xcore.gpb0)=v(xcore.gnb0) td=140n cross=1
+meas tran cross_b0_160n find v(xcore.gpb0) when v(xcore.gpb0)=v(xcore.gnb0) td=160n cross=1
+meas tran cross_b0_180n find v(xcore.gpb0) when v(xcore.gpb0)=v(xcore.gnb0) td=180n cross=1
+let crossings = vector(14)
+let crossings[0] = cross_t0_20n
+let crossings[1] = cross_t0_40n
+let crossings[2] = cross_t0_60n
+let crossings[3] = cross_t0_160n
+let crossings[4] = cross_t0_180n
+let crossings[5] = cross_b0_20n
+let crossings[6] = cross_b0_40n
+let crossings[7] = cross_b0_60n
+let crossings[8] = cross_b0_80n
+let crossings[9] = cross_b0_100n
+let crossings[10] = cross_b0_120n
+let crossings[11] = cross_b0_140n
+let crossings[12] = cross_b0_160n
+let crossings[13] = cross_b0_180n
+let gate_cross_min_v = vecmin(crossings)
+let gate_cross_max_v = vecmax(crossings)
+let gate_cross_min_ratio = gate_cross_min_v / vdda_v
+let gate_cross_max_ratio = gate_cross_max_v / vdda_v
+print gate_cross_min_v gate_cross_max_v gate_cross_min_ratio gate_cross_max_ratio
 .endc
 .end

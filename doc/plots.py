@@ -31,6 +31,19 @@ def run_folder(spec, bench, corner):
     return folder
 
 
+def sample_folders(spec, bench):
+    """Return the sample folders of a bench, which must hold the same samples at every corner."""
+    found = {corner: sorted((spec / bench).glob(f"{corner}_sample_*")) for corner in CORNERS}
+    missing = [corner for corner, folders in found.items() if not folders]
+    if missing:
+        raise ValueError(f"no {bench} sample folders for {', '.join(missing)} under {spec / bench}")
+    numbers = {corner: {folder.name.rpartition("_")[2] for folder in folders} for corner, folders in found.items()}
+    if len({frozenset(samples) for samples in numbers.values()}) != 1:
+        raise ValueError(f"the corners of {spec / bench} hold different samples: "
+                         + ", ".join(f"{corner} {len(samples)}" for corner, samples in numbers.items()))
+    return [folder for folders in found.values() for folder in folders]
+
+
 def save(figure, path, source):
     figure.text(0.99, 0.01, source, ha="right", va="bottom", fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -42,13 +55,11 @@ def save(figure, path, source):
 def linearity(spec, out, label):
     # find the sample with the largest |INL| over every corner
     worst = None
-    for folder in sorted((spec / "linearity").glob("*_sample_*")):
+    for folder in sample_folders(spec, "linearity"):
         currents, _ = read_staircase(folder / "staircase.txt")
         inl, dnl = endpoint_inl_dnl(currents)
         if worst is None or np.max(np.abs(inl)) > worst[0]:
             worst = (float(np.max(np.abs(inl))), folder.name, inl, dnl)
-    if worst is None:
-        raise ValueError(f"no linearity samples under {spec}")
     _, name, inl, dnl = worst
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
@@ -131,15 +142,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="run folder of signoff run, e.g. build/signoff/dash_steer/spec")
     parser.add_argument("--label", required=True, help="name of the run, printed on every plot")
-    parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "plots")
     arguments = parser.parse_args()
+    print(f"plots: drawing from {arguments.spec} into {arguments.out}", flush=True)
 
     # draw every curve, and fail on the first missing record
     try:
+        if not arguments.spec.is_dir():
+            raise ValueError(f"no run folder {arguments.spec}; the plots need the folders of a whole signoff run")
+        arguments.out.mkdir(parents=True, exist_ok=True)
         for draw in (linearity, wakeup, powerdown, spectrum, population):
             draw(arguments.spec, arguments.out, arguments.label)
     except (OSError, ValueError) as error:
-        print(f"plots: {error}")
+        print(f"plots: FAILED, {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -91,11 +91,47 @@ def read_timing(text):
             raise FigureError(f"{found[0]} {kind} drivers: the parasitics do not cover the netlist")
 
     # Constraints complete
-    problems = [line for line in section(text, "figures: check_setup", "figures: end") if line.strip()]
+    problems = [line for line in section(text, "figures: check_setup", "figures: pins") if line.strip()]
     if problems:
         raise FigureError("check_setup reports: " + " / ".join(problems))
 
-    return {"setup_ns": slacks["max"], "hold_ns": slacks["min"], "leakage_w": leakage}
+    return {"setup_ns": slacks["max"], "hold_ns": slacks["min"], "leakage_w": leakage,
+            "pins": read_pins(section(text, "figures: pins", "figures: end"))}
+
+
+def read_pins(lines):
+    """Setup and hold, or recovery and removal, in ns of each input against clk, worst over its bits."""
+    periods = [line.split()[2:] for line in lines if line.startswith("clock period ")]
+    if len(periods) != 1 or len(periods[0]) != 1:
+        raise FigureError("no single clock period in the pin section")
+    period = number(periods[0][0], "clock period")
+    if period <= 0:
+        raise FigureError(f"clock period {period} is not positive")
+
+    # Collect the worst slack of every bit
+    slacks = {}
+    for line in lines:
+        if line.startswith("clock period "):
+            continue
+        match = re.fullmatch(rf"pin (\w+)(?:\[\d+\])? (max|min) ({NUMBER}) (data|async) \S+", line.strip())
+        if not match:
+            raise FigureError(f"unreadable pin line: {line}")
+        port, delay, slack, kind = match.groups()
+        slacks.setdefault((port, kind), {}).setdefault(delay, []).append(number(slack, f"{port} slack"))
+    if not slacks:
+        raise FigureError("the pin section times no input")
+
+    # Turn slacks into requirements
+    names = {"data": ("setup", "hold"), "async": ("recovery", "removal")}
+    pins = {}
+    for (port, kind), found in sorted(slacks.items()):
+        if port in pins:
+            raise FigureError(f"{port} reaches both data and asynchronous pins")
+        if set(found) != {"max", "min"} or len(found["max"]) != len(found["min"]):
+            raise FigureError(f"{port} lacks a max or a min path on some bit")
+        early, late = names[kind]
+        pins[port] = {early: period - min(found["max"]), late: -min(found["min"])}
+    return pins
 
 
 def read_route_log(text):
@@ -125,6 +161,10 @@ def worst_slack(values):
 
 
 def worst_leakage(values):
+    return max(values)
+
+
+def longest_requirement(values):
     return max(values)
 
 
@@ -227,6 +267,9 @@ def main():
         print(f"setup_slack_{corner}_ns = {figures[corner]['setup_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures[corner]['hold_ns']:.4f}")
         print(f"leakage_{corner}_uw = {figures[corner]['leakage_w'] * 1e6:.6f}")
+        for port, times in figures[corner]["pins"].items():
+            for name, value in times.items():
+                print(f"{port}_{name}_{corner}_ns = {value:.4f}")
 
     # Read the router's result
     print(f"flow_figures: reading the detailed route of {LOGS / '5_2_route.log'}", flush=True)
@@ -242,6 +285,14 @@ def main():
     print(f"hold_slack_ns = {worst_slack(f['hold_ns'] for f in figures.values()):.4f}")
     print(f"route_violations = {logged}")
     print(f"leakage_uw = {worst_leakage(f['leakage_w'] for f in figures.values()) * 1e6:.6f}")
+
+    # Pin requirements, the longer of both corners
+    timed = {(port, name) for found in figures.values() for port, times in found["pins"].items() for name in times}
+    for port, name in sorted(timed):
+        values = [found["pins"].get(port, {}).get(name) for found in figures.values()]
+        if None in values:
+            raise FigureError(f"the {name} of {port} is not timed at every corner")
+        print(f"{port}_{name}_ns = {longest_requirement(values):.4f}")
 
 
 if __name__ == "__main__":

@@ -61,6 +61,58 @@ def test_timing_report_refused(cases, old, new):
         flow_figures.read_timing(edited(case_text(cases, "flow_timing.rpt"), old, new))
 
 
+def test_pin_requirements_read(cases):
+    # Setup is the period less the worst max slack of any bit, and hold the worst
+    # min slack with its sign turned: code[1] sets the setup and code[0] the hold.
+    pins = flow_figures.read_timing(case_text(cases, "flow_timing.rpt"))["pins"]
+    assert set(pins) == {"code", "pd", "rst_n"}
+    assert pins["code"]["setup"] == pytest.approx(0.65, abs=1e-9)
+    assert pins["code"]["hold"] == pytest.approx(-0.30, abs=1e-9)
+    assert pins["pd"] == {"recovery": pytest.approx(1.2, abs=1e-9), "removal": pytest.approx(-0.18, abs=1e-9)}
+    assert pins["rst_n"] == {"recovery": pytest.approx(1.3, abs=1e-9), "removal": pytest.approx(0.05, abs=1e-9)}
+
+
+def test_pin_bits_picked_in_both_orders(cases):
+    text = case_text(cases, "flow_timing.rpt")
+    swapped = text.replace("code[0] max 19.4000", "code[0] max 19.3500").replace("code[1] max 19.3500", "code[1] max 19.4000")
+    swapped = swapped.replace("code[0] min 0.3000", "code[0] min 0.3200").replace("code[1] min 0.3200", "code[1] min 0.3000")
+    for report in (text, swapped):
+        pins = flow_figures.read_timing(report)["pins"]
+        assert pins["code"]["setup"] == pytest.approx(0.65, abs=1e-9)
+        assert pins["code"]["hold"] == pytest.approx(-0.30, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("clock period 20.0000\n", ""),
+        ("clock period 20.0000", "clock period -20.0000"),
+        ("pin pd min 0.1800 async awake_meta$_DFF_PN0_/RESET_B\n", ""),
+        ("pin code[1] min 0.3200 data", "pin code[1] min 0.32x0 data"),
+        ("pin rst_n max 18.7000 async", "pin rst_n max 18.7000 data"),
+        ("pin code[0] max 19.4000 data code_q[0]$_DFF_PN0_/D\n", ""),
+        ("figures: pins\n", ""),
+    ],
+    ids=["no period", "negative period", "no removal path", "garbled slack", "mixed kinds",
+         "missing bit", "no pin section"],
+)
+def test_pin_requirements_refused(cases, old, new):
+    with pytest.raises(FigureError):
+        flow_figures.read_timing(edited(case_text(cases, "flow_timing.rpt"), old, new))
+
+
+def test_empty_pin_section_refused():
+    with pytest.raises(FigureError, match="no input"):
+        flow_figures.read_pins(["clock period 20.0000"])
+
+
+def test_longest_requirement_in_both_orders():
+    assert flow_figures.longest_requirement([0.65, 0.42]) == 0.65
+    assert flow_figures.longest_requirement([0.42, 0.65]) == 0.65
+    assert flow_figures.longest_requirement([-0.30, -0.12]) == -0.12
+    assert flow_figures.longest_requirement([-0.12, -0.30]) == -0.12
+
+
 def test_timing_report_with_two_corners_refused(cases):
     text = case_text(cases, "flow_timing.rpt")
     with pytest.raises(FigureError):
@@ -174,6 +226,12 @@ def test_bench_on_the_build(tmp_path):
     assert figures["setup_slack_ns"] == min(figures["setup_slack_slow_ns"], figures["setup_slack_fast_ns"])
     assert figures["hold_slack_ns"] == min(figures["hold_slack_slow_ns"], figures["hold_slack_fast_ns"])
     assert figures["leakage_uw"] == max(figures["leakage_slow_uw"], figures["leakage_fast_uw"])
+    for port, names in (("code", ("setup", "hold")), ("pd", ("recovery", "removal")),
+                        ("rst_n", ("recovery", "removal"))):
+        for name in names:
+            assert figures[f"{port}_{name}_ns"] == max(figures[f"{port}_{name}_slow_ns"],
+                                                      figures[f"{port}_{name}_fast_ns"])
+    assert 0 < figures["code_setup_slow_ns"] < 20
     assert (tmp_path / "timing_slow.rpt").is_file() and (tmp_path / "timing_fast.rpt").is_file()
 
 

@@ -96,7 +96,7 @@ def test_truncated_operating_point_fails(tmp_path):
         bench.read_operating_point(path, units, "op")
 
 
-def test_model_deck_sweeps_only_when_seeded(tmp_path):
+def test_model_deck_sweeps_only_when_asked(tmp_path):
     text, counts = rewritten()
     units = bench.unit_instances(text, counts)
     seeded = bench.model_deck(tmp_path / "h", tmp_path / "n", units, 3.3, True)
@@ -104,3 +104,64 @@ def test_model_deck_sweeps_only_when_seeded(tmp_path):
     assert "tran 1n 5.12e-05" in seeded and "tran" not in plain
     assert seeded.count("\nop\n") == 2
     assert "alter vload dc = 3.400000" in plain
+
+
+def test_staircase_only_at_the_agreement_corner():
+    assert bench.runs_staircase(True, "typical")
+    assert not bench.runs_staircase(True, "slow")
+    assert not bench.runs_staircase(True, "fast")
+    assert not bench.runs_staircase(False, "typical")
+
+
+# Spread of one draw against the population
+
+
+def spread_units(spread, mean=10e-6):
+    """Return 256 unit currents whose sample spread is exactly spread."""
+    draws = np.random.default_rng(7).standard_normal(256)
+    draws = (draws - draws.mean()) / draws.std(ddof=1)
+    return mean * (1 + spread * draws)
+
+
+def test_spread_of_a_known_draw():
+    spread, error = bench.spread_error_pct(spread_units(0.0146 * 1.1), 0.0146)
+    assert spread == pytest.approx(1.606, abs=1e-9)
+    assert error == pytest.approx(10.0, abs=1e-9)
+
+
+def test_spread_error_counts_both_ways():
+    assert bench.spread_error_pct(spread_units(0.0146 * 0.9), 0.0146)[1] == pytest.approx(10.0, abs=1e-9)
+    assert bench.spread_error_pct(spread_units(0.0292), 0.0146)[1] == pytest.approx(100.0, abs=1e-9)
+    assert bench.spread_error_pct(spread_units(0.0073), 0.0146)[1] == pytest.approx(50.0, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "currents, sigma",
+    [
+        (np.array([10e-6]), 0.0146),
+        (np.append(np.full(255, 10e-6), np.nan), 0.0146),
+        (np.append(np.full(255, 10e-6), -10e-6), 0.0146),
+        (np.full(256, 10e-6), 0.0),
+        (np.full(256, 10e-6), float("nan")),
+    ],
+    ids=["one unit", "non-finite unit", "negative unit", "zero sigma", "non-finite sigma"],
+)
+def test_unreadable_spread_fails(currents, sigma):
+    with pytest.raises(ValueError):
+        bench.spread_error_pct(currents, sigma)
+
+
+# Output resistance
+
+
+def test_lowest_resistance_in_both_orders():
+    conductances = {"t0": 10e-9, "t1": 14e-9, "b0": 1e-9}
+    assert bench.lowest_resistance(conductances, ["t0", "t1"]) == ("t1", pytest.approx(1e-6 / 14e-9))
+    assert bench.lowest_resistance(conductances, ["t1", "t0"]) == ("t1", pytest.approx(71.43, abs=0.01))
+
+
+def test_resistance_of_a_non_positive_conductance_fails():
+    with pytest.raises(ValueError, match="t0"):
+        bench.lowest_resistance({"t0": 0.0, "t1": 14e-9}, ["t0", "t1"])
+    with pytest.raises(ValueError, match="t1"):
+        bench.lowest_resistance({"t0": 10e-9, "t1": -1e-9}, ["t0", "t1"])

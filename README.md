@@ -36,7 +36,7 @@ code[7:0], clk, rst_n, pd (1.2 V)
 
 | Port | Direction | Supply | Function |
 |---|---|---|---|
-| `code[7:0]` | input | `vddd` | sample, registered on the rising edge of `clk`, on the lines two edges later |
+| `code[7:0]` | input | `vddd` | sample, registered on a rising edge of `clk` and on the steering lines from the next rising edge |
 | `clk` | input | `vddd` | 50 MHz sample clock, must run during wake-up |
 | `rst_n` | input | `vddd` | asynchronous reset, active low, parks the bias and steers every line to `ioutn` |
 | `pd` | input | `vddd` | power-down, active high, acts at once without a clock |
@@ -145,18 +145,18 @@ The segment metal is mirrored about both centre lines like the units, and the sc
 
 | Bench | Kind | What it does |
 |---|---|---|
-| `fullscale` | deck | operating point of the core at code 255 |
+| `fullscale` | deck | operating point of the core at code 255, and the `iref` pin voltage with the reference at 45, 50 and 55 uA |
 | `linearity` | deck and post script | all 256 codes on the core as a transient staircase of 200 ns a code, each read at the end of its step, endpoint INL and DNL; the run fails on any solver fallback in its log or a code still moving at the end of its step |
 | `gradient` | command | series gate sources from the placement tables, 2 mV edge to edge in x and y: two staircases on the common-centroid table, one operating point for each row-order figure, and one with every unit source raised by its own source rise, the group currents summed code by code |
 | `wakeup` | deck and post script | logic acting, `pd` released at code 255, time to stay within 0.5 LSB of a reference core that is awake from its operating point |
 | `powerdown` | deck | logic acting, awake with the reference on, then `pd`, reference removed and clock stopped at once, supply current averaged from 2 us after entry |
 | `power` | deck | logic acting, codes 0 and 255 alternating at 50 MS/s, power from `vdda` and the reference |
 | `function` | deck and post script | logic acting, 30 codes at 50 MS/s, each settled level against the endpoint line of the run, code 255 against the reference core and code 0 against zero |
-| `switching` | deck | core with its lines driven through full-scale and major-carry changes, lowest switch common node |
-| `model` | command | one ngspice run of the core with a 0 V source in every unit's source lead: an operating point at code 255 (unit currents, gm and gmb), a second one with the load supply 0.1 V higher (each group's output conductance) and, in seeded runs, the code staircase of the linearity bench; the static-error model is fitted to the operating point and compared with the staircase, or spread over its mismatch population |
+| `switching` | deck | core with its lines driven through full-scale and major-carry changes, lowest switch common node, and the level at which the `gp` and `gn` gates of `t0` and `b0` cross at every edge |
+| `model` | command | one ngspice run of the core with a 0 V source in every unit's source lead: an operating point at code 255 (unit currents, gm and gmb), a second one with the load supply 0.1 V higher (each group's output conductance and the lowest output resistance) and, in seeded runs at typical, the code staircase of the linearity bench; the static-error model is fitted to the operating point and compared with the staircase, a seeded run's unit spread is compared with the population's sigma(I)/I, and an unseeded run spreads the model over its mismatch population |
 | `glitch` | deck and post script | logic acting, code 127 to 128 and back at 50 MS/s, impulse of the differential output against an ideal step |
 | `logic` | command | Icarus: the self-checking testbench and the reset test on the RTL and on the routed netlist with the kit's cell models |
-| `flow` | command | OpenSTA on the routed front end at the slow and the fast corner, one at a time, with a 5 % derate, and the route's violation count |
+| `flow` | command | OpenSTA on the routed front end at the slow and the fast corner, one at a time, with a 5 % derate: slacks, leakage and the setup, hold, recovery and removal times of the inputs at their pins, and the route's violation count |
 | `array` | deck and post script | in `signoff/unit_array.toml`: operating point of the extracted array alone, every group drain held by a bench source at the cascode source level that one unit under one cascode gives at the corner, `vbias` from the bias block fed with 50 uA, group currents summed code by code |
 | `readback` | command | in `signoff/unit_array.toml`: KLayout extracts the built GDS, and each unit's gate centre and drain net are compared with the placement table |
 | `margins` | command | in `signoff/unit_array.toml`: LU.b tie distance and the wide-metal spaces of the built GDS (`layout/rule_margins.py`) |
@@ -174,15 +174,15 @@ The read-back and margin scripts also compare the layout that they read with the
 
 ## Building and testing
 
-You need the tools of this machine image: ngspice 45, Yosys with `read_slang`, Icarus Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with numpy, scipy, pytest and the `klayout` package, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet plots also need matplotlib, which CI does not install. The project also needs `signoff`, the sign-off command installed on the machine. It judges every row of the specification over the corners, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine image: ngspice 45, Yosys with `read_slang`, Icarus Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with numpy, scipy, pytest, matplotlib and the `klayout` package, and the IHP SG13G2 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine. It judges every row of the specification over the corners, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make build` | runs the stock OpenROAD flow on the front end (about a minute on 2 threads) and writes its final netlist as SPICE to `build/`, draws the unit array to `build/gds/unit_array.gds` and rewrites `layout/placement.csv` |
 | `make sim` | runs the function bench at the typical corner and prints its figures |
-| `make test` | runs the pytest suite (measurement code, placement, layout, read-back, margins, gradient netlist rewriting, logic in Icarus) and `signoff run` on every configuration in `signoff/` (`dash_steer.toml` and `unit_array.toml`) |
+| `make test` | runs the pytest suite (measurement code, placement, layout, read-back, margins, gradient netlist rewriting, logic in Icarus) and `signoff run` on every configuration in `signoff/` (`dash_steer.toml` and `unit_array.toml`), then draws the datasheet curves into `build/plots/` from that run |
 | `make netlists` | regenerates the typed-out netlists and tables and shows any drift from git |
-| `make plots` | draws the datasheet curves in `doc/` from the run folders of the last `make test` |
-| `make crossings` | runs the shortest benches at the crossings of the ranges with `crossings/dash_steer.toml`, outside CI (about an hour on 2 cores) |
+| `make plots` | draws the datasheet curves into `build/plots/` from the run folders of the last `signoff run` of `dash_steer.toml`, and stops on the first missing folder |
+| `make crossings` | runs the shortest benches and the function bench at the crossings of the ranges with `crossings/dash_steer.toml`, outside CI |
 
 `.ci/run` installs the Python packages that the project imports and calls `make test`.

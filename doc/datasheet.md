@@ -17,11 +17,11 @@ dash-steer is an 8-bit current-steering DAC hard macro for IHP SG13G2. It sets t
 
 | Pin | Direction | Domain | Range and function |
 |---|---|---|---|
-| `code[7:0]` | input | `vddd` | sample code, registered on the rising edge of `clk`; it may change up to 4 ns after an edge |
+| `code[7:0]` | input | `vddd` | sample code, registered on the rising edge of `clk` within the setup and hold times under Input timing |
 | `clk` | input | `vddd` | 50 MHz sample clock; it must run while the macro wakes |
 | `rst_n` | input | `vddd` | asynchronous reset, active low; parks the bias and steers every unit to `ioutn` |
 | `pd` | input | `vddd` | power-down, active high; acts at once without a clock, and a pulse of 10 ns is enough |
-| `iref` | input | `vdda` | 50 uA reference sunk by the macro; no current flows in power-down |
+| `iref` | input | `vdda` | 50 uA reference sunk by the macro, pin at 0.83 to 0.99 V over the corners; no current flows in power-down |
 | `ioutp` | output | `vdda` | steered current, 0 to 2.55 mA; pin voltage 1.75 V to `vdda` |
 | `ioutn` | output | `vdda` | complementary current, 2.56 mA less the `ioutp` current; pin voltage 1.75 V to `vdda` |
 | `vdda`, `vssa` | supply | | analog supply 3.0 to 3.6 V and its ground |
@@ -67,8 +67,8 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C
 | INL along y with a row-order placement, for comparison | none | 0.436 | 0.476 | 0.386 | extracted |
 | Full-scale current | 2.4735 to 2.6265 mA | 2.5532 | 2.5518 | 2.5567 | extracted |
 | Wake-up from `pd` release to within 0.5 LSB | at most 1 us | 0.693 | 0.693 | 0.693 | extracted |
-| Power-down current from `vdda`, reference off | at most 2 uA | 0.010 | 0.006 | 0.024 | extracted |
-| Power-down current, fast at 105 C with `vdda` 3.0 V and `vddd` 1.08 V | at most 2 uA | | | 0.022 | extracted |
+| Power-down current into `vdda`, `ioutp` and `ioutn` (analog and load supplies), reference off | at most 2 uA | 0.010 | 0.006 | 0.024 | extracted |
+| Power-down current as above, fast at 105 C with `vdda` 3.0 V and `vddd` 1.08 V | at most 2 uA | | | 0.022 | extracted |
 | Power at codes 0 and 255 alternating at 50 MS/s, less the steered current and the logic | at most 2 mW | 0.662 | | | extracted |
 | Worst settled error over a code sequence at 50 MS/s | at most 1 LSB | 0.226 | 0.273 | 0.187 | extracted |
 | Lowest switch common node through code changes | at least 0.95 V | 1.94 | 1.61 | 2.26 | extracted |
@@ -96,12 +96,47 @@ The model takes these parameters from its operating points:
 | Output conductance of one segment | 9.8 nS | 14.1 nS | 7.4 nS |
 | Load seen at full scale | 399.9 ohm | 435.2 ohm | 365.7 ohm |
 | Median SFDR of the population | 67.3 dBc | 67.2 dBc | 67.4 dBc |
+| Lowest output resistance of a segment | 102.4 MOhm | 71.0 MOhm | 134.4 MOhm |
+| Lowest output resistance of a binary group (`b3`) | 188.1 MOhm | 126.3 MOhm | 251.9 MOhm |
 
-In the three seeded runs at typical the measured spread of the 256 unit currents was 1.43, 1.51 and 1.48 %, against 1.46 % from the kit's constants, and the group currents of the operating point agreed with those of the code staircase within 0.0006 LSB, which shows that both saw one mismatch draw.
+The two output-resistance rows come from the unseeded runs of the model bench in a `signoff sim` outside CI (extracted array, schematic cascode row), not from the CI run. Each segment needs at least 4.6 MOhm to keep the output-resistance bow within 0.1 LSB, so the lowest segment has about 15 times that at the slow corner. In the seeded draws of the same run the lowest segment had 62.0 MOhm (slow, sample 2).
+
+The agreement row (`model_agreement`) compares the model with the code staircase of the same ngspice run and mismatch draw, since the model is fitted to that draw's own unit currents. It shows that the model's sums, output conductances and load solve reproduce the transistors (group currents within 0.0006 LSB, per-code INL within 0.002 LSB). It does not show that the population is right, because yield and SFDR spread every unit by the sigma(I)/I of the kit's mismatch constants, which no single draw tests. The project's row `model_spread` holds that sigma against the transistors. In 3 seeded runs at each corner, the measured spread of the 256 unit currents must lie within 15 % of the population's sigma(I)/I, and the spread of one draw of 256 units scatters by 4.4 % of itself. In a `signoff sim` of the model bench outside CI the spreads were as follows, with an error of at most 5.3 %.
+
+| Corner | sigma(I)/I of the population | Measured spread, samples 1, 2 and 3 | Largest error |
+|---|---|---|---|
+| Typical | 1.46 % | 1.46, 1.53, 1.50 % | 5.1 % |
+| Slow | 1.59 % | 1.60, 1.67, 1.64 % | 5.3 % |
+| Fast | 1.29 % | 1.29, 1.35, 1.33 % | 4.8 % |
+
+## Input timing
+
+Each input is timed against the rising edge of `clk` at its pin by the `flow` bench (`synth/flow_figures.py`), with OpenSTA on the routed front end and its extracted parasitics, at the flow's slow and fast corners with the 5 % derate. Every input is driven by an sg13g2_buf_4 cell, as in the flow's constraints. The figures below come from a run of the bench outside CI on the routed netlist of 134 cells. A negative hold or removal time means that the input may already change that long before the edge.
+
+| Pin | Requirement | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) |
+|---|---|---|---|
+| `code[7:0]` | setup | 0.570 ns | 0.236 ns |
+| `code[7:0]` | hold | -0.296 ns | -0.123 ns |
+| `pd`, falling | recovery | 1.202 ns | 0.513 ns |
+| `pd`, falling | removal | -0.181 ns | -0.056 ns |
+| `rst_n`, rising | recovery | 1.264 ns | 0.540 ns |
+| `rst_n`, rising | removal | -0.238 ns | -0.081 ns |
+
+`code` must therefore be stable from 0.570 ns before an edge until 0.123 ns before it. `pd` and `rst_n` reach only the asynchronous clears, so their assertion needs no clock and only their release is timed. A release inside the recovery and removal window is absorbed by the two release flip-flops ahead of the count and delays the wake-up by at most one clock.
+
+## `iref` pin voltage
+
+The `fullscale` bench prints the `iref` pin voltage of its operating point at code 255 with the reference at 45, 50 and 55 uA. The figures come from a `signoff sim` run outside CI, with the unit array extracted and the bias as its schematic. The reference source must keep its current at these pin levels.
+
+| Reference | Typical | Slow | Fast |
+|---|---|---|---|
+| 45 uA | 0.893 V | 0.972 V | 0.806 V |
+| 50 uA | 0.912 V | 0.988 V | 0.827 V |
+| 55 uA | 0.929 V | 1.005 V | 0.846 V |
 
 ## Curves
 
-Each plot is drawn by `doc/plots.py` from the run folders of the same CI run (`make plots` after `make test`).
+Each plot is drawn by `doc/plots.py` from the run folders of the same CI run. `make test` draws them into `build/plots/` at its end, and `make plots` draws them again from the last `signoff run`.
 
 ![INL and DNL against code](inl_dnl.png)
 
