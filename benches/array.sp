@@ -10,7 +10,9 @@ rref vdda iref 100meg
 * bias, awake
 vsleep sleep_hv 0 0
 vawake awake_hv 0 {vdd}
-xbias iref vbias vcas sleep_hv awake_hv vdda vssa bias
+vhold hold_hv 0 0
+vrelease release_hv 0 {vdd}
+xbias iref vbias vcas sleep_hv awake_hv hold_hv release_hv vdda vssa bias
 
 * cascode source level
 * One unit under one cascode at the core's density gives the drain level that the

@@ -25,7 +25,7 @@ xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 cod
 .options method=gear reltol=1e-4 klu trtol=50
 .control
 save vsense_p#branch vsense_ref#branch
-tran 1n 1.44u 0 1n
+tran 1n 1.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt i(vsense_p) i(vsense_ref)

@@ -10,12 +10,13 @@ LATENCY = 2
 EDGE = 100e-12
 BITS = 8
 
-# 0 and 255, each bit alone, every segment, both ways over the major carry
-# and full-scale steps both ways
+# 0 and 255, full-scale steps both ways, each bit alone, every segment, both
+# ways over the major carry, and the large steps 170 to 254 to 85
 CODES = [
-    0, 255, 0, 1, 2, 4, 8, 15, 16, 32,
-    48, 64, 80, 96, 112, 127, 128, 127, 144, 160,
-    176, 192, 208, 224, 240, 255, 85, 170, 254, 0,
+    0, 255, 0, 255, 0, 1, 2, 4, 8, 15,
+    16, 32, 48, 64, 80, 96, 112, 127, 128, 127,
+    144, 160, 176, 192, 208, 224, 240, 255, 85, 170,
+    254, 85, 0,
 ]
 
 # run past the window of the last code

@@ -62,7 +62,7 @@ xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 cod
 * than the default: trtol=50 takes a third fewer steps on the clock edges of the logic.
 .options method=gear reltol=1e-4 klu rshunt=1e12 trtol=50
 .control
-save vdda#branch vload#branch vsense_p#branch
+save vdda#branch vload#branch vsense_p#branch vsense_n#branch ioutp ioutn xdut.seg0
 tran 1n 3.3u 0 5n
 * count the macro's own supply and the next stage's, both from the analog supply
 let itotal = -(i(vdda) + i(vload))
@@ -71,6 +71,25 @@ meas tran iasleep avg itotal from=2.9u to=3.3u
 let idd_ua = iasleep * 1e6
 let awake_ma = iawake * 1e3
 print idd_ua awake_ma
+
+* judge both outputs from the release of reset, except the 5 ns after the lines move
+let isum = i(vsense_p) + i(vsense_n)
+let vlow = (v(ioutp) + v(ioutn) - abs(v(ioutp) - v(ioutn))) / 2
+meas tran isettled avg isum from=850n to=890n
+meas tran vline max v(xdut.seg0) from=850n to=890n
+let vline_half = vline / 2
+meas tran tlines when v(xdut.seg0)=$&vline_half rise=1
+let tafter = tlines + 5n
+meas tran ipeak_before max isum from=20n to=$&tlines
+meas tran ipeak_after max isum from=$&tafter to=890n
+meas tran vlow_before min vlow from=20n to=$&tlines
+meas tran vlow_after min vlow from=$&tafter to=890n
+meas tran irelease find isum at=$&tlines
+let ipeak = (ipeak_before + ipeak_after + abs(ipeak_before - ipeak_after)) / 2
+let reset_sum_overshoot_pct = (ipeak / isettled - 1) * 100
+let reset_output_min_v = (vlow_before + vlow_after - abs(vlow_before - vlow_after)) / 2
+let reset_release_error_pct = abs(irelease / isettled - 1) * 100
+print tlines reset_sum_overshoot_pct reset_output_min_v reset_release_error_pct
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.txt itotal i(vsense_p)

@@ -5,10 +5,13 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dash_steer.settling import settling_time
 from dash_steer.waveform import read_table, run_file
+from dash_steer.wakeup import line_release, release_figures
 
 BAND_LSB = 0.5
 REFERENCE_SPREAD_LSB = 0.05
@@ -36,7 +39,8 @@ def main():
 
     path = run_file("wakeup.txt")
     print(f"reading the wake-up record from {path}")
-    table = read_table(path, ["time", "i(vsense_p)", "i(vsense_ref)"])
+    columns = ["time", "i(vsense_p)", "i(vsense_n)", "i(vsense_ref)", "i(vsense_refn)", "v(ioutp)", "v(ioutn)", "v(xdut.seg0)"]
+    table = read_table(path, columns)
 
     # take the settled full scale from the awake reference copy
     reference = table["i(vsense_ref)"]
@@ -51,6 +55,18 @@ def main():
 
     wake = settling_time(table["time"], table["i(vsense_p)"], target, BAND_LSB * lsb, arguments.release)
     print(f"t_wake_us = {wake * 1e6:.4f}")
+
+    # judge both outputs from the fall of pd
+    settled = (table["i(vsense_ref)"] + table["i(vsense_refn)"]).mean()
+    line = table["v(xdut.seg0)"]
+    lines = line_release(table["time"], line, arguments.release, line.max() / 2)
+    total = table["i(vsense_p)"] + table["i(vsense_n)"]
+    lowest = np.minimum(table["v(ioutp)"], table["v(ioutn)"])
+    overshoot, floor, error = release_figures(table["time"], total, lowest, arguments.release, lines, settled)
+    print(f"lines released {(lines - arguments.release) * 1e6:.4f} us after pd, settled output sum {settled:.6e} A")
+    print(f"sum_overshoot_pct = {overshoot:.4f}")
+    print(f"output_min_v = {floor:.4f}")
+    print(f"release_error_pct = {error:.5f}")
 
 
 if __name__ == "__main__":

@@ -55,9 +55,11 @@ rbit2 bit2_drive bit2 1k
 rbit3 bit3_drive bit3 1k
 vsleep sleep_drive 0 0
 rsleep sleep_drive sleep 1k
+vhold hold_drive 0 0
+rhold hold_drive hold 1k
 
 * macro core
-xcore iref ioutp ioutn sleep seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 bit0 bit1 bit2 bit3 vdda vssa vddd vssa dash_steer_core
+xcore iref ioutp ioutn sleep hold seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 bit0 bit1 bit2 bit3 vdda vssa vddd vssa dash_steer_core
 
 .options reltol=1e-5 abstol=1e-13
 .control

@@ -8,7 +8,8 @@ module front_end (
   input  logic [7:0]  code,
   output logic [14:0] seg,
   output logic [3:0]  bin,
-  output logic        sleep
+  output logic        sleep,
+  output logic        hold
 );
 
   // Combine the asynchronous clears
@@ -45,6 +46,11 @@ module front_end (
     else if (awake && !ready)  count <= count + 6'd1;
 
   assign ready = count[5];
+
+  // Hold the vcas charge path for the first half of the count
+  // It is released 16 edges before the lines, so that vcas and vbias settle from
+  // its release before the lines carry the code.
+  assign hold = ~(count[5] | count[4]);
 
   // Decode the upper nibble
   logic [14:0] seg_next;

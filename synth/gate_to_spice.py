@@ -15,11 +15,11 @@ PORTS = (
     + [f"code{i}" for i in range(8)]
     + [f"t{k}" for k in range(15)]
     + [f"b{j}" for j in range(4)]
-    + ["sleep"]
+    + ["sleep", "hold"]
 )
 
 # SPICE name of each Verilog port bit
-PORT_BITS = {"clk": "clk", "rst_n": "rst_n", "pd": "pd", "sleep": "sleep"}
+PORT_BITS = {"clk": "clk", "rst_n": "rst_n", "pd": "pd", "sleep": "sleep", "hold": "hold"}
 PORT_BITS.update({f"code[{i}]": f"code{i}" for i in range(8)})
 PORT_BITS.update({f"seg[{k}]": f"t{k}" for k in range(15)})
 PORT_BITS.update({f"bin[{j}]": f"b{j}" for j in range(4)})
@@ -247,7 +247,7 @@ def node_names(directions, aliases, instances):
 
 
 def check_ports(directions):
-    outputs = {bit for bit in PORT_BITS if bit.startswith(("seg[", "bin[")) or bit == "sleep"}
+    outputs = {bit for bit in PORT_BITS if bit.startswith(("seg[", "bin[")) or bit in ("sleep", "hold")}
     expected = {bit: "output" if bit in outputs else "input" for bit in PORT_BITS}
     for bit, direction in expected.items():
         if directions.get(bit) != direction:

@@ -110,7 +110,7 @@ def test_closing_counts_refused(code, output):
         (1, RESET_OUTPUT.format(samples=8000, count=0)),
         (0, "front_end_reset_tb: 8000 samples since the first reset\n"),
         (0, RESET_OUTPUT.format(samples=100, count=0)),
-        (0, RESET_OUTPUT.format(samples=8000, count=21)),
+        (0, RESET_OUTPUT.format(samples=8000, count=22)),
     ],
     ids=["empty", "fatal exit", "no closing line", "too few samples", "more than every output"],
 )
@@ -168,7 +168,7 @@ def test_converter_output(tmp_path, gates):
         "front_end vddd vssd clk rst_n pd "
         + " ".join(f"code{i}" for i in range(8)) + " "
         + " ".join(f"t{k}" for k in range(15)) + " "
-        + " ".join(f"b{j}" for j in range(4)) + " sleep"
+        + " ".join(f"b{j}" for j in range(4)) + " sleep hold"
     )
     assert lines[1] == ".subckt " + ports
     assert lines[-1].startswith(".ends")

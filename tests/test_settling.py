@@ -1,4 +1,4 @@
-"""Tests of the settling detector and the wake-up post script."""
+"""Tests of the settling detector, the release figures and the wake-up post script."""
 
 import math
 
@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from dash_steer.settling import settling_time
+from dash_steer.wakeup import line_release, release_figures
 
 FULLSCALE = 2.55e-3
 BAND = 5e-6
@@ -24,9 +25,15 @@ def piecewise(points, step=1e-9):
     return time, np.interp(time, corners, values)
 
 
-def write_wakeup(path, time, current, reference):
-    lines = [" time            i(vsense_p)     i(vsense_ref)"]
-    lines += [f" {t:.8e}  {i:.8e}  {r:.8e}" for t, i, r in zip(time, current, reference)]
+def write_wakeup(path, time, current, reference, release=None):
+    """Write a wake-up record whose output sum holds the reference's sum throughout."""
+    total = reference + 10e-6
+    line_rise = time[1] if release is None else release + 1e-9
+    line = np.where(time > line_rise, 1.2, 0.0)
+    columns = [time, current, total - current, reference, np.full(len(time), 10e-6),
+               3.3 - 400 * current, 3.3 - 400 * (total - current), line]
+    lines = [" time  i(vsense_p)  i(vsense_n)  i(vsense_ref)  i(vsense_refn)  v(ioutp)  v(ioutn)  v(xdut.seg0)"]
+    lines += [" ".join(f"{value:.8e}" for value in row) for row in zip(*columns)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -131,22 +138,29 @@ def test_post_known_answer(tmp_path, cases, run_post):
     (tmp_path / "wakeup.txt").write_bytes((cases / "wakeup_ring.txt").read_bytes())
     result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
     assert result.returncode == 0
-    assert result.figures == {"t_wake_us": pytest.approx(0.7092857, abs=1e-4)}
+    assert result.figures == {
+        "t_wake_us": pytest.approx(0.7092857, abs=1e-4),
+        "sum_overshoot_pct": pytest.approx(1.5625, abs=1e-3),
+        "output_min_v": pytest.approx(2.26, abs=1e-3),
+        "release_error_pct": pytest.approx(0.0390625, abs=1e-4),
+    }
 
 
 @pytest.mark.parametrize("release", ["1000n", "1u", "1.0e-6"])
 def test_post_reads_release_forms(tmp_path, cases, run_post, release):
     (tmp_path / "wakeup.txt").write_bytes((cases / "wakeup_ring.txt").read_bytes())
     result = run_post("wakeup_post.py", tmp_path, "--release", release)
-    assert result.figures == {"t_wake_us": pytest.approx(0.7092857, abs=1e-4)}
+    assert result.figures["t_wake_us"] == pytest.approx(0.7092857, abs=1e-4)
 
 
 def test_post_synthetic_first_order(tmp_path, run_post):
     time, signal = first_order(start=0.3e-6, tau=40e-9)
-    write_wakeup(tmp_path / "wakeup.txt", time, signal, np.full(len(time), FULLSCALE))
+    write_wakeup(tmp_path / "wakeup.txt", time, signal, np.full(len(time), FULLSCALE), release=0.3e-6)
     result = run_post("wakeup_post.py", tmp_path, "--release", "0.3e-6")
     assert result.returncode == 0
     assert result.figures["t_wake_us"] == pytest.approx(0.04 * math.log(510), rel=0.01)
+    assert result.figures["sum_overshoot_pct"] == pytest.approx(0, abs=1e-6)
+    assert result.figures["release_error_pct"] == pytest.approx(0, abs=1e-6)
 
 
 def test_post_fails_without_record(tmp_path, run_post):
@@ -192,3 +206,42 @@ def test_post_needs_release(tmp_path, cases, run_post, arguments):
     result = run_post("wakeup_post.py", tmp_path, *arguments)
     assert result.returncode != 0
     assert not result.figures
+
+
+# output figures of the release
+
+
+def test_release_figures_skip_the_line_edge():
+    time = np.arange(0, 1e-6, 1e-9)
+    total = np.full(len(time), 2.56e-3)
+    total[(time > 500.5e-9) & (time < 504e-9)] = 3e-3
+    lowest = np.full(len(time), 2.2)
+    lowest[(time > 500.5e-9) & (time < 504e-9)] = 1.5
+    overshoot, floor, error = release_figures(time, total, lowest, 100e-9, 500e-9, 2.56e-3)
+    assert overshoot == pytest.approx(0, abs=1e-9)
+    assert floor == pytest.approx(2.2)
+    assert error == pytest.approx(0, abs=1e-9)
+
+
+def test_release_figures_see_a_wake_up_peak():
+    time = np.arange(0, 1e-6, 1e-9)
+    total = np.where((time > 200e-9) & (time < 250e-9), 2.8e-3, 2.56e-3)
+    lowest = 3.3 - 400 * total
+    overshoot, floor, _ = release_figures(time, total, lowest, 100e-9, 500e-9, 2.56e-3)
+    assert overshoot == pytest.approx(9.375)
+    assert floor == pytest.approx(3.3 - 400 * 2.8e-3)
+
+
+def test_release_outside_record_raises():
+    time = np.arange(0, 1e-6, 1e-9)
+    flat = np.ones(len(time))
+    with pytest.raises(ValueError, match="outside the record"):
+        release_figures(time, flat, flat, 100e-9, 998e-9, 1.0)
+
+
+def test_line_release_interpolates_and_needs_a_rise():
+    time = np.arange(0, 1e-6, 1e-9)
+    line = np.clip((time - 600e-9) / 2e-9, 0, 1) * 1.2
+    assert line_release(time, line, 100e-9, 0.6) == pytest.approx(601e-9)
+    with pytest.raises(ValueError, match="never rises"):
+        line_release(time, np.zeros(len(time)), 100e-9, 0.6)

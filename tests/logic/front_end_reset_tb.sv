@@ -14,22 +14,24 @@ module front_end_reset_tb;
   logic [14:0] seg;
   logic [3:0]  bin;
   logic        sleep;
+  logic        hold;
 
   front_end dut (.*);
 
-  wire [19:0] outputs = {seg, bin, sleep};
+  wire [20:0] outputs = {seg, bin, sleep, hold};
 
-  string names[20];
-  bit    unknown[20];
+  string names[21];
+  bit    unknown[21];
   bit    armed = 1'b0;
   int    samples = 0;
   int    seed = Seed;
   int    total;
 
   initial begin
-    names[0] = "sleep";
-    for (int j = 0; j < 4; j++) names[1 + j] = $sformatf("bin[%0d]", j);
-    for (int k = 0; k < 15; k++) names[5 + k] = $sformatf("seg[%0d]", k);
+    names[0] = "hold";
+    names[1] = "sleep";
+    for (int j = 0; j < 4; j++) names[2 + j] = $sformatf("bin[%0d]", j);
+    for (int k = 0; k < 15; k++) names[6 + k] = $sformatf("seg[%0d]", k);
   end
 
   // Note each output bit that is ever x or z
@@ -37,7 +39,7 @@ module front_end_reset_tb;
   // concatenation of nets.
   task automatic sample();
     samples++;
-    for (int i = 0; i < 20; i++)
+    for (int i = 0; i < 21; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         if (!unknown[i])
           $display("  %s unknown (%b) at %0.1f ns", names[i], outputs[i], $realtime);
@@ -115,7 +117,7 @@ module front_end_reset_tb;
     armed = 1'b0;
     clock_on = 1'b0;
     total = 0;
-    for (int i = 0; i < 20; i++) total += unknown[i];
+    for (int i = 0; i < 21; i++) total += unknown[i];
     $display("front_end_reset_tb: %0d samples since the first reset", samples);
     $display("%0d unknown outputs", total);
     $finish(0);

@@ -6,6 +6,7 @@ module front_end_tb;
   localparam int WakeEdges    = 2;
   localparam int HoldEdges    = 32;
   localparam int FirstLive    = WakeEdges + HoldEdges + 1;
+  localparam int ChargeEdges  = WakeEdges + HoldEdges / 2;
   localparam int RandomCodes  = 500;
   localparam int RandomPulses = 24;
   localparam int Seed         = 20240611;
@@ -17,13 +18,14 @@ module front_end_tb;
   logic [14:0] seg;
   logic [3:0]  bin;
   logic        sleep;
+  logic        hold;
 
   front_end dut (.*);
 
   // Join the outputs on one wire
   // Icarus 13 returns 1 from $isunknown on a concatenation of nets, even when
   // every bit is known, so the check reads this wire instead.
-  wire [19:0] outputs = {seg, bin, sleep};
+  wire [20:0] outputs = {seg, bin, sleep, hold};
 
   int passed = 0;
   int failed = 0;
@@ -67,21 +69,23 @@ module front_end_tb;
       failed++;
       case_failed++;
       if (failed <= 25)
-        $display("  FAIL at %0.1f ns, %s: sleep %b, seg %b, bin %b", $realtime, what, sleep, seg,
-                 bin);
+        $display("  FAIL at %0.1f ns, %s: sleep %b, hold %b, seg %b, bin %b", $realtime, what, sleep,
+                 hold, seg, bin);
     end
   endtask
 
   task automatic check_model(input string what);
-    record(sleep === (edges < WakeEdges) && outputs[19:1] === model_lines(),
-           $sformatf("%s (model: edge %0d, sleep %b, lines %b)", what, edges,
-                     edges < WakeEdges, model_lines()));
+    record(sleep === (edges < WakeEdges) && hold === (edges < ChargeEdges)
+           && outputs[20:2] === model_lines(),
+           $sformatf("%s (model: edge %0d, sleep %b, hold %b, lines %b)", what, edges,
+                     edges < WakeEdges, edges < ChargeEdges, model_lines()));
   endtask
 
   task automatic check_state(input string what, input logic sleep_expected,
-                             input logic [18:0] lines_expected);
-    record(sleep === sleep_expected && outputs[19:1] === lines_expected,
-           $sformatf("%s (expected sleep %b, lines %b)", what, sleep_expected, lines_expected));
+                             input logic hold_expected, input logic [18:0] lines_expected);
+    record(sleep === sleep_expected && hold === hold_expected && outputs[20:2] === lines_expected,
+           $sformatf("%s (expected sleep %b, hold %b, lines %b)", what, sleep_expected,
+                     hold_expected, lines_expected));
   endtask
 
   // Compare with the model on both clock edges
@@ -113,8 +117,8 @@ module front_end_tb;
   always @(posedge clk) begin
     #2;
     if (watch_unknown && edges >= FirstLive) begin
-      seen_high |= outputs[19:1];
-      seen_low  |= ~outputs[19:1];
+      seen_high |= outputs[20:2];
+      seen_low  |= ~outputs[20:2];
     end
   end
 
@@ -122,8 +126,8 @@ module front_end_tb;
   always @(outputs)
     if (watch_unknown && $isunknown(outputs)) begin
       unknown_events++;
-      $display("  unknown output at %0.1f ns: sleep %b, seg %b, bin %b", $realtime, sleep, seg,
-               bin);
+      $display("  unknown output at %0.1f ns: sleep %b, hold %b, seg %b, bin %b", $realtime, sleep,
+               hold, seg, bin);
     end
 
   // Follow a release edge by edge
@@ -134,7 +138,7 @@ module front_end_tb;
       @(posedge clk);
       #2;
       check_state($sformatf("%s, edge %0d after release", label, count), count < WakeEdges,
-                  count < FirstLive ? 19'h0 : 19'h7ffff);
+                  count < ChargeEdges, count < FirstLive ? 19'h0 : 19'h7ffff);
     end
   endtask
 
@@ -160,10 +164,10 @@ module front_end_tb;
     // Case 1: reset, wake-up and the code run
     start_case("case 1, reset, wake-up and all codes");
     #1 rst_n = 1'b0;
-    #1 check_state("rst_n asserted with the clock stopped", 1'b1, '0);
+    #1 check_state("rst_n asserted with the clock stopped", 1'b1, 1'b1, '0);
     clock_on = 1'b1;
     repeat (3) @(negedge clk);
-    check_state("rst_n held low for three edges", 1'b1, '0);
+    check_state("rst_n held low for three edges", 1'b1, 1'b1, '0);
     code = 8'hff;
     rst_n = 1'b1;
     watch_unknown = 1'b1;
@@ -208,13 +212,13 @@ module front_end_tb;
     start_case("case 3, pd asserted as the clock stops");
     code = 8'hff;
     repeat (3) @(negedge clk);
-    check_state("awake before pd", 1'b0, 19'h7ffff);
+    check_state("awake before pd", 1'b0, 1'b0, 19'h7ffff);
     clock_on = 1'b0;
     pd = 1'b1;
-    #1 check_state("1 ns after pd rises, clock stopped", 1'b1, '0);
-    #300 check_state("300 ns later, clock stopped", 1'b1, '0);
+    #1 check_state("1 ns after pd rises, clock stopped", 1'b1, 1'b1, '0);
+    #300 check_state("300 ns later, clock stopped", 1'b1, 1'b1, '0);
     pd = 1'b0;
-    #200 check_state("pd released, clock still stopped", 1'b1, '0);
+    #200 check_state("pd released, clock still stopped", 1'b1, 1'b1, '0);
     clock_on = 1'b1;
     expect_wake_up("clock restart after pd");
     end_case("case 3");
@@ -224,15 +228,15 @@ module front_end_tb;
     repeat (4) @(negedge clk);
     @(posedge clk);
     #3 pd = 1'b1;
-    #1 check_state("1 ns into the pd pulse", 1'b1, '0);
+    #1 check_state("1 ns into the pd pulse", 1'b1, 1'b1, '0);
     #9 pd = 1'b0;
-    #1 check_state("1 ns after the pd pulse", 1'b1, '0);
+    #1 check_state("1 ns after the pd pulse", 1'b1, 1'b1, '0);
     expect_wake_up("pd pulse between edges");
     repeat (4) @(negedge clk);
     #5 pd = 1'b1;
-    #1 check_state("1 ns into a pd pulse across a rising edge", 1'b1, '0);
+    #1 check_state("1 ns into a pd pulse across a rising edge", 1'b1, 1'b1, '0);
     #9 pd = 1'b0;
-    #1 check_state("1 ns after the pd pulse across a rising edge", 1'b1, '0);
+    #1 check_state("1 ns after the pd pulse across a rising edge", 1'b1, 1'b1, '0);
     expect_wake_up("pd pulse across an edge");
     end_case("case 4");
 
@@ -245,7 +249,7 @@ module front_end_tb;
     repeat (WakeEdges + 20) @(posedge clk);
     #3 pd = 1'b1;
     #10 pd = 1'b0;
-    #1 check_state("1 ns after a pd pulse 20 edges into the count", 1'b1, '0);
+    #1 check_state("1 ns after a pd pulse 20 edges into the count", 1'b1, 1'b1, '0);
     expect_wake_up("count restarted by pd");
     end_case("case 5");
 
@@ -253,15 +257,15 @@ module front_end_tb;
     start_case("case 6, rst_n pulsed while pd is high");
     repeat (4) @(negedge clk);
     pd = 1'b1;
-    #1 check_state("pd asserted", 1'b1, '0);
+    #1 check_state("pd asserted", 1'b1, 1'b1, '0);
     repeat (3) @(negedge clk);
     rst_n = 1'b0;
-    #1 check_state("rst_n low while pd is high", 1'b1, '0);
+    #1 check_state("rst_n low while pd is high", 1'b1, 1'b1, '0);
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     for (int count = 1; count <= FirstLive + 5; count++) begin
       @(posedge clk);
-      #2 check_state($sformatf("rst_n released, pd still high, edge %0d", count), 1'b1, '0);
+      #2 check_state($sformatf("rst_n released, pd still high, edge %0d", count), 1'b1, 1'b1, '0);
     end
     @(negedge clk);
     pd = 1'b0;
@@ -273,7 +277,7 @@ module front_end_tb;
     start_case("case 7, 10 ns rst_n pulse while awake");
     repeat (4) @(negedge clk);
     #3 rst_n = 1'b0;
-    #1 check_state("1 ns into the rst_n pulse", 1'b1, '0);
+    #1 check_state("1 ns into the rst_n pulse", 1'b1, 1'b1, '0);
     #9 rst_n = 1'b1;
     expect_wake_up("rst_n pulse");
     end_case("case 7");
@@ -287,7 +291,7 @@ module front_end_tb;
       repeat (4) drive($random(seed));
       @(posedge clk);
       #(offset) pd = 1'b1;
-      #1 check_state($sformatf("pulse %0d, %0d ns after an edge", count, offset), 1'b1, '0);
+      #1 check_state($sformatf("pulse %0d, %0d ns after an edge", count, offset), 1'b1, 1'b1, '0);
       #(width - 1) pd = 1'b0;
       code = $random(seed);
       repeat (early) drive($random(seed));

@@ -167,7 +167,7 @@ The read-back and margin scripts also compare the layout that they read with the
 
 | Planted fault | Slip | Row that must fail |
 |---|---|---|
-| `tests/faults/vbias_park_open.patch` | the `vbias` park switch never closes | `powerdown_current` |
+| `tests/faults/vcas_stack_switch_closed.patch` | the switch under the `vcas` gate stack never opens, so the stack conducts from the parked `vcas` in power-down | `powerdown_current` |
 | `tests/faults/exchanged_drain_lines.patch` | in unit rows 0 and 15 the `t3` and `t5` drains go to each other's line, mirrored, so LVS and the layout script pass it | `layout_table_differences` |
 | `tests/faults/segment_cascode_narrow.patch` | the cascode of segment `t7` is a copy of the `b0` line, 2 um wide instead of 32 um | `model_yield` |
 | `tests/faults/short_wake_count.patch` | the wake-up count stops after 16 edges instead of 32 | `logic_bench` |
