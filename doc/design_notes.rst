@@ -115,3 +115,73 @@ The impulse is a few pV s on an 8 mV step, and the first glitch runs at ``reltol
 Cause: the area is the small difference between the output and an ideal step, so a level error of a few microvolts over the 30 ns window already counts.
 
 Fix: the glitch deck runs the trapezoidal method at ``reltol=5e-5`` with a largest step of 2 ns and the default truncation tolerance. It agreed with gear at ``reltol=3e-5`` (itself within 0.04 pV s of ``1e-5``) within 0.06 pV s at every corner, and the three runs took 15.1 core-minutes in ``signoff sim`` outside CI.
+
+The bias overshot at every release
+----------------------------------
+
+On every release from power-down or reset, ``vbias`` rose to about 1.11 V against 0.89 V settled, and the dump output sank 5.8 to 6.2 mA, about 2.4 times full scale, for some 80 ns while the count still held the lines. ``ioutn`` fell to 0.5 to 0.8 V. The wake-up row did not see it, since it watches ``ioutp`` only.
+
+Cause: ``vcas`` was parked at 0 V and rebuilt only through a mirror of ``vbias``, so the replica cascode stayed off while the 50 uA reference charged ``vbias`` with nothing to take it.
+
+Fix: ``vcas`` is parked at ``vdda``, so the replica conducts from the first moment and ``vbias`` rises as a diode-connected node without overshoot. The gate stack of the ``vcas`` branch gets a switch at its foot that opens in power-down, since it would otherwise conduct from the parked ``vcas``. The wake-up bench now saves both outputs, and project rows hold the output sum, the lowest output and the sum at the instant the lines move, from the fall of ``pd`` and, on the power-down bench, from the release of ``rst_n``. In ``signoff sim`` runs of the wake-up bench (extracted array, the rest as schematics) the sum peaked 1.10, 1.25 and 0.89 % above settled at typical, slow and fast, the lowest output was 2.264, 1.871 and 2.653 V, and the sum was within 0.0055, 0.0064 and 0.0121 % of settled when the lines moved.
+
+Code steps moved the bias
+-------------------------
+
+In the function run at slow, code 254 after 170 read -0.27 LSB and code 85 after 255 +0.12 LSB, while other codes were within 0.03 LSB.
+
+Cause: each code change kicks the switch common nodes by about 0.1 V, which reaches ``vcas`` through the cascodes (6 to 11 mV on a 10 kOhm source with about 1.3 pF) and ``vbias`` through the unit drains. Neither node was decoupled, and the tail lasted about one sample.
+
+Fix: the ``vcas`` branch runs at 20 uA and ``vcas`` carries 10 pF of ``cap_cmim``. ``vbias`` keeps only its gates and wiring, because a capacitor there divides the kick but lengthens the recovery by the same factor. In a core-only transient with the lines driven by sources, run while designing and not kept, the worst step error fell to 0.17 LSB with the 20 uA branch alone and to 0.02 to 0.03 LSB with 10 pF (0.04 LSB with 5 pF at slow). In ``signoff sim`` runs of the function bench with the logic acting the figure is 0.041, 0.037 and 0.046 LSB at typical, slow and fast, held by the project row ``function_settled``.
+
+The decoupling needed its own charge path
+-----------------------------------------
+
+A 20 uA branch takes about 1.5 us to charge 10 pF from its parked level, longer than the 1 us wake-up.
+
+Cause: the branch current that sets the source impedance after release also sets the charge rate.
+
+Fix: four more copies of the branch, with the same finger widths, join ``vcas`` while the front end's ``hold`` output is high. ``hold`` is set with the asleep flag and clears on the 16th edge of the count, 320 ns before the lines move, so ``vcas`` and ``vbias`` settle from its release while the lines are still held. The copies draw nothing in power-down, since ``vbias`` and ``vp`` are parked.
+
+The first charge path kicked vbias at its release
+-------------------------------------------------
+
+In the core-only transient the first charge path released 20 ns before the lines, and the output sum stood 2.4 % above settled when the lines moved.
+
+Cause: that path mirrored ``vbias`` through its own sink device and was switched in the sink's source. At the release the source rose by 0.67 V and coupled through the sink's gate capacitance into ``vbias``, about 5 mV.
+
+Fix: the copies take their gates from the branch's own mirror nodes through transmission gates, and the gates are pulled off when ``hold`` clears, so no switch sits in a current path that ``vbias`` sees. ``hold`` clears 16 edges before the lines move.
+
+The charge path held vcas 40 mV low
+-----------------------------------
+
+With the copies on, ``vcas`` settled 40 to 47 mV below its level after release over the corners, so it had to move again after ``hold`` cleared, with the 200 ns time constant of the 20 uA branch.
+
+Cause: the copies had fingers of another width than the branch and a switch in series with their current source.
+
+Fix: every device of a copy has the finger width of its counterpart in the branch, and the foot switch of the copies is four times that of the branch. In operating points the two levels then agree within 1 uV at typical, slow and fast.
+
+The operating point failed at the slow corner
+---------------------------------------------
+
+With the triode device of the gate stack switched at its gate rather than at its foot, the core's operating point at code 0 failed at the slow corner after gmin and source stepping.
+
+Cause: not traced further. The transmission gate closes a loop from ``vcas`` through its own gate stack that Newton did not resolve from the initial guess.
+
+Fix: the triode device keeps its gate on ``vcas`` and a switch at its foot opens the stack in power-down. Only the copies, which are off in every awake operating point, are switched at their gates.
+
+The park-switch fault stopped being a fault
+-------------------------------------------
+
+With ``vcas`` parked at ``vdda``, the replica cascode conducts in power-down and joins ``vbias`` to ``nrep``, which its own park switch holds at ``vssa``. A ``vbias`` park switch left open therefore no longer changes the power-down current.
+
+Fix: the planted circuit fault is now a ``vcas`` stack switch whose gate sits on ``vdda``, so the stack conducts from the parked ``vcas`` in power-down. The ``powerdown_current`` row must catch it.
+
+The vssa return was solved from the whole guard ring
+----------------------------------------------------
+
+The source-rise solve held the whole guard ring at 0 V, while the array's only ``vssa`` pin was a 1 um Metal2 box at the top. Fed from that box alone the mean rise was 0.868 mV at 27 C (1.13 mV at 105 C), over the 0.75 mV budget.
+
+Cause: the ring was treated as ideal ground although the macro reaches it only through the pin.
+
+Fix: the array has two 3 um Metal2 pins along its top and bottom, each rated for twice the array current at the kit's Metal2 limit, and the solve holds only those pins at 0 V. The mean rise is 0.127 mV at 27 C in the solve of ``layout/unit_array.py``, and the gradient bench gives 0.127, 0.094 and 0.166 mV at typical, slow and fast. With one pin the mean would be 0.41 mV, and with a single 1 um tap 0.68 mV (0.89 mV at 105 C).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14, a read of the plan for the drawn array added cases 15 to 18, and a read of the plan for the model, the logic and the glitch bench added cases 19 to 22. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
+The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14, a read of the plan for the drawn array added cases 15 to 18, a read of the plan for the model, the logic and the glitch bench added cases 19 to 22, and a review of the landed netlists and CI waveforms added cases 23 to 27. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reads that had only the requirements
      - With the reference off from time zero the power-down bench reads the same leakage whether the bias parks or not.
      - serious
      - The bench starts awake with the reference on (it prints the awake current), asserts ``pd``, removes the reference and stops the clock at once, and averages from 2 us after entry.
-     - ``powerdown_current`` row and the planted fault that leaves the ``vbias`` park switch open
+     - ``powerdown_current`` row and the planted fault that leaves the switch under the ``vcas`` gate stack closed (the ``vbias`` park fault of the first cut stopped being one once ``vcas`` was parked at ``vdda``; see the design notes)
    * - 7
      - A 6 um2 unit gives 1.7 to 1.9 % current sigma, not 1.5 %.
      - minor
@@ -122,3 +122,28 @@ The plan was reviewed before design work by reads that had only the requirements
      - minor
      - No circuit change. With the logic acting and the array extracted, the segment's gates cross after the bits' (7 to 25 ps at 127 to 128, 31 to 52 ps at 128 to 127, where the segment leaves through the driver's slower falling path), and the impulse is 4.0, 4.6 and 4.0 pV s at typical, slow and fast. The common-mode kick cancels in the differential output. Doubling the segment drivers' output stage made the impulse four times larger, so it was not taken.
      - stretch row ``glitch`` and project row ``common_node``
+   * - 23
+     - ``vcas`` was parked at 0 V and rebuilt only through a mirror of ``vbias``, so at every release the replica cascode stayed off while 50 uA charged ``vbias``. ``vbias`` reached 1.11 V, the dump output sank about 6 mA for 80 ns and ``ioutn`` fell to 0.5 to 0.8 V while the count held the lines, where the wake-up row did not look.
+     - serious
+     - ``vcas`` is parked at ``vdda`` with its gate stack opened, so the replica conducts from the start of a release. The wake-up bench saves both outputs, and the power-down bench judges the release from reset the same way.
+     - project rows ``wakeup_output_sum``, ``wakeup_output_low``, ``wakeup_release_error``, ``reset_output_sum``, ``reset_output_low`` and ``reset_release_error`` at every corner
+   * - 24
+     - Each code step kicked ``vcas`` by 6 to 11 mV and ``vbias`` by 0.1 to 0.25 mV with a tail of about one sample, so the settled level depended on the previous code (0.27 LSB at slow). A large capacitor on ``vbias`` would need about 100 pF, which 50 uA cannot charge within the wake-up.
+     - serious
+     - A 20 uA ``vcas`` branch and 10 pF on ``vcas``, charged by four switched copies of the branch while the front end's ``hold`` output is high, released 16 edges before the lines. ``vbias`` keeps only its gates and wiring. The function sequence holds 255 to 0 to 255 and 170 to 254 to 85.
+     - project row ``function_settled`` (0.1 LSB) at every corner and ``wakeup_release_error``
+   * - 25
+     - The source-rise solve held the whole guard ring at 0 V while the array's only ``vssa`` pin was a 1 um box at the top. From that pin alone the mean rise was 0.87 mV (1.13 mV at 105 C), over the 0.75 mV budget.
+     - moderate
+     - ``vssa`` pins of 3 um Metal2 along the top and bottom of the array, only the pins held at 0 V in the solve, and the rule that the macro joins its ``vssa`` to both pins and takes the bias replica's source at the same point, in the README and the datasheet. The layout script refuses a drawing without pins on two opposite sides.
+     - project rows ``source_rise_mean`` and ``inl_source_drop`` on the new solve
+   * - 26
+     - The replica stack is a feedback loop that drives the gates of all 256 units, and no bench showed its stability, which the specification asks of every feedback loop.
+     - moderate
+     - A ``loop`` command bench breaks the loop at the replica gates with 1 GH and 1 F in its own copy of the netlist, with the array extracted, and sweeps from 1 kHz to 1 GHz.
+     - locked row ``bias_loop`` (at least 60 degrees) at every corner
+   * - 27
+     - ``model_agreement`` compares the model with the staircase of its own draw, so it agrees by construction (0.002 LSB), and nothing held the population's sigma(I)/I on which yield and SFDR rest.
+     - moderate
+     - Seeded model runs at every corner print the measured spread of their 256 unit currents against the population's sigma(I)/I. Runs at slow and fast skip the staircase that only the agreement row needs.
+     - project row ``model_spread`` (within 15 %, 3 samples at each corner)
