@@ -77,14 +77,16 @@ def linearity(spec, out, label):
 def wakeup(spec, out, label):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        table = read_table(run_folder(spec, "wakeup", corner) / "wakeup.txt", ["i(vsense_p)", "i(vsense_ref)"])
+        table = read_table(run_folder(spec, "wakeup", corner) / "wakeup.txt", ["i(vsense_p)", "i(vsense_n)"])
         time = table["time"] * 1e6
-        axis.plot(time, table["i(vsense_p)"] * 1e3, lw=0.9, label=corner)
-    axis.axvline(0.1, color="0.5", lw=0.7, ls="--")
+        line, = axis.plot(time, table["i(vsense_p)"] * 1e3, lw=0.9, label=f"{corner}, ioutp")
+        axis.plot(time, (table["i(vsense_p)"] + table["i(vsense_n)"]) * 1e3, lw=0.9, ls="--",
+                  color=line.get_color(), label=f"{corner}, ioutp + ioutn")
+    axis.axvline(0.1, color="0.5", lw=0.7, ls=":")
     axis.set_xlabel("time (us), pd falls at 0.1 us")
-    axis.set_ylabel("ioutp current (mA)")
+    axis.set_ylabel("output current (mA)")
     axis.set_title("Wake-up at code 255, logic acting, extracted array")
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7, ncol=3, loc="lower right")
     axis.grid(alpha=0.3)
     save(figure, out / "wakeup.png", f"{label}, wakeup bench")
 
