@@ -50,12 +50,15 @@ CROSSING_CORNERS := ss_cold,ff_hot_low,ss_hot_low,ss_passives_bcs,ff_passives_wc
 CROSSING_JOBS ?= 2
 PLOT_LABEL ?= signoff run of $(shell git rev-parse --short HEAD)
 
+# Both runs go ahead when the first reports a row not met, and make fails at the end.
 crossings: build
 	mkdir -p build/crossings
+	status=0; \
 	$(SIGNOFF) sim crossings/dash_steer.toml fullscale switching wakeup powerdown function \
-	  --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings/shortest | tee build/crossings/shortest.log
+	  --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings/shortest | tee build/crossings/shortest.log || status=1; \
 	$(SIGNOFF) sim crossings/dash_steer.toml held_outputs \
-	  --corner slow,ss_hot_low -j $(CROSSING_JOBS) --out build/crossings/held | tee build/crossings/held.log
+	  --corner slow,ss_hot_low -j $(CROSSING_JOBS) --out build/crossings/held | tee build/crossings/held.log || status=1; \
+	exit $$status
 
 # Datasheet curves from the run folders of the last signoff run, into build/plots
 plots:

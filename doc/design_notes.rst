@@ -33,7 +33,7 @@ Fix: the power-down deck gives every node 1 TOhm to ground (``rshunt``), which a
 Runs at the crossings of the ranges
 -----------------------------------
 
-``make crossings`` runs the shortest bench of every block once at the crossings that the ranges allow, with its own configuration (``crossings/dash_steer.toml``), which CI does not run. The corners are ss at 3.0 V and -40 C with typical passives (``ss_cold``), ff at 3.0 V and 105 C (``ff_hot_low``), ss at 3.0 V and 105 C with ``wcs`` passives, where the unit Vdsat is largest (``ss_hot_low``), ss at 3.0 V and -40 C with ``bcs`` passives (``ss_passives_bcs``) and ff at 3.6 V and 105 C with ``wcs`` passives (``ff_passives_wcs``). ``vddd`` is 1.08 V at the 3.0 V corners and 1.32 V at 3.6 V. The figures below come from that run on the schematic netlists, before the array was drawn, except the power-down figure at ``ff_hot_low``, which comes from the rerun with the fix described in the next note and the extracted array.
+``make crossings`` runs the shortest bench of every block once at the crossings that the ranges allow, with its own configuration (``crossings/dash_steer.toml``), which CI does not run. The corners are ss at 3.0 V and -40 C with typical passives (``ss_cold``), ff at 3.0 V and 105 C (``ff_hot_low``), ss at 3.0 V and 105 C with ``wcs`` passives, where the unit Vdsat is largest (``ss_hot_low``), ss at 3.0 V and -40 C with ``bcs`` passives (``ss_passives_bcs``), ff at 3.6 V and 105 C with ``wcs`` passives (``ff_passives_wcs``), and ss at 3.6 V and -40 C with ``vddd`` at 1.08 V, the largest level-shift ratio (``ss_cold_high_vdda``). ``vddd`` is 1.08 V at the 3.0 V corners and 1.32 V at ``ff_passives_wcs``. The figures below come from one ``make crossings`` run with the decoupled ``vcas`` and its charge path, the extracted array and the routed front end, made after the commit that added them and before the CI run recorded in the README. Every row met its limit at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -41,35 +41,63 @@ Runs at the crossings of the ranges
    * - Corner
      - Full scale (mA)
      - Wake-up (us)
+     - Output sum peak at wake-up (%)
+     - Lowest output at wake-up (V)
      - Power-down current (uA)
+     - Function error (LSB)
      - Lowest common node (V)
    * - ``ss_cold``
      - 2.5518
      - 0.693
-     - 0.0056
-     - 1.62
+     - 1.45
+     - 1.967
+     - 0.019
+     - 0.028
+     - 1.61
    * - ``ff_hot_low``
      - 2.5555
-     - 0.693
-     - 0.0217
+     - 0.694
+     - 0.84
+     - 1.953
+     - 0.037
+     - 0.066
      - 1.70
    * - ``ss_hot_low``
-     - 2.5536
-     - 0.694
-     - 0.0148
+     - 2.5535
+     - 0.695
+     - 0.80
+     - 1.854
+     - 0.031
+     - 0.067
      - 1.56
    * - ``ss_passives_bcs``
      - 2.5518
      - 0.693
-     - 0.0056
+     - 1.67
+     - 2.064
+     - 0.019
+     - 0.023
      - 1.62
    * - ``ff_passives_wcs``
-     - 2.5566
-     - 0.692
-     - 0.0257
+     - 2.5565
+     - 0.693
+     - 0.59
+     - 2.455
+     - 0.039
+     - 0.076
      - 2.22
+   * - ``ss_cold_high_vdda``
+     - 2.5530
+     - 0.693
+     - 1.34
+     - 2.568
+     - 0.019
+     - 0.030
+     - 2.14
 
-The ``held_outputs`` bench of the same configuration sweeps all 256 codes with both outputs held at 1.75 V by a bench source, over the 8 fixed-seed mismatch samples, at the slow corner and at ``ss_hot_low``, on the extracted array. Full scale was 2.5433 to 2.5700 mA, INL at most 0.257 LSB and DNL at most 0.226 LSB, so every linearity row holds at the lowest output that the pins must accept. The nominal sweep at the slow corner gave 0.0035 LSB of INL, since a held output removes the bow that the output conductance gives with the load.
+The sum of both outputs at the instant the lines move was within 0.023 % of settled at every crossing, and the release from reset on the power-down bench gave the same picture (peak at most 1.65 %, lowest output 1.854 V). The function error is worst at the hot crossings, always at code 254 after 170, where it reaches 0.066 to 0.076 LSB against the goal of 0.05 LSB. The ``iref`` pin sat at 0.83 to 0.99 V at 50 uA.
+
+The ``held_outputs`` bench of the same configuration sweeps all 256 codes with both outputs held at 1.75 V by a bench source, over the 8 fixed-seed mismatch samples, at the slow corner and at ``ss_hot_low``, on the extracted array, in the same ``make crossings`` run. Full scale was 2.5431 to 2.5665 mA, INL at most 0.379 LSB and DNL at most 0.211 LSB, so every linearity row holds at the lowest output that the pins must accept. The nominal sweep at the slow corner gave 0.0035 LSB of INL, since a held output removes the bow that the output conductance gives with the load.
 
 The power-down bench at ``ff_hot_low`` failed
 ---------------------------------------------
