@@ -48,76 +48,88 @@ code[7:0], clk, rst_n, pd (1.2 V)
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside the last CI run (`.ci/run` on a clean clone of commit d614ac9 with an empty HOME), which ended SIGNOFF PASS for both configurations. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The bias, cascode row, switch pairs and drivers are schematic netlists, and the logic acts as the routed gate netlist of the stock flow at transistor level. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
+Every figure below comes from the `signoff run` of each configuration inside the last CI run (`.ci/run` on a clean clone of commit 03cc5e1 with an empty HOME). The macro's configuration ended SIGNOFF OPEN with only the 10-bit rows failing, each listed in `signoff/pending` because the 10-bit mode is not built yet, and the drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The bias, cascode row, switch pairs and drivers are schematic netlists, and the logic acts as the routed gate netlist of the stock flow at transistor level. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| `dnl`, worst of 8 samples | at most 0.5 LSB | 0.237 | 0.257 | 0.210 |
-| `inl`, endpoint, worst of 8 samples | at most 1.0 LSB | 0.314 | 0.343 | 0.278 |
-| `inl_gradient_x`, 2 mV threshold gradient | at most 0.25 LSB | 0.0070 | 0.0091 | 0.0053 |
-| `inl_gradient_y` | at most 0.25 LSB | 0.0039 | 0.0048 | 0.0032 |
+| `dnl`, worst of 8 samples | at most 0.5 LSB | 0.249 | 0.270 | 0.221 |
+| `inl`, endpoint, worst of 8 samples | at most 1.0 LSB | 0.362 | 0.394 | 0.320 |
+| `inl_gradient_x`, 2 mV threshold gradient | at most 0.25 LSB | 0.0070 | 0.0090 | 0.0053 |
+| `inl_gradient_y` | at most 0.25 LSB | 0.0037 | 0.0045 | 0.0033 |
 | `inl_gradient_x_row_order`, reported | none | 0.027 | 0.030 | 0.024 |
-| `inl_gradient_y_row_order`, reported | none | 0.436 | 0.476 | 0.386 |
-| `full_scale` | 2.4735 to 2.6265 mA | 2.5532 | 2.5518 | 2.5567 |
+| `inl_gradient_y_row_order`, reported | none | 0.436 | 0.476 | 0.385 |
+| `full_scale` | 2.4735 to 2.6265 mA | 2.5532 | 2.5518 | 2.5566 |
 | `wakeup` | at most 1 us | 0.693 | 0.693 | 0.693 |
-| `powerdown_current` | at most 2 uA | 0.0103 | 0.0058 | 0.0239 |
-| `power` | at most 2 mW | 0.662 | | |
-| `function_typical`, `function` | at most 1 LSB | 0.226 | 0.273 | 0.187 |
-| `model_agreement`, worst of 3 samples | at most 0.15 LSB | 0.0020 | | |
+| `powerdown_current` | at most 2 uA | 0.0225 | 0.0191 | 0.0385 |
+| `power` | at most 2 mW | 0.731 | | |
+| `function_typical`, `function` | at most 1 LSB | 0.041 | 0.037 | 0.046 |
+| `bias_loop`, phase margin | at least 60 deg | 88.4 | 88.5 | 88.4 |
+| `model_agreement`, worst of 3 samples | at most 0.15 LSB | 0.0021 | | |
 | `sfdr` (stretch, model) | at least 55 dBc | 59.3 | 58.5 | 60.3 |
-| `glitch` (stretch) | at most 5 pV s | 3.99 | 4.63 | 4.00 |
+| `glitch` (stretch) | at most 5 pV s | 3.88 | 4.41 | 3.90 |
 | `logic_bench`, `logic_reset` (Icarus) | 0 | 0, 0 | | |
-| `logic_setup_slack`, `logic_hold_slack` (flow, worst of its slow and fast corners) | at least 0 ns | 2.00, 0.116 | | |
+| `logic_setup_slack`, `logic_hold_slack` (flow, worst of its slow and fast corners) | at least 0 ns | 1.89, 0.124 | | |
 | `logic_route` | 0 | 0 | | |
 | `logic_leakage` (reported, flow's slow corner) | none | 0.149 uW | | |
+| `dnl10`, `inl10`, `full_scale10`, `wakeup10`, `function10_typical`, `function10`, `calibration` | | open, 10-bit mode not built yet | | |
+| `function_settled` (the project's own row) | at most 0.1 LSB | 0.041 | 0.037 | 0.046 |
+| `wakeup_output_sum` (the project's own row) | at most 5 % | 1.10 | 1.25 | 0.89 |
+| `wakeup_output_low` (the project's own row) | at least 1.75 V | 2.264 | 1.871 | 2.653 |
+| `wakeup_release_error` (the project's own row) | at most 0.05 % | 0.0055 | 0.0064 | 0.0121 |
+| `reset_output_sum` (the project's own row) | at most 5 % | 1.09 | 1.23 | 0.87 |
+| `reset_output_low` (the project's own row) | at least 1.75 V | 2.264 | 1.871 | 2.653 |
+| `reset_release_error` (the project's own row) | at most 0.05 % | 0.0171 | 0.0124 | 0.0054 |
 | `model_yield` (the project's own row, model) | at least 99.9 % | 100 | 100 | 100 |
-| `common_node` (the project's own row) | at least 0.95 V | 1.94 | 1.61 | 2.26 |
-| `source_rise_mean` (the project's own row) | at most 0.75 mV | 0.069 | 0.051 | 0.090 |
-| `inl_source_drop` (the project's own row) | at most 0.1 LSB | 0.0024 | 0.0037 | 0.0019 |
-| `powerdown_current_low_supply` (the project's own row, fast corner at 3.0 V and 1.08 V) | at most 2 uA | | | 0.0215 |
+| `model_spread` (the project's own row, worst of 3 samples) | at most 15 % | 3.9 | 3.7 | 4.1 |
+| `common_node` (the project's own row) | at least 0.95 V | 1.94 | 1.61 | 2.25 |
+| `source_rise_mean` (the project's own row) | at most 0.75 mV | 0.127 | 0.094 | 0.166 |
+| `inl_source_drop` (the project's own row) | at most 0.1 LSB | 0.0022 | 0.0037 | 0.0013 |
+| `powerdown_current_low_supply` (the project's own row, fast corner at 3.0 V and 1.08 V) | at most 2 uA | | | 0.0368 |
 
-The three planted faults of this configuration were caught in the same run: the park-switch fault by `powerdown_current` (4.62 to 4.98 uA), the narrow segment cascode by `model_yield` (0 % at every corner, and a DNL of 7.5 LSB where segment `t7` enters in an earlier `signoff sim` of the patched copy at typical), and the short wake-up count by `logic_bench` (1625 failures).
+The loop bench put the crossover of the bias loop at 5.29, 5.84 and 4.61 MHz with a loop gain of 31.3, 31.1 and 32.3 dB at 1 kHz. The three planted faults of this configuration were caught in the same run: the closed `vcas` stack switch by `powerdown_current` (85.1 to 106.1 uA), the narrow segment cascode by `model_yield` (0 % at every corner), and the short wake-up count by `logic_bench` (1625 failures).
 
 The drawn array alone, from `signoff run signoff/unit_array.toml` in the same CI run, ends SIGNOFF PASS:
 
 | Check or row | Limit | Result |
 |---|---|---|
 | DRC, the kit's KLayout deck | no error | no error |
-| LVS, Magic and Netgen | match | 324 devices and 22 ports match |
-| `inl` of the extracted array alone, worst of 8 samples at 3 corners | at most 1.0 LSB | 0.313 LSB |
+| LVS, Magic and Netgen | match | match |
+| `inl` of the extracted array alone, worst of 8 samples at 3 corners | at most 1.0 LSB | 0.242 LSB |
 | `layout_table_differences` (the project's own row) | 0 | 0 |
 | `latchup_tie_distance` (the project's own row, LU.b) | at most 20 um | 5.55 um |
-| `wide_metal_spacing` (the project's own row) | 0 | 0, closest wide-line space 0.18 um above its rule |
+| `wide_metal_spacing` (the project's own row) | 0 | 0 |
 | planted fault `exchanged_drain_lines` | caught | caught by `layout_table_differences` |
 
-The shortest benches were also run outside CI at the crossings of the ranges (`make crossings`, the low supplies with both temperature ends, passives against the transistor corner, and both outputs held at 1.75 V). Every row held there, and the figures are in the design notes. Those runs predate the model, glitch and logic benches and the routed front end, and were not repeated with them. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner.
+The mismatch figures differ from earlier runs because Magic extracts the drawn array's devices in another order since the `vssa` pins were added, and the kit draws mismatch in netlist order, so every seeded sample is a new draw.
+
+The shortest benches and the function bench were also run outside CI at the crossings of the ranges (`make crossings`: the low supplies with both temperature ends, passives against the transistor corner, ss at 3.6 V with `vddd` at 1.08 V, and both outputs held at 1.75 V), on the commit before this CI run's documentation. Every row held there, and the figures are in the design notes. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner.
 
 ### Run times
 
-The CI run above took 1484 s (25 minutes) on 8 cores, from installing packages to the last line of `signoff run`, against an aim of 30 minutes. Two later clean-clone CI runs gave the same figure for every row: commit 2368472, which adds the datasheet and changes no bench, in 1366 s with `signoff run` summed to 126.8 + 1.1 = 127.9 core-minutes, and commit cd566fe, the last CI run, in which the gradient and model benches share one input check, in 1415 s (24 minutes) with 127.5 + 1.2 = 128.8 core-minutes, against 30 minutes and 180 core-minutes. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
+The CI run above took 1625 s (27 minutes) for `make test` on 8 cores and 27 min 5 s from installing packages to the last plot, against an aim of 30 minutes. The runs of `signoff run` summed to 154.8 + 1.2 = 156.0 core-minutes, against a budget of 180. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
 
 | Configuration | Wall time | Summed run time |
 |---|---|---|
-| `signoff/dash_steer.toml`, rows and three faults | 1395 s | 133.3 core-minutes |
-| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 23 s | 1.2 core-minutes |
-| both | | 134.5 core-minutes, against a budget of 180 |
+| `signoff/dash_steer.toml`, rows and three faults | 1517 s | 154.8 core-minutes |
+| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 25 s | 1.2 core-minutes |
+| both | | 156.0 core-minutes, against a budget of 180 |
 
 The simulation runs in `build/signoff/dash_steer/spec` split as follows, taken from the time stamps of the files in each run folder, with eight runs sharing the 8 cores. The gradient command runs its ngspice decks two at a time, so its core time is up to twice its wall time.
 
 | Bench | Runs | Sum of run wall times | Longest run |
 |---|---|---|---|
-| `linearity` | 24 | 35.0 min | 96 s (slow, sample 5) |
-| `function` | 3 | 23.6 min | 479 s (typical) |
-| `wakeup` | 3 | 17.1 min | 352 s (slow) |
-| `glitch` | 3 | 14.3 min | 297 s (slow) |
-| `powerdown` | 4, one of them for `powerdown_current_low_supply` | 14.0 min | 246 s (slow) |
-| `gradient` | 3 | 7.0 min | 145 s (slow) |
-| `power` | 1 | 6.2 min | 371 s |
-| `model` | 6, three of them seeded with the code staircase | 4.7 min | 90 s (typical, sample 3) |
-| `switching`, `fullscale` | 6 | 0.8 min | 12 s |
+| `linearity` | 24 | 42.6 min | 121 s (slow, sample 3) |
+| `function` | 3 | 27.8 min | 569 s (typical) |
+| `wakeup` | 3 | 20.3 min | 435 s (typical) |
+| `glitch` | 3 | 16.2 min | 350 s (slow) |
+| `powerdown` | 4, one of them for `powerdown_current_low_supply` | 15.2 min | 255 s (typical) |
+| `gradient` | 3 | 8.0 min | 177 s (typical) |
+| `power` | 1 | 7.1 min | 425 s |
+| `model` | 12, three seeded at typical with the code staircase, six seeded at slow and fast without it | 6.3 min | 109 s (typical, sample 2) |
+| `switching`, `fullscale`, `loop` | 9 | 1.5 min | 16 s |
 | `logic`, `flow` | 4 | under 0.1 min | 1 s |
 
-The transient benches with the logic took about half as long again as in the previous CI run, on the synthesised netlist of 82 cells. The routed netlist has 134 cells (port buffers, clock buffers and hold-fix delay cells), and the runs shared the machine with more benches. The three fault reruns took 410 s of wall time. `make build` runs the stock flow once, in about a minute on 2 threads.
+Against the previous CI run (commit cd566fe, 1415 s and 128.8 core-minutes) the benches that did not change, such as `linearity` and `glitch`, took 13 to 22 % longer, so part of the rise is the machine. The rest comes from the function sequence of 33 codes instead of 30, the seeded model runs at slow and fast and the loop bench. The three fault reruns took 376 s of wall time. `make build` runs the stock flow once, in about a minute on 2 threads.
 
 ## Placement and layout
 

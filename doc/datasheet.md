@@ -11,7 +11,7 @@ dash-steer is an 8-bit current-steering DAC hard macro for IHP SG13G2. It sets t
 | Analog supply | 3.0 to 3.6 V |
 | Logic supply | 1.08 to 1.32 V |
 | Temperature | -40 to 105 C |
-| Unit array | 87.3 um by 132.4 um, drawn and extracted |
+| Unit array | 87.3 um by 136.0 um, drawn and extracted |
 
 ## Pins
 
@@ -44,11 +44,15 @@ Every figure below was measured with each output loaded by 400 ohm of `rppd` to 
 
 A code sampled on a rising edge of `clk` reaches the steering lines on the next rising edge, since the decoder output is registered as well. The flow holds the lines to within 3 ns of the clock edge at both of its corners, with 2.0 ns to spare, so the output has the rest of the period to settle.
 
-When `pd` rises or `rst_n` falls, an asleep flag is set without a clock. It parks every gate and cascode node of the bias at `vssa`, opens the `iref` path and steers every unit to `ioutn`. You may stop the clock and remove the reference at the same instant. When `pd` falls, the flag is cleared through two clocked stages, and a count of 32 clock edges then holds every unit on the dump side while the bias settles. The output is within 0.5 LSB of its full-scale level 0.69 us after `pd` falls at every corner. This time is set by the count, because the bias settles before the lines are released.
+When `pd` rises or `rst_n` falls, an asleep flag is set without a clock. It parks the unit gates (`vbias`) and the replica at `vssa` and the cascode gates (`vcas`) at `vdda`, opens the `iref` path and steers every unit to `ioutn`. You may stop the clock and remove the reference at the same instant. When `pd` falls, the flag is cleared through two clocked stages, and a count of 32 clock edges then holds every unit on the dump side while the bias settles. Because `vcas` starts high, the replica conducts from the first moment and `vbias` rises without overshoot, so the two outputs together never carry more than 1.3 % above their settled current at the three corners below, and 1.7 % at the crossings of the ranges. For the first 16 edges of the count, four switched copies of the `vcas` branch charge the 10 pF that decouples `vcas` from the code steps, and they are released 320 ns before the lines so that the bias has settled again when the lines carry the code. The output is within 0.5 LSB of its full-scale level 0.69 us after `pd` falls at every corner. This time is set by the count, because the bias settles before the lines are released. The same sequence follows the release of `rst_n`.
+
+## Connecting `vssa`
+
+The unit array returns its 2.56 mA through two `vssa` pins of 3 um Metal2, 60.8 um long, along the top and the bottom of its guard ring. You must join the macro's `vssa` to both pins along their whole length, with Metal2 at least 3 um wide or a wider bus stacked onto them through vias along the full length, and take the source of the bias replica from the same point. Each pin alone carries twice the array current at the Metal2 limit of 2 mA/um (SG13G2 Process Specification, section Maximum Current Densities). The source rises in the table below are solved with only these two pins held at 0 V. Joined at one side only, the mean rise would be 0.41 mV at 27 C (0.54 mV at 105 C), and from a single 1 um tap 0.68 mV (0.89 mV at 105 C), against a budget of 0.75 mV.
 
 ## Characteristics
 
-The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit d614ac9, which ended SIGNOFF PASS. The source column tells you what each figure was computed from:
+The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit 03cc5e1, which ended SIGNOFF OPEN with only the rows of the 10-bit mode, not built yet, failing. The source column tells you what each figure was computed from:
 
 - *extracted*: ngspice at transistor level, with the unit array extracted from its layout with its capacitance, the bias, cascode row, switch pairs and drivers as schematics with estimated wire loads, and the logic (where it acts) as the routed gate netlist on the kit's cells;
 - *model*: the static-error model, fitted to an operating point of the same extracted netlist at the same corner;
@@ -59,31 +63,39 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C
 
 | Parameter | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| DNL, worst of 8 samples | at most 0.5 LSB | 0.237 | 0.257 | 0.210 | extracted |
-| Endpoint INL, untrimmed, worst of 8 samples | at most 1.0 LSB | 0.314 | 0.343 | 0.278 | extracted |
-| INL under a 2 mV threshold gradient along x | at most 0.25 LSB | 0.0070 | 0.0091 | 0.0053 | extracted |
-| INL under a 2 mV threshold gradient along y | at most 0.25 LSB | 0.0039 | 0.0048 | 0.0032 | extracted |
+| DNL, worst of 8 samples | at most 0.5 LSB | 0.249 | 0.270 | 0.221 | extracted |
+| Endpoint INL, untrimmed, worst of 8 samples | at most 1.0 LSB | 0.362 | 0.394 | 0.320 | extracted |
+| INL under a 2 mV threshold gradient along x | at most 0.25 LSB | 0.0070 | 0.0090 | 0.0053 | extracted |
+| INL under a 2 mV threshold gradient along y | at most 0.25 LSB | 0.0037 | 0.0045 | 0.0033 | extracted |
 | INL along x with a row-order placement, for comparison | none | 0.027 | 0.030 | 0.024 | extracted |
-| INL along y with a row-order placement, for comparison | none | 0.436 | 0.476 | 0.386 | extracted |
-| Full-scale current | 2.4735 to 2.6265 mA | 2.5532 | 2.5518 | 2.5567 | extracted |
+| INL along y with a row-order placement, for comparison | none | 0.436 | 0.476 | 0.385 | extracted |
+| Full-scale current | 2.4735 to 2.6265 mA | 2.5532 | 2.5518 | 2.5566 | extracted |
 | Wake-up from `pd` release to within 0.5 LSB | at most 1 us | 0.693 | 0.693 | 0.693 | extracted |
-| Power-down current into `vdda`, `ioutp` and `ioutn` (analog and load supplies), reference off | at most 2 uA | 0.010 | 0.006 | 0.024 | extracted |
-| Power-down current as above, fast at 105 C with `vdda` 3.0 V and `vddd` 1.08 V | at most 2 uA | | | 0.022 | extracted |
-| Power at codes 0 and 255 alternating at 50 MS/s, less the steered current and the logic | at most 2 mW | 0.662 | | | extracted |
-| Worst settled error over a code sequence at 50 MS/s | at most 1 LSB | 0.226 | 0.273 | 0.187 | extracted |
-| Lowest switch common node through code changes | at least 0.95 V | 1.94 | 1.61 | 2.26 | extracted |
-| Mean source rise of the units over the drawn `vssa` metal | at most 0.75 mV | 0.069 | 0.051 | 0.090 | extracted, with the project's own resistance solve |
-| INL from the source rises alone | at most 0.1 LSB | 0.0024 | 0.0037 | 0.0019 | extracted |
-| Major-carry glitch impulse, 127 to 128 and back | at most 5 pV s | 3.99 | 4.63 | 4.00 | extracted |
+| Largest sum of both output currents above settled, from the fall of `pd` (from the release of `rst_n`), apart from the 5 ns after the lines move | at most 5 % | 1.10 (1.09) | 1.25 (1.23) | 0.89 (0.87) | extracted |
+| Lowest output voltage over the same span, both releases | at least 1.75 V | 2.264 | 1.871 | 2.653 | extracted |
+| Sum of both output currents against settled as the lines move, from `pd` (from `rst_n`) | at most 0.05 % | 0.0055 (0.0171) | 0.0064 (0.0124) | 0.0121 (0.0054) | extracted |
+| Power-down current into `vdda`, `ioutp` and `ioutn` (analog and load supplies), reference off | at most 2 uA | 0.023 | 0.019 | 0.038 | extracted |
+| Power-down current as above, fast at 105 C with `vdda` 3.0 V and `vddd` 1.08 V | at most 2 uA | | | 0.037 | extracted |
+| Power at codes 0 and 255 alternating at 50 MS/s, less the steered current and the logic | at most 2 mW | 0.731 | | | extracted |
+| Worst settled error over a code sequence at 50 MS/s, with the steps 255 to 0 to 255 and 170 to 254 to 85 | at most 1 LSB, and 0.1 LSB by the project's own row | 0.041 | 0.037 | 0.046 | extracted |
+| Phase margin of the bias loop | at least 60 deg | 88.4 | 88.5 | 88.4 | extracted |
+| Crossover of the bias loop | reported | 5.29 MHz | 5.84 MHz | 4.61 MHz | extracted |
+| Lowest switch common node through code changes | at least 0.95 V | 1.94 | 1.61 | 2.25 | extracted |
+| Mean source rise of the units over the drawn `vssa` metal, from the two pins | at most 0.75 mV | 0.127 | 0.094 | 0.166 | extracted, with the project's own resistance solve |
+| INL from the source rises alone | at most 0.1 LSB | 0.0022 | 0.0037 | 0.0013 | extracted |
+| Major-carry glitch impulse, 127 to 128 and back | at most 5 pV s | 3.88 | 4.41 | 3.90 | extracted |
 | SFDR of a 1.013 MHz tone at 50 MS/s, level that 99 % of arrays reach | at least 55 dBc | 59.3 | 58.5 | 60.3 | model |
 | Share of 10,000 arrays that meet the DNL and INL limits | at least 99.9 % | 100 | 100 | 100 | model |
 | Largest per-code INL difference, model against transistors, 3 samples | at most 0.15 LSB | 0.002 | | | model and extracted |
-| Setup slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 2.00 | | | flow |
-| Hold slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 0.116 | | | flow |
+| Measured unit spread against the population's sigma(I)/I, worst of 3 samples | at most 15 % | 3.9 | 3.7 | 4.1 | model and extracted |
+| Setup slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 1.89 | | | flow |
+| Hold slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 0.124 | | | flow |
 | Detailed-route violations of the front end | 0 | 0 | | | flow |
 | Logic leakage, slow corner of the flow | reported | 0.149 uW | | | flow |
 | Failed checks of the front end's testbench, RTL and routed netlist | 0 | 0 | | | Icarus |
 | Outputs unknown after reset or power-down | 0 | 0 | | | Icarus |
+
+The bias loop is broken at the gates of the five replica units, and its loop gain is minus the signal returned at `vbias` over the one injected there, 31 to 32 dB at 1 kHz. It stays that low because the `vcas` branch is mirrored from `vbias` and lowers the impedance at the replica's cascode drain. The function error is largest at code 254 after 170 at every corner. At the crossings of the ranges, run outside CI and listed in the design notes, it reached 0.066 to 0.076 LSB at the hot corners, within the project's 0.1 LSB but above its 0.05 LSB goal.
 
 The flow's timing corners are its own: slow at 1.08 V and 125 C, fast at 1.32 V and -40 C. The logic leakage at its fast corner is 0.068 uW. The glitch impulse is larger from 128 to 127, where the entering bits switch before the leaving segment. The glitch and SFDR rows are stretch goals of the specification and gate nothing.
 
@@ -93,40 +105,40 @@ The model takes these parameters from its operating points:
 |---|---|---|---|
 | Unit gm/I, mean of 256 units | 6.5 /V | 7.1 /V | 5.7 /V |
 | sigma(I)/I of one unit, from the kit's mismatch constants | 1.46 % | 1.59 % | 1.29 % |
-| Output conductance of one segment | 9.8 nS | 14.1 nS | 7.4 nS |
+| Output conductance of one segment | 9.8 nS | 14.0 nS | 7.5 nS |
 | Load seen at full scale | 399.9 ohm | 435.2 ohm | 365.7 ohm |
 | Median SFDR of the population | 67.3 dBc | 67.2 dBc | 67.4 dBc |
-| Lowest output resistance of a segment | 102.4 MOhm | 71.0 MOhm | 134.4 MOhm |
-| Lowest output resistance of a binary group (`b3`) | 188.1 MOhm | 126.3 MOhm | 251.9 MOhm |
+| Lowest output resistance of a segment | 102.2 MOhm | 71.5 MOhm | 133.4 MOhm |
+| Lowest output resistance of a binary group (`b3`) | 187.8 MOhm | 127.3 MOhm | 250.1 MOhm |
 
-The two output-resistance rows come from the unseeded runs of the model bench in a `signoff sim` outside CI (extracted array, schematic cascode row), not from the CI run. Each segment needs at least 4.6 MOhm to keep the output-resistance bow within 0.1 LSB, so the lowest segment has about 15 times that at the slow corner. In the seeded draws of the same run the lowest segment had 62.0 MOhm (slow, sample 2).
+The table comes from the unseeded runs of the model bench in the same CI run (extracted array, schematic cascode row). Each segment needs at least 4.6 MOhm to keep the output-resistance bow within 0.1 LSB, so the lowest segment has about 15 times that at the slow corner. In the seeded draws of the same run the lowest segment had 63.5 MOhm (slow, sample 2).
 
-The agreement row (`model_agreement`) compares the model with the code staircase of the same ngspice run and mismatch draw, since the model is fitted to that draw's own unit currents. It shows that the model's sums, output conductances and load solve reproduce the transistors (group currents within 0.0006 LSB, per-code INL within 0.002 LSB). It does not show that the population is right, because yield and SFDR spread every unit by the sigma(I)/I of the kit's mismatch constants, which no single draw tests. The project's row `model_spread` holds that sigma against the transistors. In 3 seeded runs at each corner, the measured spread of the 256 unit currents must lie within 15 % of the population's sigma(I)/I, and the spread of one draw of 256 units scatters by 4.4 % of itself. In a `signoff sim` of the model bench outside CI the spreads were as follows, with an error of at most 5.3 %.
+The agreement row (`model_agreement`) compares the model with the code staircase of the same ngspice run and mismatch draw, since the model is fitted to that draw's own unit currents. It shows that the model's sums, output conductances and load solve reproduce the transistors (group currents within 0.0006 LSB, per-code INL within 0.002 LSB). It does not show that the population is right, because yield and SFDR spread every unit by the sigma(I)/I of the kit's mismatch constants, which no single draw tests. The project's row `model_spread` holds that sigma against the transistors. In 3 seeded runs at each corner, the measured spread of the 256 unit currents must lie within 15 % of the population's sigma(I)/I, and the spread of one draw of 256 units scatters by 4.4 % of itself. In the CI run the spreads were as follows, with an error of at most 4.1 %.
 
 | Corner | sigma(I)/I of the population | Measured spread, samples 1, 2 and 3 | Largest error |
 |---|---|---|---|
-| Typical | 1.46 % | 1.46, 1.53, 1.50 % | 5.1 % |
-| Slow | 1.59 % | 1.60, 1.67, 1.64 % | 5.3 % |
-| Fast | 1.29 % | 1.29, 1.35, 1.33 % | 4.8 % |
+| Typical | 1.46 % | 1.40, 1.41, 1.46 % | 3.9 % |
+| Slow | 1.59 % | 1.53, 1.54, 1.60 % | 3.7 % |
+| Fast | 1.29 % | 1.24, 1.24, 1.29 % | 4.1 % |
 
 ## Input timing
 
-Each input is timed against the rising edge of `clk` at its pin by the `flow` bench (`synth/flow_figures.py`), with OpenSTA on the routed front end and its extracted parasitics, at the flow's slow and fast corners with the 5 % derate. Every input is driven by an sg13g2_buf_4 cell, as in the flow's constraints. The figures below come from a run of the bench outside CI on the routed netlist of 134 cells. A negative hold or removal time means that the input may already change that long before the edge.
+Each input is timed against the rising edge of `clk` at its pin by the `flow` bench (`synth/flow_figures.py`), with OpenSTA on the routed front end and its extracted parasitics, at the flow's slow and fast corners with the 5 % derate. Every input is driven by an sg13g2_buf_4 cell, as in the flow's constraints. The figures below come from the flow bench of the CI run named under Characteristics, on the routed netlist of 135 cells. A negative hold or removal time means that the input may already change that long before the edge.
 
 | Pin | Requirement | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) |
 |---|---|---|---|
-| `code[7:0]` | setup | 0.570 ns | 0.236 ns |
-| `code[7:0]` | hold | -0.296 ns | -0.123 ns |
-| `pd`, falling | recovery | 1.202 ns | 0.513 ns |
-| `pd`, falling | removal | -0.181 ns | -0.056 ns |
-| `rst_n`, rising | recovery | 1.264 ns | 0.540 ns |
-| `rst_n`, rising | removal | -0.238 ns | -0.081 ns |
+| `code[7:0]` | setup | 0.568 ns | 0.235 ns |
+| `code[7:0]` | hold | -0.301 ns | -0.124 ns |
+| `pd`, falling | recovery | 1.381 ns | 0.587 ns |
+| `pd`, falling | removal | -0.353 ns | -0.119 ns |
+| `rst_n`, rising | recovery | 1.448 ns | 0.616 ns |
+| `rst_n`, rising | removal | -0.414 ns | -0.146 ns |
 
-`code` must therefore be stable from 0.570 ns before an edge until 0.123 ns before it. `pd` and `rst_n` reach only the asynchronous clears, so their assertion needs no clock and only their release is timed. A release inside the recovery and removal window is absorbed by the two release flip-flops ahead of the count and delays the wake-up by at most one clock.
+`code` must therefore be stable from 0.568 ns before an edge until 0.124 ns before it. `pd` and `rst_n` reach only the asynchronous clears, so their assertion needs no clock and only their release is timed. A release inside the recovery and removal window is absorbed by the two release flip-flops ahead of the count and delays the wake-up by at most one clock.
 
 ## `iref` pin voltage
 
-The `fullscale` bench prints the `iref` pin voltage of its operating point at code 255 with the reference at 45, 50 and 55 uA. The figures come from a `signoff sim` run outside CI, with the unit array extracted and the bias as its schematic. The reference source must keep its current at these pin levels.
+The `fullscale` bench prints the `iref` pin voltage of its operating point at code 255 with the reference at 45, 50 and 55 uA. The figures come from the fullscale bench of the CI run named under Characteristics, with the unit array extracted and the bias as its schematic. The reference source must keep its current at these pin levels.
 
 | Reference | Typical | Slow | Fast |
 |---|---|---|---|
@@ -136,15 +148,15 @@ The `fullscale` bench prints the `iref` pin voltage of its operating point at co
 
 ## Curves
 
-Each plot is drawn by `doc/plots.py` from the run folders of the same CI run. `make test` draws them into `build/plots/` at its end, and `make plots` draws them again from the last `signoff run`.
+Each plot is drawn by `doc/plots.py` from the run folders of the CI run of commit 03cc5e1 and copied from its `build/plots/`. `make test` draws them into `build/plots/` at its end, and `make plots` draws them again from the last `signoff run`.
 
 ![INL and DNL against code](inl_dnl.png)
 
-The worst of the 24 mismatch samples, slow sample 1, from the transient code staircase of the linearity bench with the extracted array.
+The worst of the 24 mismatch samples, slow sample 4, from the transient code staircase of the linearity bench with the extracted array.
 
 ![Wake-up](wakeup.png)
 
-The `ioutp` current at code 255 as `pd` falls at 0.1 us, with the logic acting. The short spike at release is the switching transient of the outputs.
+The `ioutp` current (solid) and the sum of both output currents (dashed) at code 255 as `pd` falls at 0.1 us, with the logic acting and the 10 pF `vcas` capacitor fitted. The sum rises to its settled 2.56 mA without overshoot while the count holds every unit on `ioutn`, and the lines move at 0.79 us. The short spike there is the switching transient of the outputs.
 
 ![Power-down entry](powerdown.png)
 
@@ -164,4 +176,4 @@ The unit array as drawn by `layout/unit_array.py`, with the p+ guard ring, the d
 
 ## Limits of this data
 
-Only the unit array is drawn. The bias, cascode row, switch pairs and drivers are simulated as schematics with estimated wire loads, so the glitch, wake-up and power figures will move once they are drawn and extracted. Only capacitance is extracted, and the array's `vssa` resistance enters through the project's own mesh solve. The SFDR is a static figure from the model and leaves out settling and glitch energy. Noise is not characterised.
+Only the unit array is drawn. The bias, with its 10 pF `vcas` capacitor, the cascode row, switch pairs and drivers are simulated as schematics with estimated wire loads, so the glitch, wake-up, function and power figures will move once they are drawn and extracted. Only capacitance is extracted, and the array's `vssa` resistance enters through the project's own mesh solve. The SFDR is a static figure from the model and leaves out settling and glitch energy. Noise is not characterised.
