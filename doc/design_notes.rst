@@ -212,4 +212,22 @@ The source-rise solve held the whole guard ring at 0 V, while the array's only `
 
 Cause: the ring was treated as ideal ground although the macro reaches it only through the pin.
 
-Fix: the array has two 3 um Metal2 pins along its top and bottom, each rated for twice the array current at the kit's Metal2 limit, and the solve holds only those pins at 0 V. The mean rise is 0.127 mV at 27 C in the solve of ``layout/unit_array.py``, and the gradient bench gives 0.127, 0.094 and 0.166 mV at typical, slow and fast. With one pin the mean would be 0.41 mV, and with a single 1 um tap 0.68 mV (0.89 mV at 105 C).
+Fix: the array has two 3 um Metal2 pins along its top and bottom, each rated for twice the array current at the kit's Metal2 limit, and the solve holds only those pins at 0 V. The mean rise is 0.127 mV at 27 C in the solve of ``layout/unit_array.py``, and the gradient bench gives 0.127, 0.094 and 0.166 mV at typical, slow and fast. In solves of the same script with other pin sets, run while the pins were chosen and not kept, one pin gave a mean of 0.41 mV, and a single 1 um tap 0.68 mV (0.89 mV at 105 C).
+
+The release measures of the power-down bench found nothing
+----------------------------------------------------------
+
+The first runs of the power-down bench with the release-from-reset rows printed no figure at any corner, since every measure after the line instant failed.
+
+Cause: the line threshold was written as ``{vddd / 2}`` inside the ``.control`` block, where deck parameters are not known, so the ``when`` measure of the line instant failed and every window built on it.
+
+Fix: the bench measures the line's own high level in the awake window and takes half of it as the threshold. The wake-up post script does the same from its record.
+
+make crossings stopped after its first sweep
+--------------------------------------------
+
+The crossings run ended after the shortest benches, and the held-output sweep never started.
+
+Cause: ``signoff sim`` exits non-zero while any row of the configuration goes unmeasured, and the 10-bit rows are unmeasured until the 10-bit mode is built. The Makefile ran the two sweeps as separate recipe lines, so make stopped at the first failure.
+
+Fix: both sweeps run in one recipe that remembers a failure and exits with it at the end, so a failing row still fails ``make crossings``.

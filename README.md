@@ -154,7 +154,7 @@ The picture is drawn from the built GDS by `python3 layout/unit_array.py --png d
 
 The segment metal is mirrored about both centre lines like the units, and the script refuses a drawing in which it is not. The source rise of each unit comes from a resistor-mesh solve of the drawn `vssa` Metal1 and Metal2 with every unit sinking 10 uA (`layout/vssa_mesh.py`, typical sheet resistances, Via1 at 9 ohm), in which only the two `vssa` pins are held at 0 V. The script printed a mean of 0.127 mV at 27 C and a largest value of 0.179 mV in the `make build` of the CI run in the Results section, against a budget of 0.75 mV for the mean.
 
-You must join the macro's `vssa` to both array pins along their whole length, with Metal2 at least 3 um wide or a wider bus stacked onto them through vias along the full length, and take the source of the bias replica from the same point. Each pin alone carries twice the array's 2.56 mA at the Metal2 limit of 2 mA/um (SG13G2 Process Specification, section Maximum Current Densities), and the layout script refuses a drawing without pins on two opposite sides. Joined at one side only, the mean rise would be 0.41 mV (0.54 mV at 105 C), and from a single 1 um tap 0.68 mV (0.89 mV at 105 C). The gradient bench scales it to its corner's temperature with the temperature coefficient of aluminium (0.39 %/K), since neither of the kit's parasitic files gives one.
+You must join the macro's `vssa` to both array pins along their whole length, with Metal2 at least 3 um wide or a wider bus stacked onto them through vias along the full length, and take the source of the bias replica from the same point. Each pin alone carries twice the array's 2.56 mA at the Metal2 limit of 2 mA/um (SG13G2 Process Specification, section Maximum Current Densities), and the layout script refuses a drawing without pins on two opposite sides. In solves of the same script with other pin sets, run while the pins were chosen and not kept, a join at one side only gave a mean rise of 0.41 mV (0.54 mV at 105 C), and a single 1 um tap 0.68 mV (0.89 mV at 105 C). The gradient bench scales it to its corner's temperature with the temperature coefficient of aluminium (0.39 %/K), since neither of the kit's parasitic files gives one.
 
 ## Benches
 

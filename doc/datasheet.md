@@ -44,11 +44,11 @@ Every figure below was measured with each output loaded by 400 ohm of `rppd` to 
 
 A code sampled on a rising edge of `clk` reaches the steering lines on the next rising edge, since the decoder output is registered as well. The flow holds the lines to within 3 ns of the clock edge at both of its corners, with 2.0 ns to spare, so the output has the rest of the period to settle.
 
-When `pd` rises or `rst_n` falls, an asleep flag is set without a clock. It parks the unit gates (`vbias`) and the replica at `vssa` and the cascode gates (`vcas`) at `vdda`, opens the `iref` path and steers every unit to `ioutn`. You may stop the clock and remove the reference at the same instant. When `pd` falls, the flag is cleared through two clocked stages, and a count of 32 clock edges then holds every unit on the dump side while the bias settles. Because `vcas` starts high, the replica conducts from the first moment and `vbias` rises without overshoot, so the two outputs together never carry more than 1.3 % above their settled current at the three corners below, and 1.7 % at the crossings of the ranges. For the first 16 edges of the count, four switched copies of the `vcas` branch charge the 10 pF that decouples `vcas` from the code steps, and they are released 320 ns before the lines so that the bias has settled again when the lines carry the code. The output is within 0.5 LSB of its full-scale level 0.69 us after `pd` falls at every corner. This time is set by the count, because the bias settles before the lines are released. The same sequence follows the release of `rst_n`.
+When `pd` rises or `rst_n` falls, an asleep flag is set without a clock. It parks the unit gates (`vbias`) and the replica at `vssa` and the cascode gates (`vcas`) at `vdda`, opens the `iref` path and steers every unit to `ioutn`. You may stop the clock and remove the reference at the same instant. When `pd` falls, the flag is cleared through two clocked stages, and a count of 32 clock edges then holds every unit on the dump side while the bias settles. Because `vcas` starts high, the replica conducts from the first moment and `vbias` rises without overshoot, so the two outputs together never carry more than 1.3 % above their settled current at the three corners below, and 1.7 % at the crossings of the ranges (`make crossings`, extracted array, listed in the design notes). For the first 16 edges of the count, four switched copies of the `vcas` branch charge the 10 pF that decouples `vcas` from the code steps, and they are released 320 ns before the lines so that the bias has settled again when the lines carry the code. The output is within 0.5 LSB of its full-scale level 0.69 us after `pd` falls at every corner. This time is set by the count, because the bias settles before the lines are released. The same sequence follows the release of `rst_n`.
 
 ## Connecting `vssa`
 
-The unit array returns its 2.56 mA through two `vssa` pins of 3 um Metal2, 60.8 um long, along the top and the bottom of its guard ring. You must join the macro's `vssa` to both pins along their whole length, with Metal2 at least 3 um wide or a wider bus stacked onto them through vias along the full length, and take the source of the bias replica from the same point. Each pin alone carries twice the array current at the Metal2 limit of 2 mA/um (SG13G2 Process Specification, section Maximum Current Densities). The source rises in the table below are solved with only these two pins held at 0 V. Joined at one side only, the mean rise would be 0.41 mV at 27 C (0.54 mV at 105 C), and from a single 1 um tap 0.68 mV (0.89 mV at 105 C), against a budget of 0.75 mV.
+The unit array returns its 2.56 mA through two `vssa` pins of 3 um Metal2, 60.8 um long, along the top and the bottom of its guard ring. You must join the macro's `vssa` to both pins along their whole length, with Metal2 at least 3 um wide or a wider bus stacked onto them through vias along the full length, and take the source of the bias replica from the same point. Each pin alone carries twice the array current at the Metal2 limit of 2 mA/um (SG13G2 Process Specification, section Maximum Current Densities). The source rises in the table below are solved with only these two pins held at 0 V. In solves of the layout script with other pin sets, run while the pins were chosen and not kept, a join at one side only gave a mean rise of 0.41 mV at 27 C (0.54 mV at 105 C), and a single 1 um tap 0.68 mV (0.89 mV at 105 C), against a budget of 0.75 mV.
 
 ## Characteristics
 
