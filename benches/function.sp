@@ -3,7 +3,6 @@
 .include ../analog/dash_steer.spice
 .include supplies.inc
 .include next_stage.inc
-.include reference_core.inc
 .include function_stimulus.inc
 
 * reference
@@ -24,10 +23,10 @@ xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 cod
 * than the default: trtol=50 takes a third fewer steps on the clock edges of the logic.
 .options method=gear reltol=1e-4 klu trtol=50
 .control
-save vsense_p#branch vsense_ref#branch
+save vsense_p#branch
 tran 1n 1.5u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt i(vsense_p) i(vsense_ref)
+wrdata function.txt i(vsense_p)
 .endc
 .end

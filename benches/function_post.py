@@ -1,25 +1,34 @@
 #!/usr/bin/env python3
 """Function error of the code sequence."""
 
+import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from dash_steer.decks import read_reference
 from dash_steer.function import function_error, settled_levels
 from dash_steer.linearity import worst
 from dash_steer.waveform import read_table, run_file
-from function_codes import CODES, FIRST_EDGE, LATENCY, PERIOD, T_START
+from function_codes import CODES, COSIM_DELAY, FIRST_EDGE, LATENCY, PERIOD, T_START
 
 
 def main():
-    path = run_file("function.txt")
-    print(f"reading the function record from {path}")
-    table = read_table(path, ["time", "i(vsense_p)", "i(vsense_ref)"])
-    reference = table["i(vsense_ref)"].mean()
+    parser = argparse.ArgumentParser(description="Print the function error of the function bench.")
+    parser.add_argument("--cosim", action="store_true", help="the record comes from the deck with the front end through d_cosim")
+    arguments = parser.parse_args()
+    start = T_START + (COSIM_DELAY if arguments.cosim else 0.0)
+
+    # take the settled full scale from the reference operating point
+    reference, _ = read_reference(run_file("reference.txt"))
     print(f"reference full scale {reference:.6e} A")
 
-    levels = settled_levels(table["time"], table["i(vsense_p)"], CODES, T_START, PERIOD, FIRST_EDGE, LATENCY)
+    path = run_file("function.txt")
+    print(f"reading the function record from {path}")
+    table = read_table(path, ["time", "i(vsense_p)"])
+
+    levels = settled_levels(table["time"], table["i(vsense_p)"], CODES, start, PERIOD, FIRST_EDGE, LATENCY)
     error, details = function_error(levels, CODES, reference)
 
     # list every code

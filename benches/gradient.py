@@ -3,10 +3,7 @@
 
 import csv
 import os
-import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,24 +13,18 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "layout"))
 
 from dash_steer import waveform  # noqa: E402
+from dash_steer.decks import (GATE_CORE, GATE_STIMULUS, bench_environment, check_inputs,  # noqa: E402
+                              rewrite_netlist, run_decks, write_spiceinit)
 from dash_steer.groups import GROUPS, code_currents  # noqa: E402
-from dash_steer.linearity import CODES, HOLD_S, endpoint_inl_dnl, read_staircase, solver_faults, worst  # noqa: E402
+from dash_steer.linearity import CODES, HOLD_S, endpoint_inl_dnl, read_staircase, worst  # noqa: E402
 from dash_steer.metal import scale_to  # noqa: E402
 from placement import GROUP_SIZES, ROW_ORDER_TABLE, TABLE, check_table, read_table  # noqa: E402
 
 GRADIENT_V = 2e-3
 CENTRE = 7.5
 SPAN = 15.0
-GROUND = "vssa"
-UNIT_MODEL = "sg13_hv_nmos"
 RISE_COLUMN = "source_rise_mv"
-
-CORE = ROOT / "analog" / "dash_steer_core.spice"
-STIMULUS = ROOT / "benches" / "sweep.inc"
 ARRAY_PATH = "xcore.xarray"
-TIMEOUT_S = 1200
-PARALLEL_RUNS = 2
-INCLUDE_DEPTH = 8
 
 # The staircase runs as the linearity bench does. The operating points are taken at
 # full scale, although any code would do, since the array current does not change with it.
@@ -81,201 +72,6 @@ def unit_rises(cells, rises_mv, temp_c):
             raise ValueError(f"no source rise for the unit at row {row}, col {col}")
         rises[group].append(scale_to(rises_mv[(row, col)], temp_c) * 1e-3)
     return rises
-
-
-def logical_lines(lines):
-    """Join SPICE continuation lines. Return (first physical index, text) pairs."""
-    joined = []
-    for index, line in enumerate(lines):
-        if line.startswith("+") and joined and not joined[-1][1].lstrip().startswith("*"):
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
-        else:
-            joined.append((index, line))
-    return joined
-
-
-def strip_comment(text):
-    for marker in (" $ ", " ;", "\t$ ", "\t;"):
-        text = text.split(marker)[0]
-    return text.strip()
-
-
-def model_split(tokens):
-    """Split an instance line into (nodes, model, parameters)."""
-    first_parameter = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
-    return tokens[1:first_parameter - 1], tokens[first_parameter - 1], tokens[first_parameter:]
-
-
-def rewrite_netlist(text, shifts=None, rises=None, ammeters=False, subckt="unit_array"):
-    """Rewrite the units of the array subcircuit for a gradient, a source drop or group currents.
-
-    shifts maps each group (drain net) to its units' threshold shifts in V, each put in
-    series with a unit gate. rises maps each group to its units' source rises in V, each
-    put between a unit source and vssa with the bulk left on vssa. ammeters puts a 0 V
-    source between each group net and its units. Return the rewritten text and
-    {group: unit count}. Raise ValueError when the subcircuit is missing or twice
-    defined, a line cannot be read, or a group has the wrong count.
-    """
-    given = [values for values in (shifts, rises) if values is not None]
-    if not given:
-        raise ValueError("neither gate shifts nor source rises given")
-    expected = {group: len(values) for group, values in given[0].items()}
-    if any({group: len(values) for group, values in other.items()} != expected for other in given[1:]):
-        raise ValueError("gate shifts and source rises disagree on the groups or their sizes")
-
-    lines = text.splitlines()
-    joined = logical_lines(lines)
-
-    # find the subcircuit
-    starts = [k for k, (_, line) in enumerate(joined)
-              if re.match(rf"\s*\.subckt\s+{re.escape(subckt)}(\s|$)", line, re.IGNORECASE)]
-    if not starts:
-        raise ValueError(f"no .subckt {subckt} in the netlist")
-    if len(starts) > 1:
-        raise ValueError(f".subckt {subckt} is defined {len(starts)} times")
-    start = starts[0]
-    end = next((k for k in range(start + 1, len(joined))
-                if re.match(r"\s*\.ends\b", joined[k][1], re.IGNORECASE)), None)
-    if end is None:
-        raise ValueError(f".subckt {subckt} has no .ends")
-
-    # collect the units by drain net
-    groups = {group.lower(): group for group in expected}
-    units = {group: [] for group in expected}
-    for k in range(start + 1, end):
-        line = strip_comment(joined[k][1])
-        if not line or line.startswith("*"):
-            continue
-        lowered = line.lower()
-        if lowered.startswith(".subckt"):
-            raise ValueError(f"nested .subckt inside {subckt}: {line}")
-        tokens = line.split()
-        if not lowered.startswith("x"):
-            continue
-        nodes, model, parameters = model_split(tokens)
-        if model.lower() != UNIT_MODEL:
-            continue
-        if len(nodes) != 4:
-            raise ValueError(f"{UNIT_MODEL} with {len(nodes)} nodes, expected 4: {line}")
-
-        # extraction may swap drain and source, so the group net may be on either
-        drain, source = nodes[0].lower(), nodes[2].lower()
-        if drain in groups and source in groups:
-            raise ValueError(f"unit joins two group nets: {line}")
-        if drain in groups or source in groups:
-            side = 1 if drain in groups else 3
-            group = groups[tokens[side].lower()]
-        elif drain == GROUND and source == GROUND:
-            continue
-        else:
-            raise ValueError(f"{UNIT_MODEL} on an unknown drain net {nodes[0]}: {line}")
-
-        # refuse multipliers, since one instance must be one unit
-        for parameter in parameters:
-            name, _, value = parameter.partition("=")
-            if name.lower() == "m" and value.strip() not in ("1", "1.0"):
-                raise ValueError(f"unit with {parameter}, expected one instance per unit: {line}")
-        units[group].append((k, tokens, side))
-
-    # check every group's count
-    wrong = [f"{group} has {len(units[group])} units, expected {expected[group]}"
-             for group in expected if len(units[group]) != expected[group]]
-    if wrong:
-        raise ValueError("; ".join(wrong))
-
-    # give every new node a name that the subcircuit does not use yet
-    used = {token.lower() for _, line in joined[start:end] for token in strip_comment(line).split()}
-
-    def new_node(name):
-        if name in used:
-            raise ValueError(f"node name {name} is already used in {subckt}")
-        return name
-
-    # rewrite the unit lines
-    replaced = {}
-    index = 0
-    for group, members in units.items():
-        for number, (k, tokens, side) in enumerate(members):
-            tokens = list(tokens)
-            added = []
-            if shifts is not None:
-                node = new_node(f"gradient_g{index}")
-                added.append(f"vgradient{index} {node} {tokens[2]} dc {-shifts[group][number]:.10e}")
-                tokens[2] = node
-            if rises is not None:
-                if tokens[4 - side].lower() != GROUND:
-                    raise ValueError(f"unit source on {tokens[4 - side]}, expected {GROUND}: {' '.join(tokens)}")
-                node = new_node(f"rise_s{index}")
-                added.append(f"vrise{index} {node} {tokens[4 - side]} dc {rises[group][number]:.10e}")
-                tokens[4 - side] = node
-            if ammeters:
-                tokens[side] = new_node(f"ammeter_{group}")
-            replaced[k] = [" ".join(tokens)] + added
-            index += 1
-
-    # keep every other line as it was, and put the ammeters before .ends
-    output = []
-    for k in range(len(joined)):
-        if k in replaced:
-            output += replaced[k]
-            continue
-        if k == end and ammeters:
-            output += [f"vammeter_{group} {group} ammeter_{group} 0" for group in units]
-        output += lines_of(lines, joined, k)
-    counts = {group: len(members) for group, members in units.items()}
-    return "\n".join(output) + "\n", counts
-
-
-def lines_of(lines, joined, k):
-    """Return the physical lines of logical line k."""
-    first = joined[k][0]
-    last = joined[k + 1][0] if k + 1 < len(joined) else len(lines)
-    return lines[first:last]
-
-
-def definitions(path, subckt, depth=0):
-    """Return the files reached from path through .include that define the subcircuit."""
-    if depth > INCLUDE_DEPTH:
-        raise ValueError(f"{path}: includes nest deeper than {INCLUDE_DEPTH}")
-    found = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == subckt:
-            found.append(Path(path))
-        if len(words) >= 2 and words[0].lower() in (".include", ".inc"):
-            target = Path(words[1].strip("'\""))
-            if not target.is_absolute():
-                target = Path(path).parent / target
-            if not target.is_file():
-                raise ValueError(f"{path}: included file {target} is missing")
-            found += definitions(target, subckt, depth + 1)
-    return found
-
-
-def check_inputs(header, netlist):
-    """Raise ValueError when a deck input is missing or the core brings its own array."""
-    for path in (header, netlist, CORE, STIMULUS):
-        if not path.is_file():
-            raise ValueError(f"{path} is missing")
-
-    # check that the rewritten array is the only one the decks will see
-    for path in (CORE, STIMULUS):
-        if definitions(path, "unit_array"):
-            raise ValueError(f"{path} brings its own unit_array, which would hide the rewritten one")
-
-
-def write_spiceinit(folder):
-    """Write a start-up file with one thread and the kit's compiled models."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise ValueError("PDK_ROOT is not set")
-    osdi = sorted((Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise ValueError(f"no .osdi files under {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi")
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = ["set num_threads=1", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return folder
 
 
 def staircase_deck(which, header, netlist, folder, core, stimulus):
@@ -330,45 +126,13 @@ def read_groups(path):
     return {group: float(table[f"group_{group}"][0]) for group in GROUPS}
 
 
-def run_deck(deck, folder, init_folder):
-    """Run one deck in batch mode. Return a list of faults, empty when the run is clean."""
-    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(init_folder))
-    log_path = deck.with_suffix(".log")
-    print(f"running ngspice on {deck.name}", flush=True)
-    try:
-        with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        return ["ngspice is not installed"]
-    except subprocess.TimeoutExpired:
-        return [f"{deck.name} ran past {TIMEOUT_S} s"]
-
-    faults = [f"{deck.name}: {line}" for line in solver_faults(log_path.read_text(errors="replace"))]
-    if result.returncode != 0:
-        faults.append(f"{deck.name}: ngspice exited with {result.returncode}")
-    print(f"finished {deck.name} with {len(faults)} faults, log in {log_path}", flush=True)
-    return faults
-
-
-def run_decks(decks, folder, init_folder):
-    """Run the decks in their order, at most PARALLEL_RUNS at once. Return {deck: faults}."""
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        results = pool.map(lambda deck: run_deck(deck, folder, init_folder), decks)
-        return dict(zip(decks, results))
-
-
 def main():
     # read the environment
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"gradient bench cannot run without {', '.join(missing)}")
+    try:
+        header, netlist, folder = bench_environment("gradient", ["SIGNOFF_TEMP"])
+    except ValueError as error:
+        print(error)
         return 1
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     print(f"gradient bench at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')} in {folder}")
 
     try:
@@ -410,7 +174,7 @@ def main():
             deck = folder / f"gradient_{which}.sp"
             (folder / f"{which}.txt").unlink(missing_ok=True)
             make = staircase_deck if kind == "staircase" else operating_deck
-            deck.write_text(make(which, header, rewritten_path, folder, CORE, STIMULUS))
+            deck.write_text(make(which, header, rewritten_path, folder, GATE_CORE, GATE_STIMULUS))
             decks[which] = deck
     except (OSError, ValueError) as error:
         print(f"gradient bench fails: {error}")

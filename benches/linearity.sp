@@ -1,9 +1,11 @@
 * linearity: code staircase on the core, each code read once it has settled
-.include ../analog/dash_steer_core.spice
-.include sweep.inc
+.include gate_core.inc
+.include gate_sweep.inc
 
-* A dc sweep falls back to gmin stepping wherever a level-shifter latch flips, so the
-* codes are stepped in a transient and every latch flips through its own dynamics.
+* The drivers are left out and every switch gate is driven at the rail where its driver
+* settles. Their latches cost most of the Newton iterations at a code step, and each code
+* is read long after its driver has settled.
+
 * Each code is read at the end of its 200 ns step, where the circuit is static and the
 * truncation error of the edges no longer counts, so trtol is far above its default.
 .options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-13 trtol=200

@@ -11,12 +11,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
 from dash_steer import waveform  # noqa: E402
 from dash_steer.linearity import check_log  # noqa: E402
-from gradient import (CORE, check_inputs, definitions, logical_lines, model_split, run_deck,  # noqa: E402
-                      strip_comment, write_spiceinit)
+from dash_steer.decks import (CORE, bench_environment, check_inputs, definitions, logical_lines,  # noqa: E402
+                              model_split, run_deck, strip_comment, subckt_span, write_spiceinit)
 
 SUPPLIES = ROOT / "benches" / "supplies.inc"
 NEXT_STAGE = ROOT / "benches" / "next_stage.inc"
@@ -41,21 +40,6 @@ OPTIONS = "reltol=1e-5 abstol=1e-13"
 
 LINE = re.compile(r"(seg|bit)\d+")
 AWAKE = re.compile(r".*(sleep|hold).*|pd")
-
-
-def subckt_span(joined, name):
-    """Return the logical-line indices of the .subckt and .ends lines of one subcircuit."""
-    starts = [k for k, (_, line) in enumerate(joined)
-              if re.match(rf"\s*\.subckt\s+{re.escape(name)}(\s|$)", line, re.IGNORECASE)]
-    if not starts:
-        raise ValueError(f"no .subckt {name} in the netlist")
-    if len(starts) > 1:
-        raise ValueError(f".subckt {name} is defined {len(starts)} times")
-    end = next((k for k in range(starts[0] + 1, len(joined))
-                if re.match(r"\s*\.ends\b", joined[k][1], re.IGNORECASE)), None)
-    if end is None:
-        raise ValueError(f".subckt {name} has no .ends")
-    return starts[0], end
 
 
 def subckt_ports(text, name):
@@ -284,19 +268,15 @@ def loop_figures(frequency, gain):
 
 def main():
     # read the environment
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"loop bench cannot run without {', '.join(missing)}")
+    try:
+        header, netlist, folder = bench_environment("loop")
+    except ValueError as error:
+        print(error)
         return 1
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     print(f"loop bench at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')} in {folder}", flush=True)
 
     try:
-        check_inputs(header, netlist)
+        check_inputs(header, netlist, includes=(CORE,))
         for path in (SUPPLIES, NEXT_STAGE):
             if not path.is_file():
                 raise ValueError(f"{path} is missing")

@@ -12,13 +12,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "layout"))
 
 from dash_steer import model, waveform  # noqa: E402
 from dash_steer.groups import BITS, GROUPS, SEGMENTS  # noqa: E402
 from dash_steer.linearity import CODES, HOLD_S, check_log, endpoint_inl_dnl, read_staircase, worst  # noqa: E402
-from gradient import CORE, STIMULUS, check_inputs, rewrite_netlist, run_deck, write_spiceinit  # noqa: E402
+from dash_steer.decks import (GATE_CORE, GATE_STIMULUS, bench_environment, check_inputs,  # noqa: E402
+                              rewrite_netlist, run_deck, write_spiceinit)
 from placement import GROUP_SIZES, TABLE  # noqa: E402
 
 ARRAY_PATH = "xcore.xarray"
@@ -84,8 +84,8 @@ def model_deck(header, netlist, units, vdd, sweep):
         "* model operating points and code staircase",
         f".include {header}",
         f".include {netlist}",
-        f".include {CORE}",
-        f".include {STIMULUS}",
+        f".include {GATE_CORE}",
+        f".include {GATE_STIMULUS}",
         f".options {OPTIONS}",
         ".control",
     ]
@@ -291,15 +291,11 @@ def report(folder, outputs, conductances, temp_c, seeded, swept):
 
 def main():
     # read the environment
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"model bench cannot run without {', '.join(missing)}")
+    try:
+        header, netlist, folder = bench_environment("model", ["SIGNOFF_TEMP", "SIGNOFF_VDD"])
+    except ValueError as error:
+        print(error)
         return 1
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     seed = os.environ.get("SIGNOFF_SEED", "")
     seeded = seed not in ("", "0", "none")
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")

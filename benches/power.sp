@@ -1,6 +1,6 @@
 * power: codes 0 and 255 alternating at 50 MS/s, steered current and logic left out
 .include ../analog/dash_steer_core.spice
-.include ../analog/dash_steer.spice
+.include ../analog/dash_steer_cosim.spice
 .include supplies.inc
 .include next_stage.inc
 
@@ -8,9 +8,11 @@
 iref vdda_ref iref 50u
 
 * clock and reset through 1 kOhm
+* The front end acts through d_cosim, which holds the macro awake at the operating point,
+* so rst_n stays low for 1 us while vcas and vbias are parked.
 vclk clk_drive 0 pulse(0 {vddd} 9.95n 100p 100p 9.9n 20n)
 rclk clk_drive clk 1k
-vrst rst_drive 0 pwl(0 0 20n 0 20.1n {vddd})
+vrst rst_drive 0 pwl(0 0 1020n 0 1020.1n {vddd})
 rrst rst_drive rst_n 1k
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
@@ -27,21 +29,39 @@ rcode6 code_drive code6 1k
 rcode7 code_drive code7 1k
 
 * macro
-xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 vdda vssa vddd vssa dash_steer
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 vdda vssa vddd vssa dash_steer_cosim
 
 * The figure is a mean over ten full cycles, so the truncation error may be looser
 * than the default: trtol=50 takes a third fewer steps on the clock and code edges
 * and moves the mean by about 0.3 %.
 .options method=gear reltol=1e-4 klu trtol=50
 .control
-save vdda#branch vref#branch vsense_p#branch v(vdda) v(vdda_ref)
-tran 1n 1.3u 0 1n
+save vdda#branch vref#branch vsense_p#branch v(vdda) v(vdda_ref) xdut.xcore.vcas xdut.xcore.vbias
+* ngspice drops trtol to 1 in a circuit that holds XSPICE devices, so xtrtol restores
+* the value above.
+set xtrtol=50
+tran 1n 2.3u 0 1n
+
+* check that vcas and vbias are parked at the release
+meas tran vdda_release find v(vdda) at=1020n
+meas tran vcas_release find v(xdut.xcore.vcas) at=1020n
+meas tran vbias_release find v(xdut.xcore.vbias) at=1020n
+let vcas_park_mv = (vdda_release - vcas_release) * 1e3
+let vbias_park_mv = vbias_release * 1e3
+print vcas_park_mv vbias_park_mv
+
 * take the macro's supply and the reference, over ten full 0-255-0 cycles
 let pin = -(i(vdda) * v(vdda) + i(vref) * v(vdda_ref))
-meas tran pavg avg pin from=900n to=1.3u
-meas tran ipp pp i(vsense_p) from=900n to=1.3u
+meas tran pavg avg pin from=1.9u to=2.3u
+meas tran ipp pp i(vsense_p) from=1.9u to=2.3u
 let p_mw = pavg * 1e3
 let swing_ma = ipp * 1e3
-print p_mw swing_ma
+
+* give the figures only from a parked start
+if (vcas_park_mv < 1) & (vbias_park_mv < 1)
+  print p_mw swing_ma
+else
+  echo "power: vcas or vbias not parked at the release of rst_n, no figure"
+end
 .endc
 .end

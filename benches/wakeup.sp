@@ -3,7 +3,6 @@
 .include ../analog/dash_steer.spice
 .include supplies.inc
 .include next_stage.inc
-.include reference_core.inc
 .param release=100n
 
 * reference, on for the whole run
@@ -34,10 +33,10 @@ xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 cod
 * takes a third fewer steps on the clock edges of the logic.
 .options method=gear reltol=1e-4 klu trtol=50
 .control
-save vsense_p#branch vsense_n#branch vsense_ref#branch vsense_refn#branch ioutp ioutn xdut.seg0
+save vsense_p#branch vsense_n#branch ioutp ioutn xdut.seg0
 tran 1n 1.3u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt i(vsense_p) i(vsense_n) i(vsense_ref) i(vsense_refn) v(ioutp) v(ioutn) v(xdut.seg0)
+wrdata wakeup.txt i(vsense_p) i(vsense_n) v(ioutp) v(ioutn) v(xdut.seg0)
 .endc
 .end

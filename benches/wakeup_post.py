@@ -9,12 +9,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from dash_steer.decks import read_reference
 from dash_steer.settling import settling_time
 from dash_steer.waveform import read_table, run_file
 from dash_steer.wakeup import line_release, release_figures
 
 BAND_LSB = 0.5
-REFERENCE_SPREAD_LSB = 0.05
 SUFFIXES = {"meg": 1e6, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -37,27 +37,21 @@ def main():
     parser.add_argument("--release", type=seconds, required=True, help="fall of pd at the pin (1e-7 or 100n)")
     arguments = parser.parse_args()
 
+    # take the settled full scale from the reference operating point
+    reference_p, reference_n = read_reference(run_file("reference.txt"))
+    lsb = reference_p / 255
+    print(f"reference full scale {reference_p:.6e} A")
+
     path = run_file("wakeup.txt")
     print(f"reading the wake-up record from {path}")
-    columns = ["time", "i(vsense_p)", "i(vsense_n)", "i(vsense_ref)", "i(vsense_refn)", "v(ioutp)", "v(ioutn)", "v(xdut.seg0)"]
+    columns = ["time", "i(vsense_p)", "i(vsense_n)", "v(ioutp)", "v(ioutn)", "v(xdut.seg0)"]
     table = read_table(path, columns)
 
-    # take the settled full scale from the awake reference copy
-    reference = table["i(vsense_ref)"]
-    target = reference.mean()
-    lsb = target / 255
-    if not lsb > 0:
-        raise ValueError(f"reference full scale {target:g} A is not positive")
-    spread = (reference.max() - reference.min()) / lsb
-    print(f"reference full scale {target:.6e} A, spread {spread:.4f} LSB")
-    if spread > REFERENCE_SPREAD_LSB:
-        raise ValueError(f"reference full scale varies by {spread:.3f} LSB, more than {REFERENCE_SPREAD_LSB}")
-
-    wake = settling_time(table["time"], table["i(vsense_p)"], target, BAND_LSB * lsb, arguments.release)
+    wake = settling_time(table["time"], table["i(vsense_p)"], reference_p, BAND_LSB * lsb, arguments.release)
     print(f"t_wake_us = {wake * 1e6:.4f}")
 
     # judge both outputs from the fall of pd
-    settled = (table["i(vsense_ref)"] + table["i(vsense_refn)"]).mean()
+    settled = reference_p + reference_n
     line = table["v(xdut.seg0)"]
     lines = line_release(table["time"], line, arguments.release, line.max() / 2)
     total = table["i(vsense_p)"] + table["i(vsense_n)"]

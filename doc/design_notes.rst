@@ -231,3 +231,44 @@ The crossings run ended after the shortest benches, and the held-output sweep ne
 Cause: ``signoff sim`` exits non-zero while any row of the configuration goes unmeasured, and the 10-bit rows are unmeasured until the 10-bit mode is built. The Makefile ran the two sweeps as separate recipe lines, so make stopped at the first failure.
 
 Fix: both sweeps run in one recipe that remembers a failure and exits with it at the end, so a failing row still fails ``make crossings``.
+
+The sign-off run outgrew its machine
+------------------------------------
+
+The clean-clone CI run of the 8-bit macro took 156 core-minutes of ``signoff run`` on one machine and 197 on another, against room for about 220 on a 2-core machine under the CI limit, and the 10-bit mode grows the core by 450 to 650 MOS devices.
+
+Cause: every transient bench carried the routed front end at transistor level (1,616 lv devices, against 622 in the core) and a second core as its settled reference, and every code staircase carried the 21 level-shifting drivers, whose latches flip at code steps and cost most of the Newton iterations there.
+
+Fix: four levers, each run both ways at one corner with ``signoff sim`` outside CI before it was taken. The times below are user time of runs that shared the 8 cores with other runs, so they show ratios rather than CI figures.
+
+- The settled reference of the wake-up and function benches is an operating point of the core at code 255 (``benches/reference.sp``), run by the command bench ``benches/transient.py`` on the same netlist before the transient. At typical the wake-up bench gave 0.693 us, 1.1035 %, 2.2637 V and 0.00553 % both ways, with the reference 2.553245 mA from the operating point against 2.553244 mA as the mean of the second core, and ran 245 s against 310 s. The function bench gave 0.0405 LSB both ways, worst at code 254 after 170, and ran 349 s against 485 s.
+- The function bench at slow and fast, the power bench and the power-down bench run the routed front end in Icarus through ``d_cosim`` (``analog/dash_steer_cosim.spice``), with a kit ``sg13g2_buf_1`` at transistor level on each of the 21 lines. At slow the function error was 0.0366 LSB against 0.0371 LSB with the front end at transistor level, every code within 0.0005 LSB, in 63 s against 380 s. At typical the power was 0.73140 mW against 0.73145 mW (55 s against 343 s). In the power-down bench at typical and fast, with both supply settings, the power-down current agreed within 0.1 %, the output sum after reset within 0.034 %, the lowest output within 0.3 mV and the release error within 0.0004 %, and the four runs took 139 s against 746 s.
+- The staircases of the linearity, gradient and model benches run on ``dash_steer_gate_core`` (``benches/gate_core.inc``), the core without its drivers, with each switch gate driven to ``vdda`` or ``vssa`` through 1 kOhm and the bias controls tied to their awake levels. In operating points of the whole core every driver output sits within 1 uV of its rail at every corner. On seeds 1 and 2 at typical the per-code INL and DNL of the linearity bench agreed with the whole core within 1.1e-5 LSB (worst DNL 0.1899 and INL 0.2028 LSB both ways), and two runs took 62 s against 157 s. The gradient staircases agreed within 1.1e-5 LSB and every gradient figure was equal (168 s against 89 s for the bench), and so did the model bench's staircases and every model figure on seeds 1 and 2 (172 s against 85 s).
+- Lines that do not move in a bench would be held by sources at the logic levels rather than by buffers. The 8-bit benches have no such line, so this lever waits for the trim and calibration lines.
+
+The mismatch draw moved when the drivers were left out
+------------------------------------------------------
+
+The first staircase on the driverless core drew another array than the whole core on the same seed, so the two could not be compared.
+
+Cause: the kit draws mismatch in the order in which the netlist expands, and the sleep, hold and line drivers stood between the bias and the switch pairs.
+
+Fix: the drivers come last in ``dash_steer_core``, so a core without them draws the same numbers for every other device. The threshold, mobility, width and length of all 412 array, cascode, switch and bias devices were read back equal in operating points of both cores. The change gave every seeded sample of the linearity and model benches a new draw against the runs before it.
+
+The front end through d_cosim did not load in a command bench
+-------------------------------------------------------------
+
+The first function run at slow through ``d_cosim`` ran to the end with every line at 0, and only its park check stopped it (``vbias`` at 0.96 V at the release of ``rst_n``).
+
+Cause: signoff expands ``$ROOT`` in the decks that it runs, but a command bench writes its own decks, so ``d_cosim`` was given the literal path ``$root/build/front_end_cosim.vvp``. ``d_cosim`` only warns when it cannot open its simulation.
+
+Fix: the command bench copies every included file that names ``$ROOT`` into its run folder, with a link to the project file in its place, and fails a run whose log holds either of the ``d_cosim`` load warnings.
+
+The release error followed the time step
+----------------------------------------
+
+With the front end through ``d_cosim``, the power-down bench read the output sum at the release 0.0015 % lower than with the front end at transistor level at typical, and 0.0046 % lower at fast, more than a tenth of the row's margin there.
+
+Cause: the sum was read at the instant ``seg0`` crossed half its swing, where the first lines to move have already kicked the outputs, so the reading followed where the time steps fell. ngspice also lowers ``trtol`` to 1 in any circuit with XSPICE devices, which moved the steps of the new decks again. With ``trtol=1`` in both, the two agreed within 0.0011 %.
+
+Fix: the sum is read 1 ns before the lines cross half their swing, where no switch has moved, in the power-down deck and in the wake-up post script alike, and the ``d_cosim`` decks restore their own ``trtol`` with ``set xtrtol``. Both views of the front end then agree within 0.0004 % at typical and fast with both supply settings.

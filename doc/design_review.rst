@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14, a read of the plan for the drawn array added cases 15 to 18, a read of the plan for the model, the logic and the glitch bench added cases 19 to 22, and a review of the landed netlists and CI waveforms added cases 23 to 27. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
+The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14, a read of the plan for the drawn array added cases 15 to 18, a read of the plan for the model, the logic and the glitch bench added cases 19 to 22, a review of the landed netlists and CI waveforms added cases 23 to 27, and a review of the repaired macro's run time and of the plan for the 10-bit mode added cases 28 to 30. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,18 @@ The plan was reviewed before design work by reads that had only the requirements
      - moderate
      - Seeded model runs at every corner print the measured spread of their 256 unit currents against the population's sigma(I)/I. Runs at slow and fast skip the staircase that only the agreement row needs.
      - project row ``model_spread`` (within 15 %, 3 samples at each corner)
+   * - 28
+     - The same commit's ``signoff run`` took 156 core-minutes on one machine and 197 on another, where unchanged benches ran 25 to 37 % slower. The 10-bit mode adds about 35 more and grows the core, so on a slower machine with 2 cores the CI would pass its 120 minutes.
+     - serious
+     - The summed run time is held at 150 core-minutes on the machine of the run, with room for the 10-bit mode. The front end acts through ``d_cosim`` with a kit buffer on every line in the function bench at slow and fast, the power bench and the power-down bench with its fault rerun, and stays at transistor level where its own edges set the figure (wake-up, glitch, function at typical).
+     - the run table and the summed run time of the CI run in the README
+   * - 29
+     - The 10-bit mode grows the core from 622 MOS devices by 450 to 650, and every bench that carries it grows about with the count, the reference cores of the function and wake-up benches included, so the first levers alone leave the summed time at 190 to 215 core-minutes.
+     - serious
+     - The run table is forecast from device counts. The settled reference of the function and wake-up benches comes from an operating point of the same netlist in the same command run. The staircases of the linearity, gradient and model benches run on the core without its drivers, with every switch gate held at the rail where its driver settles, and the drivers come last in the core so that both draw the same mismatch for every other device. Each lever was run both ways at one corner first.
+     - the forecast in the README, and the comparisons in the design notes
+   * - 30
+     - ``d_cosim`` holds its outputs at 0 in the operating point, so a deck whose front end acts through it starts awake with ``hold`` low, and the reset state appears only a bridge delay into the transient. A release from reset then starts from a bias parked for a few tens of nanoseconds.
+     - moderate
+     - Every deck with the front end through ``d_cosim`` holds ``rst_n`` low for 1 us, measures ``vcas`` and ``vbias`` at the release and gives its release figures only when both are within 1 mV of their parked levels. In a command bench, a ``d_cosim`` simulation that does not load fails the run.
+     - the ``power`` row, the project rows ``reset_output_sum``, ``reset_output_low`` and ``reset_release_error`` on the power-down bench, and the ``function`` rows at slow and fast

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "layout"))
 
 import gradient  # noqa: E402
+from dash_steer import decks  # noqa: E402
 import placement  # noqa: E402
 
 # Extracted-style array: renamed devices, one with drain and source swapped, a
@@ -55,7 +56,7 @@ def gate_sources(text):
 
 
 def test_sources_sit_on_the_right_gates():
-    text, counts = gradient.rewrite_netlist(EXTRACTED, SHIFTS)
+    text, counts = decks.rewrite_netlist(EXTRACTED, SHIFTS)
     print(text)
     assert counts == {"t0": 2, "b0": 1, "dump": 1}
     units = gate_sources(text)
@@ -67,7 +68,7 @@ def test_sources_sit_on_the_right_gates():
 
 
 def test_threshold_raise_lowers_the_gate():
-    text, _ = gradient.rewrite_netlist(EXTRACTED, {"t0": [0.0, 0.0], "b0": [1e-3], "dump": [0.0]})
+    text, _ = decks.rewrite_netlist(EXTRACTED, {"t0": [0.0, 0.0], "b0": [1e-3], "dump": [0.0]})
     source = next(line for line in text.splitlines() if line.startswith("vgradient") and "-1.0" in line)
     words = source.split()
     assert words[2] == "vbias" and float(words[4]) == pytest.approx(-1e-3)
@@ -75,7 +76,7 @@ def test_threshold_raise_lowers_the_gate():
 
 
 def test_other_lines_stay_as_they_were():
-    text, _ = gradient.rewrite_netlist(EXTRACTED, SHIFTS)
+    text, _ = decks.rewrite_netlist(EXTRACTED, SHIFTS)
     for line in ("Xdummy1 vssa vssa vssa vssa sg13_hv_nmos w=5u l=2u", "C1 t0 vssa 1.2f", "C2 vbias vssa 3.4f",
                  ".SUBCKT unit_array t0 b0 dump vbias vssa", ".ENDS unit_array",
                  "x1 a b vssa vssa sg13_hv_nmos w=1u l=1u", "c1 a vssa 1f", ".ends other"):
@@ -96,7 +97,7 @@ def rewritten_units(text):
 
 
 def test_source_rises_sit_between_source_and_vssa():
-    text, counts = gradient.rewrite_netlist(EXTRACTED, rises=RISES)
+    text, counts = decks.rewrite_netlist(EXTRACTED, rises=RISES)
     print(text)
     assert counts == {"t0": 2, "b0": 1, "dump": 1}
     units, sources = rewritten_units(text)
@@ -115,7 +116,7 @@ def test_source_rises_sit_between_source_and_vssa():
 
 
 def test_ammeters_take_each_group_net():
-    text, _ = gradient.rewrite_netlist(EXTRACTED, SHIFTS, ammeters=True)
+    text, _ = decks.rewrite_netlist(EXTRACTED, SHIFTS, ammeters=True)
     units, sources = rewritten_units(text)
     assert sorted(sources) == ["vammeter_b0", "vammeter_dump", "vammeter_t0"]
     assert sources["vammeter_t0"][1:] == ["t0", "ammeter_t0", "0"]
@@ -130,7 +131,7 @@ def test_ammeters_take_each_group_net():
 
 
 def test_gradient_and_rise_together():
-    text, _ = gradient.rewrite_netlist(EXTRACTED, SHIFTS, rises=RISES, ammeters=True)
+    text, _ = decks.rewrite_netlist(EXTRACTED, SHIFTS, rises=RISES, ammeters=True)
     units, _ = rewritten_units(text)
     assert units["X99"][1:5] == ["ammeter_b0", units["X99"][2], units["X99"][3], "vssa"]
     assert units["X99"][2].startswith("gradient_g") and units["X99"][3].startswith("rise_s")
@@ -147,7 +148,7 @@ def test_gradient_and_rise_together():
 def test_bad_rewrites_fail(arguments, message):
     text = arguments.pop("text", EXTRACTED)
     with pytest.raises(ValueError, match=re.escape(message)):
-        gradient.rewrite_netlist(text, **arguments)
+        decks.rewrite_netlist(text, **arguments)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -163,7 +164,7 @@ def test_bad_rewrites_fail(arguments, message):
 ])
 def test_bad_arrays_fail(change, message):
     with pytest.raises(ValueError, match=re.escape(message)):
-        gradient.rewrite_netlist(change(EXTRACTED), SHIFTS)
+        decks.rewrite_netlist(change(EXTRACTED), SHIFTS)
 
 
 # whole array from the table
@@ -186,7 +187,7 @@ def test_full_array_gets_its_table_shifts(path, axis):
             lines.append(f"C{number} {words[1]} vssa 0.3f")
         else:
             lines.append(line)
-    text, counts = gradient.rewrite_netlist("\n".join(lines), shifts)
+    text, counts = decks.rewrite_netlist("\n".join(lines), shifts)
 
     assert counts == placement.GROUP_SIZES
     received = {group: [] for group in shifts}
@@ -288,10 +289,10 @@ def test_operating_deck(tmp_path):
 def test_second_array_definition_is_found(tmp_path):
     (tmp_path / "array.spice").write_text(".subckt unit_array a b\n.ends\n")
     (tmp_path / "core.spice").write_text("* core\n.include array.spice\n")
-    assert gradient.definitions(tmp_path / "core.spice", "unit_array") == [tmp_path / "array.spice"]
+    assert decks.definitions(tmp_path / "core.spice", "unit_array") == [tmp_path / "array.spice"]
     (tmp_path / "core.spice").write_text("* core\n.include missing.spice\n")
     with pytest.raises(ValueError, match="missing"):
-        gradient.definitions(tmp_path / "core.spice", "unit_array")
+        decks.definitions(tmp_path / "core.spice", "unit_array")
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
@@ -304,10 +305,10 @@ def test_missing_environment_fails(monkeypatch, capsys):
 def test_missing_pdk_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(ValueError, match="PDK_ROOT"):
-        gradient.write_spiceinit(tmp_path)
+        decks.write_spiceinit(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(ValueError, match="osdi"):
-        gradient.write_spiceinit(tmp_path)
+        decks.write_spiceinit(tmp_path)
 
 
 # whole bench with the simulator replaced
@@ -352,7 +353,7 @@ def bench(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "fast")
     monkeypatch.setenv("SIGNOFF_TEMP", "105")
     monkeypatch.setattr(gradient, "TABLE", write_rise_table(tmp_path / "placement.csv"))
-    for name in ("CORE", "STIMULUS"):
+    for name in ("GATE_CORE", "GATE_STIMULUS"):
         stand_in = tmp_path / f"{name.lower()}.spice"
         stand_in.write_text(f"* stand-in {name.lower()}\n")
         monkeypatch.setattr(gradient, name, stand_in)

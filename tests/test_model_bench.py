@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import gradient  # noqa: E402
+from dash_steer import decks  # noqa: E402
 import model as bench  # noqa: E402
 
 # Extracted-style array with drain and source swapped on one unit and a dummy
@@ -27,7 +27,7 @@ SIZES = {"t0": 2, "b0": 1, "dump": 1}
 
 def rewritten():
     zero = {group: [0.0] * count for group, count in SIZES.items()}
-    return gradient.rewrite_netlist(EXTRACTED, rises=zero)
+    return decks.rewrite_netlist(EXTRACTED, rises=zero)
 
 
 def test_units_keep_their_groups_and_names():

@@ -26,15 +26,21 @@ def piecewise(points, step=1e-9):
 
 
 def write_wakeup(path, time, current, reference, release=None):
-    """Write a wake-up record whose output sum holds the reference's sum throughout."""
+    """Write a wake-up record whose output sum holds the reference's sum throughout, and the reference point."""
     total = reference + 10e-6
     line_rise = time[1] if release is None else release + 1e-9
     line = np.where(time > line_rise, 1.2, 0.0)
-    columns = [time, current, total - current, reference, np.full(len(time), 10e-6),
-               3.3 - 400 * current, 3.3 - 400 * (total - current), line]
-    lines = [" time  i(vsense_p)  i(vsense_n)  i(vsense_ref)  i(vsense_refn)  v(ioutp)  v(ioutn)  v(xdut.seg0)"]
+    columns = [time, current, total - current, 3.3 - 400 * current, 3.3 - 400 * (total - current), line]
+    lines = [" time  i(vsense_p)  i(vsense_n)  v(ioutp)  v(ioutn)  v(xdut.seg0)"]
     lines += [" ".join(f"{value:.8e}" for value in row) for row in zip(*columns)]
     path.write_text("\n".join(lines) + "\n")
+    write_reference(path.parent, float(np.mean(reference)), 10e-6)
+
+
+def write_reference(folder, current_p, current_n, rows=1):
+    """Write the reference operating point as the reference deck does."""
+    lines = [" vdda  reference_p  reference_n"] + [f" 3.3 {current_p:.10e} {current_n:.10e}"] * rows
+    (folder / "reference.txt").write_text("\n".join(lines) + "\n")
 
 
 # settling of good records
@@ -136,6 +142,7 @@ def test_start_after_record_raises():
 
 def test_post_known_answer(tmp_path, cases, run_post):
     (tmp_path / "wakeup.txt").write_bytes((cases / "wakeup_ring.txt").read_bytes())
+    (tmp_path / "reference.txt").write_bytes((cases / "reference_fullscale.txt").read_bytes())
     result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
     assert result.returncode == 0
     assert result.figures == {
@@ -149,6 +156,7 @@ def test_post_known_answer(tmp_path, cases, run_post):
 @pytest.mark.parametrize("release", ["1000n", "1u", "1.0e-6"])
 def test_post_reads_release_forms(tmp_path, cases, run_post, release):
     (tmp_path / "wakeup.txt").write_bytes((cases / "wakeup_ring.txt").read_bytes())
+    (tmp_path / "reference.txt").write_bytes((cases / "reference_fullscale.txt").read_bytes())
     result = run_post("wakeup_post.py", tmp_path, "--release", release)
     assert result.figures["t_wake_us"] == pytest.approx(0.7092857, abs=1e-4)
 
@@ -163,7 +171,8 @@ def test_post_synthetic_first_order(tmp_path, run_post):
     assert result.figures["release_error_pct"] == pytest.approx(0, abs=1e-6)
 
 
-def test_post_fails_without_record(tmp_path, run_post):
+def test_post_fails_without_record(tmp_path, cases, run_post):
+    (tmp_path / "reference.txt").write_bytes((cases / "reference_fullscale.txt").read_bytes())
     result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
     assert result.returncode != 0
     assert "wakeup.txt" in result.stderr
@@ -176,19 +185,28 @@ def test_post_fails_on_garbled_record(tmp_path, cases, run_post, edit_lines):
         return lines
 
     edit_lines(cases / "wakeup_ring.txt", tmp_path / "wakeup.txt", garble)
+    (tmp_path / "reference.txt").write_bytes((cases / "reference_fullscale.txt").read_bytes())
     result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
     assert result.returncode != 0
     assert "2 fields" in result.stderr
     assert not result.figures
 
 
-def test_post_fails_on_drifting_reference(tmp_path, run_post):
-    time, signal = first_order()
-    reference = FULLSCALE + np.linspace(0, 0.06 * FULLSCALE / 255, len(time))
-    write_wakeup(tmp_path / "wakeup.txt", time, signal, reference)
+def test_post_fails_without_reference(tmp_path, cases, run_post):
+    (tmp_path / "wakeup.txt").write_bytes((cases / "wakeup_ring.txt").read_bytes())
     result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
     assert result.returncode != 0
-    assert "varies" in result.stderr
+    assert "reference.txt" in result.stderr
+    assert not result.figures
+
+
+@pytest.mark.parametrize("current, rows, message", [(2.55e-3, 2, "2 rows"), (-2.55e-3, 1, "not positive")])
+def test_post_fails_on_bad_reference(tmp_path, cases, run_post, current, rows, message):
+    (tmp_path / "wakeup.txt").write_bytes((cases / "wakeup_ring.txt").read_bytes())
+    write_reference(tmp_path, current, 10e-6, rows)
+    result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
+    assert result.returncode != 0
+    assert message in result.stderr
     assert not result.figures
 
 
@@ -203,6 +221,7 @@ def test_post_fails_when_never_settled(tmp_path, run_post):
 @pytest.mark.parametrize("arguments", [[], ["--release"], ["--release", "soon"], ["--release", "100x"]])
 def test_post_needs_release(tmp_path, cases, run_post, arguments):
     (tmp_path / "wakeup.txt").write_bytes((cases / "wakeup_ring.txt").read_bytes())
+    (tmp_path / "reference.txt").write_bytes((cases / "reference_fullscale.txt").read_bytes())
     result = run_post("wakeup_post.py", tmp_path, *arguments)
     assert result.returncode != 0
     assert not result.figures
@@ -230,6 +249,16 @@ def test_release_figures_see_a_wake_up_peak():
     overshoot, floor, _ = release_figures(time, total, lowest, 100e-9, 500e-9, 2.56e-3)
     assert overshoot == pytest.approx(9.375)
     assert floor == pytest.approx(3.3 - 400 * 2.8e-3)
+
+
+def test_release_error_is_read_before_the_lines_move():
+    time = np.arange(0, 1e-6, 0.1e-9)
+    total = np.full(len(time), 2.56e-3)
+    total[(time > 400e-9) & (time < 499.5e-9)] = 2.56e-3 * 1.001
+    total[time >= 499.95e-9] = 2.56e-3 * 1.004
+    lowest = np.full(len(time), 2.2)
+    _, _, error = release_figures(time, total, lowest, 100e-9, 500e-9, 2.56e-3)
+    assert error == pytest.approx(0.1, rel=1e-6)
 
 
 def test_release_outside_record_raises():

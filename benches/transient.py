@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Transient bench of the macro against the settled reference of its own netlist."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dash_steer.decks import bench_environment, command_deck, run_deck, settled_reference, write_spiceinit  # noqa: E402
+
+BENCHES = ROOT / "benches"
+TIMEOUT_S = 3600
+
+# The front end acts at transistor level wherever its own edges can set the figure,
+# and through d_cosim with kit buffers elsewhere.
+DECKS = {
+    "wakeup": {"deck": "wakeup.sp"},
+    "function": {"deck": "function.sp", "cosim_deck": "function_cosim.sp", "cosim_corners": ("slow", "fast")},
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run a transient bench with its reference operating point.")
+    parser.add_argument("bench", choices=sorted(DECKS))
+    parser.add_argument("post", nargs=argparse.REMAINDER, help="arguments of the bench's post script")
+    arguments = parser.parse_args()
+    setting = DECKS[arguments.bench]
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+
+    try:
+        header, netlist, folder = bench_environment(arguments.bench)
+        init_folder = write_spiceinit(folder / "spiceinit")
+
+        # take the settled full scale from an operating point of the same core
+        settled_reference(header, netlist, folder, init_folder)
+
+        # pick the front end's view for this corner
+        cosim = corner in setting.get("cosim_corners", ())
+        source = BENCHES / setting["cosim_deck" if cosim else "deck"]
+        print(f"{arguments.bench} bench at corner {corner} with the front end "
+              f"{'through d_cosim' if cosim else 'at transistor level'} ({source.name})", flush=True)
+        deck = folder / f"{arguments.bench}.sp"
+        deck.write_text(command_deck(source, header, netlist, folder))
+    except (OSError, ValueError) as error:
+        print(f"{arguments.bench} bench fails: {error}")
+        return 1
+
+    faults = run_deck(deck, folder, init_folder, timeout=TIMEOUT_S)
+    for fault in faults:
+        print(f"FAILED {fault}")
+    if faults:
+        return 1
+
+    # read the figures with the bench's own script
+    post = [sys.executable, str(BENCHES / f"{arguments.bench}_post.py"), *arguments.post]
+    if cosim:
+        post.append("--cosim")
+    print("running " + " ".join(post[1:]), flush=True)
+    result = subprocess.run(post, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    return result.returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())
