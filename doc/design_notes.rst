@@ -10,7 +10,7 @@ The first wake-up run covered 86 ns of a 1.6 us transient in 50 s, so one run wo
 
 Cause: ngspice limits the largest time step to the print step when no maximum is given, and a print step of 0.1 ns forced about 12 points a nanosecond through the long stretches where only the bias settles. Device evaluation of the PSP models takes nearly all of the time, so the step count sets the run time.
 
-Fix: every transient gives a print step of 1 ns and an explicit largest step of 1 to 5 ns, and uses KLU. In the ``signoff run`` of the clean-clone CI run recorded in the README, the wake-up runs on the schematic netlists, reference core included, took 382 to 418 s at the three corners.
+Fix: every transient gives a print step of 1 ns and an explicit largest step of 1 to 5 ns, and uses KLU. In the ``signoff run`` of the first cut's clean-clone CI run (commit a7784ae), the wake-up runs on the schematic netlists, reference core included, took 382 to 418 s at the three corners.
 
 Unit drains sat at the saturation knee
 --------------------------------------
@@ -28,12 +28,12 @@ With the ``vbias`` park switch left open, every run of the power-down bench ende
 
 Cause: at time zero the macro is held in reset, so the ``iref`` path switch is open and ``vbias`` connects to nothing but gates. The node has no DC path and the operating point is singular.
 
-Fix: the power-down deck gives every node 1 TOhm to ground (``rshunt``), which adds 3.3 pA of supply current for each node at ``vdda``. With the fault the bench then read 4.5 to 4.9 uA over the corners (4.8 uA at typical) in the fault rerun of the CI run recorded in the README, on the schematic netlists, because the unit that mirrors the cascode gate branch keeps conducting from the parked ``vp`` node, against 0.0087 uA without it in the CI run recorded in the README.
+Fix: the power-down deck gives every node 1 TOhm to ground (``rshunt``), which adds 3.3 pA of supply current for each node at ``vdda``. With the fault the bench then read 4.5 to 4.9 uA over the corners (4.8 uA at typical) in the fault rerun of the first cut's clean-clone CI run (commit a7784ae), on the schematic netlists, because the unit that mirrors the cascode gate branch keeps conducting from the parked ``vp`` node, against 0.0087 uA without it in the same run.
 
 Runs at the crossings of the ranges
 -----------------------------------
 
-``make crossings`` runs the shortest bench of every block once at the crossings that the ranges allow, with its own configuration (``crossings/dash_steer.toml``), which CI does not run. The corners are ss at 3.0 V and -40 C with typical passives (``ss_cold``), ff at 3.0 V and 105 C (``ff_hot_low``), ss at 3.0 V and 105 C with ``wcs`` passives, where the unit Vdsat is largest (``ss_hot_low``), ss at 3.0 V and -40 C with ``bcs`` passives (``ss_passives_bcs``), ff at 3.6 V and 105 C with ``wcs`` passives (``ff_passives_wcs``), and ss at 3.6 V and -40 C with ``vddd`` at 1.08 V, the largest level-shift ratio (``ss_cold_high_vdda``). ``vddd`` is 1.08 V at the 3.0 V corners and 1.32 V at ``ff_passives_wcs``. The figures below come from one ``make crossings`` run with the decoupled ``vcas`` and its charge path, the extracted array and the routed front end, made after the commit that added them and before the CI run recorded in the README. Every row met its limit at every crossing.
+``make crossings`` runs the shortest bench of every block once at the crossings that the ranges allow, with its own configuration (``crossings/dash_steer.toml``), which CI does not run. The corners are ss at 3.0 V and -40 C with typical passives (``ss_cold``), ff at 3.0 V and 105 C (``ff_hot_low``), ss at 3.0 V and 105 C with ``wcs`` passives, where the unit Vdsat is largest (``ss_hot_low``), ss at 3.0 V and -40 C with ``bcs`` passives (``ss_passives_bcs``), ff at 3.6 V and 105 C with ``wcs`` passives (``ff_passives_wcs``), and ss at 3.6 V and -40 C with ``vddd`` at 1.08 V, the largest level-shift ratio (``ss_cold_high_vdda``). ``vddd`` is 1.08 V at the 3.0 V corners and 1.32 V at ``ff_passives_wcs``. The figures below come from one ``make crossings`` run with the decoupled ``vcas`` and its charge path, the extracted array and the routed front end, made after the commit that added them and before the CI run of commit 03cc5e1, with the benches of that commit. Every row met its limit at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -271,4 +271,4 @@ With the front end through ``d_cosim``, the power-down bench read the output sum
 
 Cause: the sum was read at the instant ``seg0`` crossed half its swing, where the first lines to move have already kicked the outputs, so the reading followed where the time steps fell. ngspice also lowers ``trtol`` to 1 in any circuit with XSPICE devices, which moved the steps of the new decks again. With ``trtol=1`` in both, the two agreed within 0.0011 %.
 
-Fix: the sum is read 1 ns before the lines cross half their swing, where no switch has moved, in the power-down deck and in the wake-up post script alike, and the ``d_cosim`` decks restore their own ``trtol`` with ``set xtrtol``. Both views of the front end then agree within 0.0004 % at typical and fast with both supply settings.
+Fix: the sum is read 1 ns before the lines cross half their swing, where no switch has moved, in the power-down deck and in the wake-up post script alike, and the ``d_cosim`` decks restore their own ``trtol`` with ``set xtrtol``. Both views of the front end then agree within 0.0004 % at typical and fast with both supply settings. In the CI run of commit 1bc53ff the wake-up bench, whose front end stays at transistor level, read 0.0229, 0.0123 and 0.0337 % at typical, slow and fast against 0.0055, 0.0064 and 0.0121 % at the crossing in the CI run of commit 03cc5e1, because at fast the sum stood 0.86 uA above its settled value just before the lines moved and the kick of the first lines had pulled it back at the crossing. The row of 0.05 % still holds, with 0.016 % to spare at fast.

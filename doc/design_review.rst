@@ -75,7 +75,7 @@ The plan was reviewed before design work by reads that had only the requirements
    * - 13
      - A bias with a 10 us tail passes wake-up and function when each is judged against its own end value, and so does inverted steering.
      - serious
-     - Wake-up is judged against a second core in the same run that is awake at code 255 from its operating point. The function run also holds settled code 255 to that reference and code 0 to zero within 1 LSB.
+     - Wake-up is judged against the settled full scale of the same netlist, an operating point of the core awake at code 255 in the same command run (first a second core carried through the transient). The function run also holds settled code 255 to that reference and code 0 to zero within 1 LSB.
      - ``wakeup`` and ``function`` rows, ``tests/test_function.py`` (scaled record, inverted polarity)
    * - 14
      - Extraction with capacitance only hides the ``vssa`` return resistance, whose drop can take full scale 2.9 % low and add INL that mirrored placement does not cancel.

@@ -48,23 +48,23 @@ code[7:0], clk, rst_n, pd (1.2 V)
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside the last CI run (`.ci/run` on a clean clone of commit 03cc5e1 with an empty HOME). The macro's configuration ended SIGNOFF OPEN with only the 10-bit rows failing, each listed in `signoff/pending` because the 10-bit mode is not built yet, and the drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The bias, cascode row, switch pairs and drivers are schematic netlists, and the logic acts as the routed gate netlist of the stock flow at transistor level. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
+Every figure below comes from the `signoff run` of each configuration inside the last CI run (`.ci/run` on a clean clone of commit 1bc53ff with an empty HOME). The macro's configuration ended SIGNOFF OPEN with only the 10-bit rows failing, each listed in `signoff/pending` because the 10-bit mode is not built yet, and the drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The bias, cascode row, switch pairs and drivers are schematic netlists. The logic acts as the routed gate netlist of the stock flow, at transistor level in the wake-up and glitch benches and in the function bench at typical, and in Icarus through `d_cosim` with a kit buffer at transistor level on every line in the function bench at slow and fast and in the power and power-down benches. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| `dnl`, worst of 8 samples | at most 0.5 LSB | 0.249 | 0.270 | 0.221 |
-| `inl`, endpoint, worst of 8 samples | at most 1.0 LSB | 0.362 | 0.394 | 0.320 |
+| `dnl`, worst of 8 samples | at most 0.5 LSB | 0.201 | 0.220 | 0.177 |
+| `inl`, endpoint, worst of 8 samples | at most 1.0 LSB | 0.261 | 0.285 | 0.229 |
 | `inl_gradient_x`, 2 mV threshold gradient | at most 0.25 LSB | 0.0070 | 0.0090 | 0.0053 |
 | `inl_gradient_y` | at most 0.25 LSB | 0.0037 | 0.0045 | 0.0033 |
 | `inl_gradient_x_row_order`, reported | none | 0.027 | 0.030 | 0.024 |
 | `inl_gradient_y_row_order`, reported | none | 0.436 | 0.476 | 0.385 |
 | `full_scale` | 2.4735 to 2.6265 mA | 2.5532 | 2.5518 | 2.5566 |
 | `wakeup` | at most 1 us | 0.693 | 0.693 | 0.693 |
-| `powerdown_current` | at most 2 uA | 0.0225 | 0.0191 | 0.0385 |
+| `powerdown_current` | at most 2 uA | 0.0225 | 0.0191 | 0.0384 |
 | `power` | at most 2 mW | 0.731 | | |
 | `function_typical`, `function` | at most 1 LSB | 0.041 | 0.037 | 0.046 |
 | `bias_loop`, phase margin | at least 60 deg | 88.4 | 88.5 | 88.4 |
-| `model_agreement`, worst of 3 samples | at most 0.15 LSB | 0.0021 | | |
+| `model_agreement`, worst of 3 samples | at most 0.15 LSB | 0.0022 | | |
 | `sfdr` (stretch, model) | at least 55 dBc | 59.3 | 58.5 | 60.3 |
 | `glitch` (stretch) | at most 5 pV s | 3.88 | 4.41 | 3.90 |
 | `logic_bench`, `logic_reset` (Icarus) | 0 | 0, 0 | | |
@@ -75,18 +75,20 @@ Every figure below comes from the `signoff run` of each configuration inside the
 | `function_settled` (the project's own row) | at most 0.1 LSB | 0.041 | 0.037 | 0.046 |
 | `wakeup_output_sum` (the project's own row) | at most 5 % | 1.10 | 1.25 | 0.89 |
 | `wakeup_output_low` (the project's own row) | at least 1.75 V | 2.264 | 1.871 | 2.653 |
-| `wakeup_release_error` (the project's own row) | at most 0.05 % | 0.0055 | 0.0064 | 0.0121 |
-| `reset_output_sum` (the project's own row) | at most 5 % | 1.09 | 1.23 | 0.87 |
-| `reset_output_low` (the project's own row) | at least 1.75 V | 2.264 | 1.871 | 2.653 |
-| `reset_release_error` (the project's own row) | at most 0.05 % | 0.0171 | 0.0124 | 0.0054 |
+| `wakeup_release_error` (the project's own row) | at most 0.05 % | 0.0229 | 0.0123 | 0.0337 |
+| `reset_output_sum` (the project's own row) | at most 5 % | 1.06 | 1.20 | 0.86 |
+| `reset_output_low` (the project's own row) | at least 1.75 V | 2.264 | 1.872 | 2.653 |
+| `reset_release_error` (the project's own row) | at most 0.05 % | 0.0112 | 0.0061 | 0.0160 |
 | `model_yield` (the project's own row, model) | at least 99.9 % | 100 | 100 | 100 |
-| `model_spread` (the project's own row, worst of 3 samples) | at most 15 % | 3.9 | 3.7 | 4.1 |
+| `model_spread` (the project's own row, worst of 3 samples) | at most 15 % | 5.0 | 4.8 | 5.3 |
 | `common_node` (the project's own row) | at least 0.95 V | 1.94 | 1.61 | 2.25 |
 | `source_rise_mean` (the project's own row) | at most 0.75 mV | 0.127 | 0.094 | 0.166 |
 | `inl_source_drop` (the project's own row) | at most 0.1 LSB | 0.0022 | 0.0037 | 0.0013 |
-| `powerdown_current_low_supply` (the project's own row, fast corner at 3.0 V and 1.08 V) | at most 2 uA | | | 0.0368 |
+| `powerdown_current_low_supply` (the project's own row, fast corner at 3.0 V and 1.08 V) | at most 2 uA | | | 0.0367 |
 
 The loop bench put the crossover of the bias loop at 5.29, 5.84 and 4.61 MHz with a loop gain of 31.3, 31.1 and 32.3 dB at 1 kHz. The three planted faults of this configuration were caught in the same run: the closed `vcas` stack switch by `powerdown_current` (85.1 to 106.1 uA), the narrow segment cascode by `model_yield` (0 % at every corner), and the short wake-up count by `logic_bench` (1625 failures).
+
+The linearity and model figures differ from the CI run of commit 03cc5e1 because the drivers now come last in the core, and the kit draws mismatch in netlist order, so every seeded sample is a new draw. Both release errors are now read 1 ns before the lines move, where the earlier runs read them at the instant the first line crossed half its swing and the kick of the first lines to move had already pulled the sum toward its settled value (design notes). The other figures agree with that run within its last printed digit or the differences that the design notes give for each bench change.
 
 The drawn array alone, from `signoff run signoff/unit_array.toml` in the same CI run, ends SIGNOFF PASS:
 
@@ -100,36 +102,60 @@ The drawn array alone, from `signoff run signoff/unit_array.toml` in the same CI
 | `wide_metal_spacing` (the project's own row) | 0 | 0 |
 | planted fault `exchanged_drain_lines` | caught | caught by `layout_table_differences` |
 
-The mismatch figures differ from earlier runs because Magic extracts the drawn array's devices in another order since the `vssa` pins were added, and the kit draws mismatch in netlist order, so every seeded sample is a new draw.
-
-The shortest benches and the function bench were also run outside CI at the crossings of the ranges (`make crossings`: the low supplies with both temperature ends, passives against the transistor corner, ss at 3.6 V with `vddd` at 1.08 V, and both outputs held at 1.75 V), on the commit before this CI run's documentation. Every row held there, and the figures are in the design notes. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner.
+The shortest benches and the function bench were run outside CI at the crossings of the ranges (`make crossings`: the low supplies with both temperature ends, passives against the transistor corner, ss at 3.6 V with `vddd` at 1.08 V, and both outputs held at 1.75 V) on commit 03cc5e1, before the benches took the run-time levers of commit 1bc53ff, and were not run again since. Every row held there, and the figures are in the design notes. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner.
 
 ### Run times
 
-The CI run above took 1625 s (27 minutes) for `make test` on 8 cores and 27 min 5 s from installing packages to the last plot, against an aim of 30 minutes. The runs of `signoff run` summed to 154.8 + 1.2 = 156.0 core-minutes, against a budget of 180. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
+The CI run above took 704 s (11.7 minutes) for `make test` on 8 cores and 11 min 45 s from installing packages to the last plot, against an aim of 30 minutes. The runs of `signoff run` summed to 61.1 + 1.2 = 62.3 core-minutes, against 100 for the 8-bit macro and 150 with the 10-bit mode. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
 
 | Configuration | Wall time | Summed run time |
 |---|---|---|
-| `signoff/dash_steer.toml`, rows and three faults | 1517 s | 154.8 core-minutes |
-| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 25 s | 1.2 core-minutes |
-| both | | 156.0 core-minutes, against a budget of 180 |
+| `signoff/dash_steer.toml`, rows and three faults | 602 s | 61.1 core-minutes |
+| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 23 s | 1.2 core-minutes |
+| both | | 62.3 core-minutes |
 
-The simulation runs in `build/signoff/dash_steer/spec` split as follows, taken from the time stamps of the files in each run folder, with eight runs sharing the 8 cores. The gradient command runs its ngspice decks two at a time, so its core time is up to twice its wall time.
+The table below splits the runs by bench, taken from the time stamps of the files in each run folder of `build/signoff/dash_steer/spec` and of the fault folders, with eight runs sharing the 8 cores. The gradient command runs its ngspice decks two at a time, so its core time is up to twice its wall time. The last column is the same split in the CI run of commit 03cc5e1, on another machine of the same kind on which the unchanged glitch bench took 12 % longer.
 
-| Bench | Runs | Sum of run wall times | Longest run |
-|---|---|---|---|
-| `linearity` | 24 | 42.6 min | 121 s (slow, sample 3) |
-| `function` | 3 | 27.8 min | 569 s (typical) |
-| `wakeup` | 3 | 20.3 min | 435 s (typical) |
-| `glitch` | 3 | 16.2 min | 350 s (slow) |
-| `powerdown` | 4, one of them for `powerdown_current_low_supply` | 15.2 min | 255 s (typical) |
-| `gradient` | 3 | 8.0 min | 177 s (typical) |
-| `power` | 1 | 7.1 min | 425 s |
-| `model` | 12, three seeded at typical with the code staircase, six seeded at slow and fast without it | 6.3 min | 109 s (typical, sample 2) |
-| `switching`, `fullscale`, `loop` | 9 | 1.5 min | 16 s |
-| `logic`, `flow` | 4 | under 0.1 min | 1 s |
+| Bench | Runs | Front end | Sum of run wall times | Longest run | Commit 03cc5e1 |
+|---|---|---|---|---|---|
+| `glitch` | 3 | transistor level | 14.5 min | 301 s (slow) | 16.2 min |
+| `linearity` | 24 | none, gates at the rails | 13.1 min | 36 s (typical, sample 8) | 42.6 min |
+| `wakeup` | 3 | transistor level | 12.8 min | 268 s (typical) | 20.3 min |
+| `function` | 3 | transistor level at typical, `d_cosim` at slow and fast | 8.8 min | 390 s (typical), 64 s (slow) | 27.8 min |
+| `powerdown` | 4, one of them for `powerdown_current_low_supply` | `d_cosim` | 2.6 min | 44 s (typical) | 15.2 min |
+| `model` | 12, three seeded at typical with the code staircase, six seeded at slow and fast without it | none, gates at the rails | 2.5 min | 36 s (typical, sample 1) | 6.3 min |
+| `gradient` | 3 | none, gates at the rails | 2.3 min | 47 s (slow) | 8.0 min |
+| `power` | 1 | `d_cosim` | 1.1 min | 64 s | 7.1 min |
+| `switching`, `fullscale`, `loop` | 9 | none | 1.3 min | 13 s | 1.5 min |
+| `logic`, `flow` | 4 | Icarus, OpenSTA | under 0.1 min | 1 s | under 0.1 min |
+| faults: `powerdown` (3), `model` (3), `logic` (1) | 7 | as their benches | 1.9 min | 35 s (`powerdown`, typical) | 6.3 min |
+| total | | | 60.9 min | | 154.8 core-minutes |
 
-Against the previous CI run (commit cd566fe, 1415 s and 128.8 core-minutes) the benches that did not change, such as `linearity` and `glitch`, took 13 to 22 % longer, so part of the rise is the machine. The rest comes from the function sequence of 33 codes instead of 30, the seeded model runs at slow and fast and the loop bench. The three fault reruns took 376 s of wall time. `make build` runs the stock flow once, in about a minute on 2 threads.
+`make build` runs the stock flow once, in about a minute on 2 threads.
+
+### Run-time forecast for the 10-bit mode
+
+The 10-bit mode grows the core from 622 MOS devices by 450 to 650. The forecast below takes about 590: the trim DACs (102 hv devices and 102 lv switches), 17 bleeds, the sub-LSB cells (about 12), 22 calibration switches, the comparator with its chopper (about 45), and about 290 in drivers (22 level-shifting drivers of the calibration switches, three of the sub-LSB cells and the park inputs of 20 drivers). The front end grows by about 120 for the two more code bits. The calibration engine acts through `d_cosim`, and its trim and calibration lines stand still outside the calibration bench, so they are held by sources at the logic levels and add no devices there. A bench's time is taken to grow with the MOS devices that it carries.
+
+| Bench | Devices now | Devices, 10-bit | Now | Forecast |
+|---|---|---|---|---|
+| `linearity` staircases, and the operating points of the static search (about 5 core-minutes, from the Run cost paragraph of the architecture) | 412 (core without drivers) | 712 | 13.1 | 27.7 |
+| `glitch` | 2,238 (front end and core) | 2,952 | 14.5 | 19.1 |
+| `wakeup` | 2,238 | 2,952 | 12.8 | 16.9 |
+| `function` at typical | 2,238 | 2,952 | 6.5 | 8.6 |
+| `function` at slow and fast, `power`, `powerdown` | 706 (core and 21 buffers) | 1,304 | 6.0 | 11.1 |
+| `gradient` (core time, twice its wall time) and `model` | 412 | 712 | 7.1 | 12.3 |
+| `switching`, `fullscale`, `loop` | 622 | 1,212 | 1.3 | 2.5 |
+| faults of today | 706 and 412 | 1,304 and 712 | 1.9 | 3.5 |
+| 10-bit agreement staircase, 1,024 codes at typical on one sample | | 712 | | 3.8 |
+| `calibration` bench, both logic blocks through `d_cosim` (Run cost paragraph of the architecture) | | | | 6.0 |
+| `comparator` bench | | | | 2.0 |
+| new faults: one on the trim path (short bench) and one on the calibration, which reruns the `calibration` bench | | | | 7.0 |
+| logic bench and flow of the calibration engine | | | | 0.5 |
+| `signoff/unit_array.toml` | | | 1.2 | 1.2 |
+| total | | | 64.4 | 122.2 |
+
+The column of today counts the gradient bench at twice its wall time, so it sums to 64.4 rather than the 62.3 that `time` measured. The agreement staircase is scaled from the linearity staircase (256 codes in 33 s on 412 devices, so 1,024 codes in about 230 s on 712). The forecast of 122 core-minutes is within 150 on the machine of this run. On a machine a quarter slower it would come to about 153, so the 10-bit work has to recover a few core-minutes there or show that the estimates taken from the architecture (the operating points of the static search and the calibration bench) are high. The longest run grows to about 510 s (the function bench at typical), so the CI stays near 20 minutes on 8 cores, and about 80 minutes on 2 cores.
 
 ## Placement and layout
 

@@ -52,9 +52,9 @@ The unit array returns its 2.56 mA through two `vssa` pins of 3 um Metal2, 60.8 
 
 ## Characteristics
 
-The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit 03cc5e1, which ended SIGNOFF OPEN with only the rows of the 10-bit mode, not built yet, failing. The source column tells you what each figure was computed from:
+The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit 1bc53ff, which ended SIGNOFF OPEN with only the rows of the 10-bit mode, not built yet, failing. The source column tells you what each figure was computed from:
 
-- *extracted*: ngspice at transistor level, with the unit array extracted from its layout with its capacitance, the bias, cascode row, switch pairs and drivers as schematics with estimated wire loads, and the logic (where it acts) as the routed gate netlist on the kit's cells;
+- *extracted*: ngspice at transistor level, with the unit array extracted from its layout with its capacitance, the bias, cascode row, switch pairs and drivers as schematics with estimated wire loads, and the logic (where it acts) as the routed gate netlist on the kit's cells, at transistor level in the wake-up and glitch rows and the function row at typical, and in Icarus through `d_cosim` with a kit buffer at transistor level on every line in the power, power-down and function rows at slow and fast;
 - *model*: the static-error model, fitted to an operating point of the same extracted netlist at the same corner;
 - *flow*: the kit's stock OpenROAD flow and OpenSTA on the routed front end;
 - *Icarus*: the front end's testbenches in Icarus Verilog.
@@ -63,17 +63,17 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C
 
 | Parameter | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| DNL, worst of 8 samples | at most 0.5 LSB | 0.249 | 0.270 | 0.221 | extracted |
-| Endpoint INL, untrimmed, worst of 8 samples | at most 1.0 LSB | 0.362 | 0.394 | 0.320 | extracted |
+| DNL, worst of 8 samples | at most 0.5 LSB | 0.201 | 0.220 | 0.177 | extracted |
+| Endpoint INL, untrimmed, worst of 8 samples | at most 1.0 LSB | 0.261 | 0.285 | 0.229 | extracted |
 | INL under a 2 mV threshold gradient along x | at most 0.25 LSB | 0.0070 | 0.0090 | 0.0053 | extracted |
 | INL under a 2 mV threshold gradient along y | at most 0.25 LSB | 0.0037 | 0.0045 | 0.0033 | extracted |
 | INL along x with a row-order placement, for comparison | none | 0.027 | 0.030 | 0.024 | extracted |
 | INL along y with a row-order placement, for comparison | none | 0.436 | 0.476 | 0.385 | extracted |
 | Full-scale current | 2.4735 to 2.6265 mA | 2.5532 | 2.5518 | 2.5566 | extracted |
 | Wake-up from `pd` release to within 0.5 LSB | at most 1 us | 0.693 | 0.693 | 0.693 | extracted |
-| Largest sum of both output currents above settled, from the fall of `pd` (from the release of `rst_n`), apart from the 5 ns after the lines move | at most 5 % | 1.10 (1.09) | 1.25 (1.23) | 0.89 (0.87) | extracted |
+| Largest sum of both output currents above settled, from the fall of `pd` (from the release of `rst_n`), apart from the 5 ns after the lines move | at most 5 % | 1.10 (1.06) | 1.25 (1.20) | 0.89 (0.86) | extracted |
 | Lowest output voltage over the same span, both releases | at least 1.75 V | 2.264 | 1.871 | 2.653 | extracted |
-| Sum of both output currents against settled as the lines move, from `pd` (from `rst_n`) | at most 0.05 % | 0.0055 (0.0171) | 0.0064 (0.0124) | 0.0121 (0.0054) | extracted |
+| Sum of both output currents against settled 1 ns before the lines move, from `pd` (from `rst_n`) | at most 0.05 % | 0.0229 (0.0112) | 0.0123 (0.0061) | 0.0337 (0.0160) | extracted |
 | Power-down current into `vdda`, `ioutp` and `ioutn` (analog and load supplies), reference off | at most 2 uA | 0.023 | 0.019 | 0.038 | extracted |
 | Power-down current as above, fast at 105 C with `vdda` 3.0 V and `vddd` 1.08 V | at most 2 uA | | | 0.037 | extracted |
 | Power at codes 0 and 255 alternating at 50 MS/s, less the steered current and the logic | at most 2 mW | 0.731 | | | extracted |
@@ -87,7 +87,7 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C
 | SFDR of a 1.013 MHz tone at 50 MS/s, level that 99 % of arrays reach | at least 55 dBc | 59.3 | 58.5 | 60.3 | model |
 | Share of 10,000 arrays that meet the DNL and INL limits | at least 99.9 % | 100 | 100 | 100 | model |
 | Largest per-code INL difference, model against transistors, 3 samples | at most 0.15 LSB | 0.002 | | | model and extracted |
-| Measured unit spread against the population's sigma(I)/I, worst of 3 samples | at most 15 % | 3.9 | 3.7 | 4.1 | model and extracted |
+| Measured unit spread against the population's sigma(I)/I, worst of 3 samples | at most 15 % | 5.0 | 4.8 | 5.3 | model and extracted |
 | Setup slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 1.89 | | | flow |
 | Hold slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 0.124 | | | flow |
 | Detailed-route violations of the front end | 0 | 0 | | | flow |
@@ -111,15 +111,15 @@ The model takes these parameters from its operating points:
 | Lowest output resistance of a segment | 102.2 MOhm | 71.5 MOhm | 133.4 MOhm |
 | Lowest output resistance of a binary group (`b3`) | 187.8 MOhm | 127.3 MOhm | 250.1 MOhm |
 
-The table comes from the unseeded runs of the model bench in the same CI run (extracted array, schematic cascode row). Each segment needs at least 4.6 MOhm to keep the output-resistance bow within 0.1 LSB, so the lowest segment has about 15 times that at the slow corner. In the seeded draws of the same run the lowest segment had 63.5 MOhm (slow, sample 2).
+The table comes from the unseeded runs of the model bench in the same CI run (extracted array, schematic cascode row). Each segment needs at least 4.6 MOhm to keep the output-resistance bow within 0.1 LSB, so the lowest segment has about 15 times that at the slow corner. In the seeded draws of the same run the lowest segment had 60.2 MOhm (slow, sample 2).
 
-The agreement row (`model_agreement`) compares the model with the code staircase of the same ngspice run and mismatch draw, since the model is fitted to that draw's own unit currents. It shows that the model's sums, output conductances and load solve reproduce the transistors (group currents within 0.0006 LSB, per-code INL within 0.002 LSB). It does not show that the population is right, because yield and SFDR spread every unit by the sigma(I)/I of the kit's mismatch constants, which no single draw tests. The project's row `model_spread` holds that sigma against the transistors. In 3 seeded runs at each corner, the measured spread of the 256 unit currents must lie within 15 % of the population's sigma(I)/I, and the spread of one draw of 256 units scatters by 4.4 % of itself. In the CI run the spreads were as follows, with an error of at most 4.1 %.
+The agreement row (`model_agreement`) compares the model with the code staircase of the same ngspice run and mismatch draw, since the model is fitted to that draw's own unit currents. It shows that the model's sums, output conductances and load solve reproduce the transistors (group currents within 0.0006 LSB, per-code INL within 0.0022 LSB). It does not show that the population is right, because yield and SFDR spread every unit by the sigma(I)/I of the kit's mismatch constants, which no single draw tests. The project's row `model_spread` holds that sigma against the transistors. In 3 seeded runs at each corner, the measured spread of the 256 unit currents must lie within 15 % of the population's sigma(I)/I, and the spread of one draw of 256 units scatters by 4.4 % of itself. In the CI run the spreads were as follows, with an error of at most 5.3 %.
 
 | Corner | sigma(I)/I of the population | Measured spread, samples 1, 2 and 3 | Largest error |
 |---|---|---|---|
-| Typical | 1.46 % | 1.40, 1.41, 1.46 % | 3.9 % |
-| Slow | 1.59 % | 1.53, 1.54, 1.60 % | 3.7 % |
-| Fast | 1.29 % | 1.24, 1.24, 1.29 % | 4.1 % |
+| Typical | 1.46 % | 1.38, 1.45, 1.47 % | 5.0 % |
+| Slow | 1.59 % | 1.51, 1.58, 1.61 % | 4.8 % |
+| Fast | 1.29 % | 1.22, 1.28, 1.30 % | 5.3 % |
 
 ## Input timing
 
@@ -148,11 +148,11 @@ The `fullscale` bench prints the `iref` pin voltage of its operating point at co
 
 ## Curves
 
-Each plot is drawn by `doc/plots.py` from the run folders of the CI run of commit 03cc5e1 and copied from its `build/plots/`. `make test` draws them into `build/plots/` at its end, and `make plots` draws them again from the last `signoff run`.
+Each plot is drawn by `doc/plots.py` from the run folders of the CI run of commit 1bc53ff and copied from its `build/plots/`. `make test` draws them into `build/plots/` at its end, and `make plots` draws them again from the last `signoff run`.
 
 ![INL and DNL against code](inl_dnl.png)
 
-The worst of the 24 mismatch samples, slow sample 4, from the transient code staircase of the linearity bench with the extracted array.
+The worst of the 24 mismatch samples, slow sample 5, from the transient code staircase of the linearity bench with the extracted array and the switch gates held at the rails where their drivers settle.
 
 ![Wake-up](wakeup.png)
 
@@ -160,7 +160,7 @@ The `ioutp` current (solid) and the sum of both output currents (dashed) at code
 
 ![Power-down entry](powerdown.png)
 
-The current from the analog supply, the load supply included, as the macro leaves reset, wakes, and enters power-down at 0.9 us with the reference removed and the clock stopped. The power-down row averages the last 0.4 us.
+The current from the analog supply, the load supply included, as the macro leaves reset at 1.02 us, wakes, and enters power-down at 1.9 us with the reference removed and the clock stopped. The front end acts through `d_cosim`, so the macro starts awake and is parked by the held reset in the first microsecond. The power-down row averages the last 0.4 us.
 
 ![Model output spectrum](spectrum.png)
 
