@@ -239,9 +239,9 @@ The clean-clone CI run of the 8-bit macro took 156 core-minutes of ``signoff run
 
 Cause: every transient bench carried the routed front end at transistor level (1,616 lv devices, against 622 in the core) and a second core as its settled reference, and every code staircase carried the 21 level-shifting drivers, whose latches flip at code steps and cost most of the Newton iterations there.
 
-Fix: four levers, each run both ways at one corner with ``signoff sim`` outside CI before it was taken. The times below are user time of runs that shared the 8 cores with other runs, so they show ratios rather than CI figures.
+Fix: four levers, each run both ways at one corner with ``signoff sim`` outside CI before it was taken, on the extracted unit array with the other analog blocks as schematics. The times below are user time of runs that shared the 8 cores with other runs, so they show ratios rather than CI figures.
 
-- The settled reference of the wake-up and function benches is an operating point of the core at code 255 (``benches/reference.sp``), run by the command bench ``benches/transient.py`` on the same netlist before the transient. At typical the wake-up bench gave 0.693 us, 1.1035 %, 2.2637 V and 0.00553 % both ways, with the reference 2.553245 mA from the operating point against 2.553244 mA as the mean of the second core, and ran 245 s against 310 s. The function bench gave 0.0405 LSB both ways, worst at code 254 after 170, and ran 349 s against 485 s.
+- The settled reference of the wake-up and function benches is an operating point of the core at code 255 (``benches/reference.sp``), run by the command bench ``benches/transient.py`` on the same netlist before the transient. At typical the wake-up bench gave 0.693 us, 1.1035 %, 2.2637 V and 0.00553 % both ways, with the reference 2.553245 mA from the operating point against 2.553244 mA as the mean of the second core, and ran 245 s against 310 s. The function bench gave 0.0405 LSB both ways, worst at code 254 after 170, and ran 349 s against 485 s. The wake-up post script's check that the second core's full scale stayed within 0.05 LSB through the run went with that core, since an operating point gives one value. Both post scripts now refuse a reference file that holds other than one operating point or a full scale that is not positive.
 - The function bench at slow and fast, the power bench and the power-down bench run the routed front end in Icarus through ``d_cosim`` (``analog/dash_steer_cosim.spice``), with a kit ``sg13g2_buf_1`` at transistor level on each of the 21 lines. At slow the function error was 0.0366 LSB against 0.0371 LSB with the front end at transistor level, every code within 0.0005 LSB, in 63 s against 380 s. At typical the power was 0.73140 mW against 0.73145 mW (55 s against 343 s). In the power-down bench at typical and fast, with both supply settings, the power-down current agreed within 0.1 %, the output sum after reset within 0.034 %, the lowest output within 0.3 mV and the release error within 0.0004 %, and the four runs took 139 s against 746 s.
 - The staircases of the linearity, gradient and model benches run on ``dash_steer_gate_core`` (``benches/gate_core.inc``), the core without its drivers, with each switch gate driven to ``vdda`` or ``vssa`` through 1 kOhm and the bias controls tied to their awake levels. In operating points of the whole core every driver output sits within 1 uV of its rail at every corner. On seeds 1 and 2 at typical the per-code INL and DNL of the linearity bench agreed with the whole core within 1.1e-5 LSB (worst DNL 0.1899 and INL 0.2028 LSB both ways), and two runs took 62 s against 157 s. The gradient staircases agreed within 1.1e-5 LSB and every gradient figure was equal (168 s against 89 s for the bench), and so did the model bench's staircases and every model figure on seeds 1 and 2 (172 s against 85 s).
 - Lines that do not move in a bench would be held by sources at the logic levels rather than by buffers. The 8-bit benches have no such line, so this lever waits for the trim and calibration lines.

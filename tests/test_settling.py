@@ -171,11 +171,15 @@ def test_post_synthetic_first_order(tmp_path, run_post):
     assert result.figures["release_error_pct"] == pytest.approx(0, abs=1e-6)
 
 
-def test_post_fails_without_record(tmp_path, cases, run_post):
-    (tmp_path / "reference.txt").write_bytes((cases / "reference_fullscale.txt").read_bytes())
+@pytest.mark.parametrize("missing", ["wakeup.txt", "reference.txt"])
+def test_post_fails_without_an_input(tmp_path, cases, run_post, missing):
+    inputs = {"wakeup.txt": "wakeup_ring.txt", "reference.txt": "reference_fullscale.txt"}
+    for name, case in inputs.items():
+        if name != missing:
+            (tmp_path / name).write_bytes((cases / case).read_bytes())
     result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
     assert result.returncode != 0
-    assert "wakeup.txt" in result.stderr
+    assert missing in result.stderr
     assert not result.figures
 
 
@@ -189,14 +193,6 @@ def test_post_fails_on_garbled_record(tmp_path, cases, run_post, edit_lines):
     result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
     assert result.returncode != 0
     assert "2 fields" in result.stderr
-    assert not result.figures
-
-
-def test_post_fails_without_reference(tmp_path, cases, run_post):
-    (tmp_path / "wakeup.txt").write_bytes((cases / "wakeup_ring.txt").read_bytes())
-    result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
-    assert result.returncode != 0
-    assert "reference.txt" in result.stderr
     assert not result.figures
 
 

@@ -203,7 +203,7 @@ You must join the macro's `vssa` to both array pins along their whole length, wi
 | `readback` | command | in `signoff/unit_array.toml`: KLayout extracts the built GDS, and each unit's gate centre and drain net are compared with the placement table |
 | `margins` | command | in `signoff/unit_array.toml`: LU.b tie distance and the wide-metal spaces of the built GDS (`layout/rule_margins.py`) |
 
-Every bench loads both outputs with 400 ohm of `rppd` to a separate load supply and 0.5 pF of `cap_cmim`, and feeds every logic input through 1 kOhm with 100 ps edges. The front end acts at transistor level where its own edges can set the figure: in the wake-up bench (from the `pd` pin through the logic), the glitch bench (line skew) and the function bench at typical. In the function bench at slow and fast and in the power and power-down benches it acts as its routed netlist in Icarus through `d_cosim`, with a kit `sg13g2_buf_1` at transistor level on every line, so the drivers still see the edges of an lv cell at the corner's `vddd`, and the flow's timing at its own corners holds the logic there. `d_cosim` starts with its outputs at 0, so the macro comes up awake, and every such deck holds `rst_n` low for 1 us until the bias is parked. The staircases of the linearity, gradient and model benches drive the switch gates at the rails where the drivers settle. In operating points of the whole core every driver output is within 1 uV of its rail, and on the same seeds the per-code INL and DNL of both cores agreed within 1.1e-5 LSB. The settling detector, the INL and DNL fit, the function figure, the static-error model and the glitch impulse are in the `dash_steer` package, with their tests in `tests/`.
+Every bench loads both outputs with 400 ohm of `rppd` to a separate load supply and 0.5 pF of `cap_cmim`, and feeds every logic input through 1 kOhm with 100 ps edges. The front end acts at transistor level where its own edges can set the figure: in the wake-up bench (from the `pd` pin through the logic), the glitch bench (line skew) and the function bench at typical. In the function bench at slow and fast and in the power and power-down benches it acts as its routed netlist in Icarus through `d_cosim`, with a kit `sg13g2_buf_1` at transistor level on every line, so the drivers still see the edges of an lv cell at the corner's `vddd`, and the flow's timing at its own corners holds the logic there. `d_cosim` starts with its outputs at 0, so the macro comes up awake, and every such deck holds `rst_n` low for 1 us until the bias is parked. The staircases of the linearity, gradient and model benches drive the switch gates at the rails where the drivers settle. In operating points of the whole core every driver output is within 1 uV of its rail, and on seeds 1 and 2 at typical the per-code INL and DNL of both cores agreed within 1.1e-5 LSB (`signoff sim` outside CI, extracted array, design notes). The settling detector, the INL and DNL fit, the function figure, the static-error model and the glitch impulse are in the `dash_steer` package, with their tests in `tests/`.
 
 The read-back and margin scripts also compare the layout that they read with the extracted netlist of the run, and stop when the device counts differ.
 
