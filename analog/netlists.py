@@ -13,10 +13,45 @@ from dash_steer.linearity import CODES as CODE_COUNT, EDGE_S, HOLD_S  # noqa: E4
 SEGMENTS = [f"t{k}" for k in range(15)]
 BITS = ["b0", "b1", "b2", "b3"]
 GROUPS = SEGMENTS + BITS
+SUBS = ["s1", "s0"]
+STEERED = GROUPS + SUBS
 WEIGHT = {**{name: 16 for name in SEGMENTS}, "b3": 8, "b2": 4, "b1": 2, "b0": 1}
-LINES = [f"seg{k}" for k in range(15)] + [f"bit{j}" for j in range(4)]
-CODES = [f"code{k}" for k in range(8)]
+LINES = [f"seg{k}" for k in range(15)] + [f"bit{j}" for j in range(4)] + ["sub0", "sub1"]
+LINE_OF = {**{f"t{k}": f"seg{k}" for k in range(15)}, **{f"b{j}": f"bit{j}" for j in range(4)}, "s1": "sub1", "s0": "sub0"}
+CODES = [f"code{k}" for k in range(10)]
 CASCODE = {16: "w=32u l=1u ng=4", 8: "w=16u l=1u ng=2", 4: "w=8u l=1u", 2: "w=4u l=1u", 1: "w=2u l=1u"}
+
+# 10-bit mode: sub-LSB cells, trims, parks, calibration switches and the comparator
+FRACTION = {"s1": 0.5, "s0": 0.25, "scal": 0.25}
+CALIBRATED = ["b2", "b3"] + SEGMENTS
+TRIM_BITS = 6
+TRIM_NOMINAL = 32
+PARK_OF = {**{name: f"park_{name}" for name in SEGMENTS}, "b3": "park_b3", "b2": "park_b2",
+           "b1": "park_ref", "b0": "park_ref", "s1": "park_ref", "s0": "park_ref"}
+PARKS = [f"park_{name}" for name in SEGMENTS] + ["park_b3", "park_b2", "park_ref"]
+CAL_SWITCHES = ([(name, "bus_a", f"cal_{name}") for name in SEGMENTS]
+                + [("b3", "bus_a", "cal_b3a"), ("b3", "bus_b", "cal_b3b"),
+                   ("b2", "bus_a", "cal_b2a"), ("b2", "bus_b", "cal_b2b")]
+                + [(name, "bus_b", "cal_ref") for name in ["b1", "b0", "s1", "s0", "scal"]])
+CAL_LINES = list(dict.fromkeys(line for _, _, line in CAL_SWITCHES))
+TRIMS = [f"trim_{name}_{bit}" for name in CALIBRATED for bit in range(TRIM_BITS)]
+CONTROLS = PARKS + CAL_LINES + TRIMS + ["chop", "cmp_en"]
+
+
+def switch_weight(name):
+    """Return the switch width in units: a sub-LSB cell takes the smallest pair."""
+    return WEIGHT.get(name, 1)
+
+
+def static_level(line):
+    """Return the supply that holds a calibration line at rest: trims at code 32, the rest off."""
+    bit = TRIM_NOMINAL.bit_length() - 1
+    return "vddd" if line.endswith(f"_{bit}") and line.startswith("trim_") else "vssd"
+
+
+def static_ports(low="vssd", high="trim_high"):
+    """Return the calibration ports of the core held at rest, named by their supplies."""
+    return " ".join(high if static_level(line) == "vddd" else low for line in CONTROLS)
 
 
 def cascode_row():
@@ -45,37 +80,85 @@ def core_blocks(drivers=True):
     out += ["", "* dump unit, steered to ioutn for good",
             "xsdump vssa vdda ioutp ioutn cdump vssa switch_pair weight=1"]
 
+    # The 10-bit cells follow the 8-bit ones, so the kit draws the same mismatch for
+    # every device of the 8-bit core.
+    # scal's ioutn gate is the complement of the reference groups' park, so it leaves
+    # ioutn exactly when they do.
+    out += ["", "* sub-LSB cells, scal steered to ioutn unless it serves in a reference"]
+    out += [f"xc{name} c{name} vbias vcas vssa sub_cell fraction={FRACTION[name]}" for name in FRACTION]
+    out += [f"xs{name} gp{name} gn{name} ioutp ioutn c{name} vssa switch_pair weight=1" for name in SUBS]
+    out += ["xsscal vssa gnscal ioutp ioutn cscal vssa switch_pair weight=1"]
+    out += ["", "* trims of the calibrated groups", "xbleed vbleed vbias vcas vdda vssa vddd bleed_bias"]
+    out += [f"xtrim{name} {name} vbias vbleed " + " ".join(f"trim_{name}_{bit}" for bit in range(TRIM_BITS))
+            + " vdda vssa trim_dac" for name in CALIBRATED]
+    out += ["", "* calibration switches and comparator"]
+    out += [f"xk{name}_{bus} cg_{line} c{name} {bus} vssa cal_switch weight={switch_weight(name)}"
+            for name, bus, line in CAL_SWITCHES]
+    out += ["xcmp bus_a bus_b chop cmp_en cmp_out vdda vssa vddd vssd comparator"]
+
     # The kit draws mismatch in netlist order, so the drivers come last and a core
     # without them draws the same numbers for every other device.
     if drivers:
         out += ["", "* power-down, hold and line drivers",
-                "xdsleep sleep sleep_hv awake_hv vdda vssa vddd vssd driver",
-                "xdhold hold hold_hv release_hv vdda vssa vddd vssd driver"]
-        out += [f"xd{name} {line} gp{name} gn{name} vdda vssa vddd vssd driver" for name, line in zip(GROUPS, LINES)]
+                "xdsleep sleep vssa sleep_hv awake_hv vdda vssa vddd vssd driver",
+                "xdhold hold vssa hold_hv release_hv vdda vssa vddd vssd driver"]
+        out += [f"xd{name} {LINE_OF[name]} pk_{PARK_OF[name]} gp{name} gn{name} vdda vssa vddd vssd driver"
+                for name in STEERED]
+        out += ["", "* park and calibration switch level shifters"]
+        out += [f"xl{line} {line} pk_{line} {'gnscal' if line == 'park_ref' else 'pkb_' + line} vdda vssa vddd vssd "
+                "level_shifter" for line in PARKS]
+        out += [f"xl{line} {line} cg_{line} cgb_{line} vdda vssa vddd vssd level_shifter" for line in CAL_LINES]
 
     out += ["", "* estimated wire loads",
             "* Switch gates are taken as 60 um of Metal2 from the driver row, common nodes as 40 um,",
-            "* at about 0.15 fF/um with vias and fringe."]
-    for name in GROUPS:
+            "* at about 0.15 fF/um with vias and fringe. Park lines reach every driver of their",
+            "* groups and the calibration buses run past every group, about 200 um."]
+    for name in STEERED:
         out += [f"cwgp{name} gp{name} vssa 9f", f"cwgn{name} gn{name} vssa 9f", f"cwc{name} c{name} vssa 6f"]
+    out += ["cwgnscal gnscal vssa 9f", "cwcscal cscal vssa 6f"]
+    out += [f"cwcg{line} cg_{line} vssa 9f" for line in CAL_LINES]
+    out += ["cwbusa bus_a vssa 30f", "cwbusb bus_b vssa 30f"]
     out += ["cwcdump cdump vssa 6f", "cwcas vcas vssa 60f", "cwsleep sleep_hv vssa 30f", "cwawake awake_hv vssa 30f",
             "cwhold hold_hv vssa 30f", "cwrelease release_hv vssa 30f"]
     return out
 
 
+# ngspice reads a node past about the 99th of an instance line as a parameter when a
+# parameter has its name, so the supplies come first and the trims held high are
+# tied to a net of their own rather than to vddd.
+def core_ports():
+    return "vdda vssa vddd vssd iref ioutp ioutn sleep hold " + " ".join(LINES) + " " + " ".join(CONTROLS) + " cmp_out"
+
+
 def core():
     return (["* dash_steer_core, generated by analog/netlists.py",
-             ".subckt dash_steer_core iref ioutp ioutn sleep hold " + " ".join(LINES) + " vdda vssa vddd vssd"]
+             ".subckt dash_steer_core " + core_ports()]
             + core_blocks() + [".ends dash_steer_core"])
+
+
+def core_instance(ground="vssa", named=False):
+    """Return the instance line of the core with every calibration line at rest, or on nets of their own."""
+    controls = " ".join(CONTROLS) if named else static_ports(low=ground)
+    return (f"xcore vdda vssa vddd {ground} iref ioutp ioutn sleep hold " + " ".join(LINES) + " "
+            + controls + " cmp_out dash_steer_core")
+
+
+def control_sources():
+    """Return a source for every calibration line at its level of rest."""
+    return [f"v{line} {line} 0 dc {'{vddd}' if static_level(line) == 'vddd' else 0}" for line in CONTROLS]
 
 
 def macro():
     out = ["* dash_steer, generated by analog/netlists.py",
+           "* The trims stand at code 32 and the calibration lines at rest until the calibration",
+           "* logic drives them.",
            ".subckt dash_steer iref ioutp ioutn clk rst_n pd " + " ".join(CODES) + " vdda vssa vddd vssd",
            "", "* logic",
            "xlogic vddd vssd clk rst_n pd " + " ".join(CODES) + " " + " ".join(LINES) + " sleep hold front_end",
+           "", "* trims at code 32 until the calibration logic drives them",
+           "xtiehi trim_high vddd vssd sg13g2_tiehi",
            "", "* analog core",
-           "xcore iref ioutp ioutn sleep hold " + " ".join(LINES) + " vdda vssa vddd vssd dash_steer_core",
+           core_instance(ground="vssd"),
            "", "* estimated wire loads",
            "* Lines are taken as 80 um of Metal2 from the logic to the driver row at about 0.15 fF/um."]
     out += [f"cw{name} {name} vssd 12f" for name in LINES + ["sleep", "hold"]]
@@ -104,8 +187,8 @@ def macro_cosim():
            ".model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=100p t_fall=100p",
            "", "* output cells of the routed netlist"]
     out += [f"xout{name} {name} {name}_in vddd vssd sg13g2_buf_1" for name in outputs]
-    out += ["", "* analog core",
-            "xcore iref ioutp ioutn sleep hold " + " ".join(LINES) + " vdda vssa vddd vssd dash_steer_core",
+    out += ["", "* trims at code 32", "xtiehi trim_high vddd vssd sg13g2_tiehi",
+            "", "* analog core, calibration lines at rest", core_instance(ground="vssd"),
             "", "* estimated wire loads, as in dash_steer"]
     out += [f"cw{name} {name} vssd 12f" for name in outputs]
     out.append(".ends dash_steer_cosim")
@@ -117,10 +200,10 @@ def bit_level(bit, code):
     return f"(floor(({code}) / {2**bit}) - 2 * floor(({code}) / {2**(bit + 1)}))"
 
 
-def staircase_points():
+def staircase_points(count=CODE_COUNT):
     """Return the code source's PWL points: each code held for HOLD_S, then EDGE_S to the next."""
     points = ["0 0"]
-    for code in range(1, CODE_COUNT):
+    for code in range(1, count):
         start = code * HOLD_S
         points += [f"{start * 1e9:.1f}n {code - 1}", f"{(start + EDGE_S) * 1e9:.1f}n {code}"]
     return points
@@ -139,16 +222,30 @@ def code_staircase():
     return out
 
 
-def line_fractions():
-    """Return the level of each line from 0 to 1 as an expression of v(code), in the order of LINES."""
+def line_fractions(code="v(code)", sub_bits=0):
+    """Return the level of each line from 0 to 1 as an expression of a code, in the order of LINES.
+
+    With sub_bits=2 the code is a 10-bit one and the list holds the sub-LSB lines too.
+    """
     # every line is the level of its whole code plus the change to the next code times the fraction
-    code = "v(code)"
-    fraction = "(v(code) - floor(v(code)))"
-    levels = [f"min(max({code} - {16 * (k + 1) - 1}, 0), 1)" for k in range(15)]
-    for j in range(4):
+    fraction = f"({code} - floor({code}))"
+    step = 16 << sub_bits
+    levels = [f"min(max({code} - {step * (k + 1) - 1}, 0), 1)" for k in range(15)]
+    for j in list(range(sub_bits, sub_bits + 4)) + list(range(sub_bits)):
         low, high = bit_level(j, code), bit_level(j, f"{code} + 1")
         levels.append(f"({low} + ({high} - {low}) * {fraction})")
     return levels
+
+
+def rest_sources(level=0):
+    """Return sources that hold the sub-LSB lines, through 1 kOhm as the code lines, and the trims.
+
+    level is the sub-LSB lines' level from 0 to 1, which a bench may alter on vsubs.
+    """
+    out = ["vtrim_high trim_high 0 {vddd}", f"vsubs subs 0 dc {level}"]
+    for line in ["sub0", "sub1"]:
+        out += [f"b{line} {line}_drive 0 v = {{vddd}} * v(subs)", f"r{line} {line}_drive {line} 1k"]
+    return out
 
 
 def sweep():
@@ -156,27 +253,32 @@ def sweep():
            f"* In a transient the code source holds each code for {HOLD_S * 1e9:g} ns and moves to the next in",
            f"* {EDGE_S * 1e12:g} ps. An operating point or a dc sweep takes its dc value. Each of the 19 lines",
            "* follows the code through 1 kOhm and moves in proportion between two codes, so a line",
-           f"* changes in {EDGE_S * 1e12:g} ps and holds its exact level on every whole code."]
+           f"* changes in {EDGE_S * 1e12:g} ps and holds its exact level on every whole code. The sub-LSB",
+           "* lines have sources of their own, low unless a bench moves them, and every calibration",
+           "* line is held at rest by the supplies."]
     out += code_staircase()
     out += ["", "* lines"]
     out += [f"b{line} {line}_drive 0 v = {{vddd}} * {level}" for line, level in zip(LINES, line_fractions())]
-    out += [f"r{line} {line}_drive {line} 1k" for line in LINES]
+    out += [f"r{line} {line}_drive {line} 1k" for line in LINES[:19]]
+    out += rest_sources()
     out += ["vsleep sleep_drive 0 0", "rsleep sleep_drive sleep 1k", "vhold hold_drive 0 0", "rhold hold_drive hold 1k",
-            "", "* macro core",
-            "xcore iref ioutp ioutn sleep hold " + " ".join(LINES) + " vdda vssa vddd vssa dash_steer_core"]
+            "", "* calibration lines at rest"] + control_sources()
+    out += ["", "* macro core", core_instance(named=True)]
     return out
 
 
 def gate_ports():
-    return " ".join(f"gp{name} gn{name}" for name in GROUPS)
+    return (" ".join(f"gp{name} gn{name}" for name in STEERED) + " gnscal "
+            + " ".join(f"cg_{line}" for line in CAL_LINES))
 
 
 def gate_core():
     out = ["* dash_steer_gate_core, generated by analog/netlists.py",
-           "* The core without its drivers, with every switch gate and bias control as a port,",
-           "* for code staircases that hold the gates at the rails where the drivers settle.",
-           ".subckt dash_steer_gate_core iref ioutp ioutn sleep_hv awake_hv hold_hv release_hv " + gate_ports()
-           + " vdda vssa"]
+           "* The core without its drivers and level shifters, with every switch gate and bias",
+           "* control as a port, for code staircases that hold the gates at the rails where the",
+           "* drivers settle.",
+           ".subckt dash_steer_gate_core vdda vssa vddd vssd iref ioutp ioutn sleep_hv awake_hv hold_hv release_hv "
+           + gate_ports() + " " + " ".join(TRIMS) + " chop cmp_en cmp_out"]
     out += core_blocks(drivers=False) + [".ends dash_steer_gate_core"]
     return out
 
@@ -185,34 +287,261 @@ def gate_sweep():
     out = ["* switch gate stimulus, generated by analog/netlists.py",
            "* The code source is that of the line stimulus. Each gp follows its line's level and each gn",
            "* its complement, at vdda through 1 kOhm, so a gate moves in proportion between two codes and",
-           "* holds vdda or vssa on every whole code, the level at which its driver settles."]
+           "* holds vdda or vssa on every whole code, the level at which its driver settles. The sub-LSB",
+           "* cells and scal stay on ioutn, the calibration switches off and the trims at code 32."]
     out += code_staircase()
     out += ["", "* switch gates"]
     for name, level in zip(GROUPS, line_fractions()):
         out += [f"bgp{name} gp{name}_drive 0 v = {{vdd}} * {level}",
                 f"bgn{name} gn{name}_drive 0 v = {{vdd}} * (1 - {level})"]
     out += [f"r{gate}{name} {gate}{name}_drive {gate}{name} 1k" for name in GROUPS for gate in ("gp", "gn")]
-    out += ["", "* macro core without drivers, awake, with sleep and hold low",
-            "xcore iref ioutp ioutn vssa vdda vssa vdda " + gate_ports() + " vdda vssa dash_steer_gate_core"]
+    out += [f"r{gate}{name} {'vssa' if gate == 'gp' else 'vdda'} {gate}{name} 1k"
+            for name in SUBS for gate in ("gp", "gn")]
+    out += ["rgnscal vdda gnscal 1k"]
+    out += [f"rcg_{line} vssa cg_{line} 1k" for line in CAL_LINES]
+    out += ["", "* trims at code 32", "vtrim_high trim_high 0 {vddd}",
+            "", "* macro core without drivers, awake, with sleep and hold low",
+            "xcore vdda vssa vddd vssa iref ioutp ioutn vssa vdda vssa vdda " + gate_ports() + " "
+            + " ".join("trim_high" if static_level(line) == "vddd" else "vssa" for line in TRIMS)
+            + " vssa vssa cmp_out dash_steer_gate_core"]
     return out
 
 
 def reference():
-    out = ["* reference: the core awake at code 255, operating point, generated by analog/netlists.py",
+    out = ["* reference: the core awake at code 1023, operating point, generated by analog/netlists.py",
            ".include ../analog/dash_steer_core.spice", ".include supplies.inc", ".include next_stage.inc", "",
            "* reference", "iref vdda_ref iref 50u", "",
-           "* code 255 and awake, through 1 kOhm",
+           "* code 1023 and awake, through 1 kOhm",
            "vline line_drive 0 {vddd}", "vsleep sleep_drive 0 0", "rsleep sleep_drive sleep 1k",
            "rhold sleep_drive hold 1k"]
-    out += [f"r{line} line_drive {line} 1k" for line in LINES]
-    out += ["", "* macro core",
-            "xcore iref ioutp ioutn sleep hold " + " ".join(LINES) + " vdda vssa vddd vssa dash_steer_core", "",
-            ".options reltol=1e-5 abstol=1e-13",
+    out += [f"r{line} line_drive {line} 1k" for line in LINES[:19]]
+    out += rest_sources(1)
+    out += ["", "* macro core", core_instance(), "",
+            "* The calibration buses float while every calibration switch is off, which leaves the",
+            "* operating point singular, so every node gets 1 TOhm to ground.",
+            ".options reltol=1e-5 abstol=1e-13 rshunt=1e12",
             ".control", "op",
             "let reference_p = i(vsense_p)", "let reference_n = i(vsense_n)",
             "set wr_singlescale", "set wr_vecnames", "wrdata reference.txt reference_p reference_n",
             ".endc", ".end"]
     return out
+
+
+def linearity_stimulus():
+    points = staircase_points(CODE_COUNT * 4)
+    out = ["* stimulus of the linearity bench, generated by analog/netlists.py",
+           "* The gates follow the 8-bit staircase of the line stimulus while sel is low and a",
+           "* 10-bit staircase while it is high, each gate at vdda or vssa through 1 kOhm on every",
+           "* whole code. Every trim and calibration line has a source of its own, so the bench",
+           "* can set the trims in the middle of a run."]
+    out += code_staircase()
+    out += ["", "* 10-bit code staircase", f"vcode10 code10 0 dc 0 pwl({points[0]}"]
+    out += ["+ " + " ".join(points[start:start + 8]) for start in range(1, len(points), 8)]
+    out[-1] += ")"
+    out += ["vsel sel 0 dc 0"]
+    out += ["", "* switch gates"]
+    levels8 = line_fractions() + ["0", "0"]
+    levels10 = line_fractions("v(code10)", sub_bits=2)
+    for name, level8, level10 in zip(GROUPS + ["s0", "s1"], levels8, levels10):
+        level = f"(v(sel) < 0.5 ? {level8} : {level10})"
+        out += [f"bgp{name} gp{name}_drive 0 v = {{vdd}} * {level}",
+                f"bgn{name} gn{name}_drive 0 v = {{vdd}} * (1 - {level})"]
+    out += [f"r{gate}{name} {gate}{name}_drive {gate}{name} 1k" for name in STEERED for gate in ("gp", "gn")]
+    out += ["rgnscal vdda gnscal 1k"]
+    out += [f"rcg_{line} vssa cg_{line} 1k" for line in CAL_LINES]
+    out += ["", "* trims at code 32, comparator off"]
+    out += [f"v{line} {line} 0 dc {'{vddd}' if static_level(line) == 'vddd' else 0}" for line in TRIMS]
+    out += ["vchop chop 0 0", "vcmp_en cmp_en 0 0"]
+    out += ["", "* macro core without drivers, awake, with sleep and hold low",
+            "xcore vdda vssa vddd vssa iref ioutp ioutn vssa vdda vssa vdda " + gate_ports() + " "
+            + " ".join(TRIMS) + " chop cmp_en cmp_out dash_steer_gate_core"]
+    return out
+
+
+def cascode_current(name):
+    """Return the device quantity of a group's cascode current."""
+    if name in FRACTION:
+        return f"@n.xcore.xc{name}.xcas.nsg13_hv_nmos[ids]"
+    return f"@n.xcore.xcas.xc{name}.nsg13_hv_nmos[ids]"
+
+
+# A group measured on bus A, and the lines that its calibration sets
+CALIBRATION_STATES = {
+    "t0": ["cal_t0", "park_t0", "cal_b3b", "park_b3", "cal_b2b", "park_b2", "cal_ref", "park_ref"],
+    "b3": ["cal_b3a", "park_b3", "cal_b2b", "park_b2", "cal_ref", "park_ref"],
+    "b2": ["cal_b2a", "park_b2", "cal_ref", "park_ref"],
+}
+REFERENCE_GROUPS = {"t0": ["b3", "b2", "b1", "b0", "s1", "s0"], "b3": ["b2", "b1", "b0", "s1", "s0"],
+                    "b2": ["b1", "b0", "s1", "s0"]}
+
+
+def worst_of(name, values):
+    """Return control lines that set name to the largest of the vectors in values."""
+    out = [f"let {name} = {values[0]}"]
+    for value in values[1:]:
+        out += [f"if {value} > {name}", f"  let {name} = {value}", "end"]
+    return out
+
+
+def fullscale():
+    out = ["* fullscale: operating points of the core at full scale, with the trims at code 32",
+           "* and the groups moved onto the calibration buses, generated by analog/netlists.py",
+           ".include ../analog/dash_steer_core.spice", ".include sweep.inc",
+           "* The calibration buses float while every calibration switch is off, which leaves the",
+           "* operating point singular, so every node gets 1 TOhm to ground.",
+           ".options reltol=1e-5 abstol=1e-13 rshunt=1e12", ".control",
+           "* 8-bit full scale, code 255 with the sub-LSB lines low",
+           "alter vcode dc = 255", "op",
+           "let ifs_ma = i(vsense_p) * 1e3", "let idump_ua = i(vsense_n) * 1e6", "let viref_v = v(iref)",
+           "print ifs_ma idump_ua viref_v", "",
+           "* 10-bit full scale, code 1023", "alter vsubs dc = 1", "op",
+           "let ifs10_ma = i(vsense_p) * 1e3", "print ifs10_ma", "",
+           "* trims at code 32 against their bleeds, in LSB10 of 2.5 uA"]
+    errors = []
+    for name in CALIBRATED:
+        bits = " + ".join(f"@n.xcore.xtrim{name}.xi{bit}.nsg13_hv_nmos[ids]" for bit in range(TRIM_BITS))
+        out.append(f"let trim_{name} = abs({bits} - abs(@n.xcore.xtrim{name}.xbleed.nsg13_hv_pmos[ids])) / 2.5e-6")
+        errors.append(f"trim_{name}")
+    out += worst_of("trim32_error_lsb10", errors)
+    out += ["print trim32_error_lsb10", "",
+            "* groups at 10-bit code 511, ioutp near mid-scale, then each calibration state in turn",
+            "* Each op makes a plot of its own, so the base figures are read back from op3.",
+            "alter vcode dc = 127", "op", "set vlogic = $&v(vddd)"]
+    groups = sorted({group for group, references in REFERENCE_GROUPS.items() for group in [group] + references})
+    out += [f"let out_{name} = {cascode_current(name)}" for name in groups]
+    moves = []
+    for group, lines in CALIBRATION_STATES.items():
+        out += ["", f"* {group} on bus A, its reference on bus B, comparator on",
+                "alter vcmp_en dc = $vlogic"] + [f"alter v{line} dc = $vlogic" for line in lines] + ["op"]
+        names = []
+        for name in [group] + REFERENCE_GROUPS[group]:
+            out.append(f"let move_{name} = abs({cascode_current(name)} - op3.out_{name}) / 2.5e-6")
+            names.append(f"move_{name}")
+        out += worst_of("state_worst", names) + [f"set move_{group} = $&state_worst"]
+        out += [f"alter v{line} dc = 0" for line in lines] + ["alter vcmp_en dc = 0"]
+        moves.append(f"$move_{group}")
+    out += [""] + worst_of("bus_move_lsb10", moves)
+    out += ["print bus_move_lsb10", "",
+            "* step the reference by 10 % either way for the iref pin range", "alter vsubs dc = 0",
+            "alter vcode dc = 255", "alter iref dc = 45u", "op", "let viref_45ua_v = v(iref)", "print viref_45ua_v",
+            "alter iref dc = 55u", "op", "let viref_55ua_v = v(iref)", "print viref_55ua_v", ".endc", ".end"]
+    return out
+
+
+LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def block_definitions():
+    """Return {subckt: (ports, instance lines)} of every block file in analog/."""
+    blocks = {}
+    for path in sorted((ROOT / "analog").glob("*.spice")):
+        name, ports, body = None, [], []
+        for line in path.read_text().splitlines():
+            words = line.split("*")[0].split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                name, ports, body = words[1], [word for word in words[2:] if "=" not in word], []
+            elif words[0].lower() == ".ends" and name:
+                blocks[name] = (ports, body)
+                name = None
+            elif name and words[0][0].lower() == "x":
+                body.append(words)
+    return blocks
+
+
+def lv_terminals(prefix="xdut.xcore"):
+    """Return [(device, [drain, gate, source, bulk])] of every lv device under the core, as saved nets."""
+    blocks = block_definitions()
+    found = []
+
+    def expand(words, path, nets):
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes[-1]
+        mapped = [nets.get(node, f"{path}.{node}") for node in nodes[:-1]]
+        if model in LV_MODELS:
+            found.append((f"{path}.{words[0]}", mapped))
+        elif model in blocks:
+            ports, body = blocks[model]
+            inner = dict(zip(ports, mapped))
+            for line in body:
+                expand(line, f"{path}.{words[0]}", inner)
+
+    for line in core_blocks():
+        words = line.split()
+        if words and words[0][0] == "x":
+            expand(words, prefix, {})
+
+    # name the core's ports by the nets of the macro, and those of the macro by the bench's
+    macro_ports = ["iref", "ioutp", "ioutn", "clk", "rst_n", "pd"] + CODES + ["vdda", "vssa", "vddd", "vssd"]
+    bench_nets = dict(zip(macro_ports, STRESS_INSTANCE.split()[1:-1]))
+    core_nets = dict(zip(core_ports().split(), core_instance(ground="vssd").split()[1:-1]))
+    outer = prefix.rsplit(".", 1)[0]
+
+    def rename(net):
+        if not net.startswith(prefix + ".") or net.count(".") != prefix.count(".") + 1:
+            return net
+        macro_net = core_nets.get(net.split(".")[-1])
+        if macro_net is None:
+            return net
+        return bench_nets.get(macro_net, f"{outer}.{macro_net}")
+
+    return [(device, [rename(net) for net in nets]) for device, nets in found]
+
+
+STRESS_INSTANCE = ("xdut iref ioutp ioutn clk rst_n pd " + " ".join(CODES) + " vdda vssa vddd vssa dash_steer_cosim")
+
+
+def lv_devices():
+    out = ["# lv devices of the core and their nets in the stress bench, generated by analog/netlists.py",
+           "# device drain gate source bulk"]
+    out += [" ".join([device] + nets) for device, nets in lv_terminals()]
+    return out
+
+
+def stress():
+    nets = sorted({net for _, nets in lv_terminals() for net in nets})
+    out = ["* stress: every lv device of the core from reset through power-down and wake-up at code 1023,",
+           "* generated by analog/netlists.py",
+           ".include ../analog/dash_steer_core.spice", ".include ../analog/dash_steer_cosim.spice",
+           ".include supplies.inc", ".include next_stage.inc", ".include rest_nodeset.inc",
+           ".param release=1020n entry=1900n wake=2900n", "",
+           "* reference", "iref vdda_ref iref 50u", "",
+           "* clock, reset, power-down and code 1023, each through 1 kOhm",
+           "* The front end acts through d_cosim, which holds the macro awake at the operating point,",
+           "* so rst_n stays low for 1 us while vcas and vbias are parked.",
+           "vclk clk_drive 0 pulse(0 {vddd} 9.95n 100p 100p 9.9n 20n)", "rclk clk_drive clk 1k",
+           "vrst rst_drive 0 pwl(0 0 {release} 0 {release + 100p} {vddd})", "rrst rst_drive rst_n 1k",
+           "vpd pd_drive 0 pwl(0 0 {entry} 0 {entry + 100p} {vddd} {wake} {vddd} {wake + 100p} 0)",
+           "rpd pd_drive pd 1k", "vcode code_drive 0 {vddd}"]
+    out += [f"r{code} code_drive {code} 1k" for code in CODES]
+    out += ["", "* macro", STRESS_INSTANCE, "",
+            "* A node left floating in power-down must not stop the operating point, so every node",
+            "* gets 1 TOhm to ground.", ".options method=gear reltol=1e-4 klu rshunt=1e12", ".control",
+            "* ngspice drops trtol to 1 in a circuit that holds XSPICE devices", "set xtrtol=7"]
+    for start in range(0, len(nets), 12):
+        out.append("save " + " ".join(nets[start:start + 12]))
+    out += ["tran 1n 4u 0 5n", "set wr_singlescale", "set wr_vecnames"]
+    columns = [f"v({net})" for net in nets if net not in ("vssa", "0")]
+    out += ["wrdata stress.txt " + " ".join(columns), ".endc", ".end"]
+    return out
+
+
+def rest_nodes(prefix):
+    """Return .nodeset lines that start every level shifter of a calibration line at rest."""
+    out = []
+    for line in PARKS:
+        outb = "gnscal" if line == "park_ref" else f"pkb_{line}"
+        out.append(f".nodeset v({prefix}.pk_{line})=0 v({prefix}.{outb})={{vdd}}")
+    out += [f".nodeset v({prefix}.cg_{line})=0 v({prefix}.cgb_{line})={{vdd}}" for line in CAL_LINES]
+    return out
+
+
+def rest_nodeset():
+    return (["* level shifters of the calibration lines at rest, generated by analog/netlists.py",
+             "* The 38 latches, whose inputs stand still, made the operating point of the macro fail",
+             "* its gmin stepping at the slow corner, so each starts from the state of its line."]
+            + rest_nodes("xdut.xcore"))
 
 
 SWITCHING_CODES = [0, 255, 0, 127, 128, 127, 128, 255, 0, 255]
@@ -227,7 +556,7 @@ def line_levels(code):
 def switching():
     out = ["* line drivers of the switching bench, generated by analog/netlists.py",
            f"* Codes {', '.join(map(str, SWITCHING_CODES))}, one every {SWITCHING_PERIOD * 1e9:g} ns with 100 ps edges."]
-    for index, line in enumerate(LINES):
+    for index, line in enumerate(LINES[:19]):
         points = []
         for step, code in enumerate(SWITCHING_CODES):
             level = "{vddd}" if line_levels(code)[index] else "0"
@@ -236,6 +565,9 @@ def switching():
             points.append(f"{(start + SWITCHING_PERIOD) * 1e9:g}n {level}")
         out.append(f"v{line} {line}_drive 0 pwl(" + " ".join(points) + ")")
         out.append(f"r{line} {line}_drive {line} 1k")
+    out += ["", "* sub-LSB lines low"] + rest_sources()
+    out += ["", "* macro core", core_instance(), "", "* level shifters of the calibration lines at rest"]
+    out += rest_nodes("xcore")
     return out
 
 
@@ -243,7 +575,10 @@ FILES = {"analog/cascode_row.spice": cascode_row, "analog/dash_steer_core.spice"
          "analog/dash_steer_cosim.spice": macro_cosim,
          "benches/sweep.inc": sweep, "benches/reference.sp": reference,
          "benches/switching_lines.inc": switching,
-         "benches/gate_core.inc": gate_core, "benches/gate_sweep.inc": gate_sweep}
+         "benches/gate_core.inc": gate_core, "benches/gate_sweep.inc": gate_sweep,
+         "benches/linearity_stimulus.inc": linearity_stimulus, "benches/fullscale.sp": fullscale,
+         "benches/stress.sp": stress, "benches/lv_devices.txt": lv_devices,
+         "benches/rest_nodeset.inc": rest_nodeset}
 
 if __name__ == "__main__":
     for name, make in FILES.items():

@@ -3,6 +3,7 @@
 .include ../analog/dash_steer.spice
 .include supplies.inc
 .include next_stage.inc
+.include rest_nodeset.inc
 .include function_stimulus.inc
 
 * reference
@@ -17,14 +18,16 @@ vpd pd_drive 0 0
 rpd pd_drive pd 1k
 
 * macro
-xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 vdda vssa vddd vssa dash_steer
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdda vssa vddd vssa dash_steer
 
 * Each level is the mean of a settled window, so the truncation error may be looser
 * than the default: trtol=50 takes a third fewer steps on the clock edges of the logic.
-.options method=gear reltol=1e-4 klu trtol=50
+* The calibration buses float while every calibration switch is off, which leaves the
+* operating point singular, so every node gets 1 TOhm to ground.
+.options method=gear reltol=1e-4 klu trtol=50 rshunt=1e12
 .control
 save vsense_p#branch
-tran 1n 1.5u 0 1n
+tran 1n 2u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt i(vsense_p)

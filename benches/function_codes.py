@@ -8,15 +8,19 @@ FIRST_EDGE = 10e-9
 T_START = 0.8e-6
 LATENCY = 2
 EDGE = 100e-12
-BITS = 8
+BITS = 10
+FULL_SCALE = 1023
 
-# 0 and 255, full-scale steps both ways, each bit alone, every segment, both
-# ways over the major carry, and the large steps 170 to 254 to 85
+# 0 and 1023, full-scale steps both ways, every sub-LSB, binary and segment carry
+# on the way up, both ways over the major carry, and the 8-bit steps 255 to 0 to
+# 255 and 170 to 254 to 85 at 10 bits
 CODES = [
-    0, 255, 0, 255, 0, 1, 2, 4, 8, 15,
-    16, 32, 48, 64, 80, 96, 112, 127, 128, 127,
-    144, 160, 176, 192, 208, 224, 240, 255, 85, 170,
-    254, 85, 0,
+    0, 1023, 0, 1023, 0, 1, 2, 3, 4, 7,
+    8, 15, 16, 31, 32, 63, 64, 127, 128, 191,
+    192, 255, 256, 319, 320, 383, 384, 447, 448, 511,
+    512, 511, 512, 575, 576, 639, 640, 703, 704, 767,
+    768, 831, 832, 895, 896, 959, 960, 1023, 1020, 0,
+    1020, 680, 1016, 340, 0,
 ]
 
 # A front end through d_cosim starts awake, so its deck holds rst_n low for 1 us

@@ -11,7 +11,9 @@ from dash_steer.decks import read_reference
 from dash_steer.function import function_error, settled_levels
 from dash_steer.linearity import worst
 from dash_steer.waveform import read_table, run_file
-from function_codes import CODES, COSIM_DELAY, FIRST_EDGE, LATENCY, PERIOD, T_START
+from function_codes import CODES, COSIM_DELAY, FIRST_EDGE, FULL_SCALE, LATENCY, PERIOD, T_START
+
+LSB10_PER_LSB = 4
 
 
 def main():
@@ -29,24 +31,26 @@ def main():
     table = read_table(path, ["time", "i(vsense_p)"])
 
     levels = settled_levels(table["time"], table["i(vsense_p)"], CODES, start, PERIOD, FIRST_EDGE, LATENCY)
-    error, details = function_error(levels, CODES, reference)
+    error, details = function_error(levels, CODES, reference, top=FULL_SCALE)
 
     # list every code
-    print(f"lsb {details['lsb']:.6e} A from the run's codes 0 and 255")
-    print("  number  code  level (A)      error (LSB)")
+    print(f"lsb {details['lsb']:.6e} A at 10 bits from the run's codes 0 and {FULL_SCALE}")
+    print("  number  code  level (A)      error (LSB10)")
     for number, (code, level, code_error) in enumerate(zip(CODES, levels, details["errors"])):
         print(f"  {number:6d}  {code:4d}  {level:.6e}  {code_error:+.4f}")
-    print(f"code 0 against zero {details['zero_error']:+.4f} LSB")
-    print(f"code 255 against the reference {details['fullscale_error']:+.4f} LSB")
+    print(f"code 0 against zero {details['zero_error']:+.4f} LSB10")
+    print(f"code {FULL_SCALE} against the reference {details['fullscale_error']:+.4f} LSB10")
 
-    print(f"max_error_lsb = {error:.4f}")
+    # the 8-bit figure is the same error in LSB of 8 bits
+    print(f"max_error10_lsb = {error:.4f}")
+    print(f"max_error_lsb = {error / LSB10_PER_LSB:.4f}")
     number, code_error = worst(details["errors"])
     if abs(code_error) == error:
-        print(f"Worst error is {code_error:+.4f} LSB at code {CODES[number]} (number {number} of the sequence).")
+        print(f"Worst error is {code_error:+.4f} LSB10 at code {CODES[number]} (number {number} of the sequence).")
     elif abs(details["zero_error"]) == error:
-        print(f"Worst error is the level of code 0, {details['zero_error']:+.4f} LSB from zero.")
+        print(f"Worst error is the level of code 0, {details['zero_error']:+.4f} LSB10 from zero.")
     else:
-        print(f"Worst error is the level of code 255, {details['fullscale_error']:+.4f} LSB from the reference.")
+        print(f"Worst error is the level of code {FULL_SCALE}, {details['fullscale_error']:+.4f} LSB10 from the reference.")
 
 
 if __name__ == "__main__":

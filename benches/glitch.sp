@@ -3,6 +3,7 @@
 .include ../analog/dash_steer.spice
 .include supplies.inc
 .include next_stage.inc
+.include rest_nodeset.inc
 
 * Reset ends before the first rise of clk, so the wake-up count releases the lines
 * near 690 ns. Code 127 is held until the fall of clk at carry, then code 128 and
@@ -24,22 +25,26 @@ rpd pd_drive pd 1k
 * code 127, 128 and 127 again, through 1 kOhm
 vlow low_drive 0 pwl(0 {vddd} {carry} {vddd} {carry + 100p} 0 {carry + hold} 0 {carry + hold + 100p} {vddd})
 vhigh high_drive 0 pwl(0 0 {carry} 0 {carry + 100p} {vddd} {carry + hold} {vddd} {carry + hold + 100p} 0)
-rcode0 low_drive code0 1k
-rcode1 low_drive code1 1k
+rcode0 vssa code0 1k
+rcode1 vssa code1 1k
 rcode2 low_drive code2 1k
 rcode3 low_drive code3 1k
 rcode4 low_drive code4 1k
 rcode5 low_drive code5 1k
 rcode6 low_drive code6 1k
-rcode7 high_drive code7 1k
+rcode7 low_drive code7 1k
+rcode8 low_drive code8 1k
+rcode9 high_drive code9 1k
 
 * macro
-xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 vdda vssa vddd vssa dash_steer
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdda vssa vddd vssa dash_steer
 
 * Trapezoidal steps at reltol=5e-5 cost about what gear costs at 1e-4, and the
 * impulse agrees with gear at 3e-5 within 0.06 pV s at every corner, where gear at
 * 1e-4 was up to 0.13 pV s away.
-.options method=trap reltol=5e-5 klu
+* The calibration buses float while every calibration switch is off, which leaves the
+* operating point singular, so every node gets 1 TOhm to ground.
+.options method=trap reltol=5e-5 klu rshunt=1e12
 .control
 save v(ioutp) v(ioutn) v(xdut.seg7)
 tran 1n 771n 0 2n

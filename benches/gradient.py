@@ -28,8 +28,10 @@ ARRAY_PATH = "xcore.xarray"
 
 # The staircase runs as the linearity bench does. The operating points are taken at
 # full scale, although any code would do, since the array current does not change with it.
-STAIRCASE_OPTIONS = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-13 trtol=200"
-OPERATING_OPTIONS = "reltol=1e-5 abstol=1e-13"
+# The calibration buses float while every calibration switch is off, so every node
+# gets 1 TOhm to ground.
+STAIRCASE_OPTIONS = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-13 trtol=200 rshunt=1e12"
+OPERATING_OPTIONS = "reltol=1e-5 abstol=1e-13 rshunt=1e12"
 OPERATING_CODE = 255
 
 

@@ -36,10 +36,18 @@ START_HZ = 1e3
 STOP_HZ = 1e9
 POINTS_PER_DECADE = 20
 REFERENCE = "50u"
-OPTIONS = "reltol=1e-5 abstol=1e-13"
+# The calibration buses float while every calibration switch is off, so every node
+# gets 1 TOhm to ground.
+OPTIONS = "reltol=1e-5 abstol=1e-13 rshunt=1e12"
 
 LINE = re.compile(r"(seg|bit)\d+")
 AWAKE = re.compile(r".*(sleep|hold).*|pd")
+
+# calibration lines at rest: trims at code 32, sub-LSB lines, parks, calibration
+# switches and the comparator off
+REST_HIGH = re.compile(r"trim_\w+_5")
+REST_LOW = re.compile(r"trim_\w+_[0-4]|sub\d|park_\w+|cal_\w+|chop|cmp_en")
+OUTPUTS = ("cmp_out",)
 
 
 def subckt_ports(text, name):
@@ -140,8 +148,13 @@ def core_connections(ports):
         elif LINE.fullmatch(port):
             lines.append(f"rline_{port} line_drive {port} 1k")
             nodes.append(port)
-        elif AWAKE.fullmatch(port):
+        elif AWAKE.fullmatch(port) or REST_LOW.fullmatch(port):
             lines.append(f"rawake_{port} awake_drive {port} 1k")
+            nodes.append(port)
+        elif REST_HIGH.fullmatch(port):
+            lines.append(f"rline_{port} line_drive {port} 1k")
+            nodes.append(port)
+        elif port in OUTPUTS:
             nodes.append(port)
         else:
             unknown.append(port)

@@ -32,8 +32,12 @@ AGREEMENT_CORNER = "typical"
 
 # The operating points and the staircase share one set of options, those of the
 # linearity bench, so that the model and the sweep see one solution of one circuit.
-OPTIONS = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-13 trtol=200"
-OPERATING_VECTORS = ["out_p", "out_n", "load", "sense_p", "sense_n"]
+OPTIONS = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-13 trtol=200 rshunt=1e12"
+# Each calibrated group also carries its trim at code 32 less its bleed, which the
+# model adds to the group's units.
+CALIBRATED = ["b2", "b3"] + SEGMENTS
+TRIM_BITS = 6
+OPERATING_VECTORS = ["out_p", "out_n", "load", "sense_p", "sense_n"] + [f"trim_{group}" for group in CALIBRATED]
 
 
 def unit_instances(text, counts):
@@ -70,6 +74,9 @@ def operating_lines(units, which):
         f"let {which}_sense_p = i(vsense_p)",
         f"let {which}_sense_n = i(vsense_n)",
     ]
+    for group in CALIBRATED:
+        bits = " + ".join(f"@n.xcore.xtrim{group}.xi{bit}.nsg13_hv_nmos[ids]" for bit in range(TRIM_BITS))
+        lines.append(f"let {which}_trim_{group} = {bits} - abs(@n.xcore.xtrim{group}.xbleed.nsg13_hv_pmos[ids])")
     return lines
 
 
@@ -211,8 +218,14 @@ def report(folder, outputs, conductances, temp_c, seeded, swept):
     print("Output conductance of each group in nS: "
           + ", ".join(f"{group} {value * 1e9:.3f}" for group, value in conductances.items()) + ".")
 
+    # share each trim's net current over its group's units
+    trims = {group: np.full(model.SIZES[group], outputs.get(f"trim_{group}", 0.0) / model.SIZES[group])
+             for group in model.GROUPS}
+    print("Trim at code 32 less bleed in nA: "
+          + ", ".join(f"{group} {outputs[f'trim_{group}'] * 1e9:.1f}" for group in CALIBRATED) + ".")
+
     # fit the operating point as it is
-    codes = model.code_currents(model.group_currents(units), conductance, load_ohm, load_v, v_op)
+    codes = model.code_currents(model.group_currents(units, trims), conductance, load_ohm, load_v, v_op)
     inl, dnl = model.inl_dnl(codes)
     print_figure("inl_lsb", abs(model.signed_worst(inl)))
     print_figure("dnl_lsb", abs(model.signed_worst(dnl)))
@@ -256,11 +269,14 @@ def report(folder, outputs, conductances, temp_c, seeded, swept):
     for name, offsets in (("inl_source_drop_lsb", model.unit_offsets(units, rises=rises)),
                           ("inl_gradient_x_lsb", model.unit_offsets(units, shifts=model.gradient_shifts(cells, "x"))),
                           ("inl_gradient_y_lsb", model.unit_offsets(units, shifts=model.gradient_shifts(cells, "y")))):
+        offsets = {group: offsets[group] + trims[group] for group in model.GROUPS}
         shifted = model.code_currents(model.group_currents(units, offsets), conductance, load_ohm, load_v, v_op)
         print_figure(name, abs(model.signed_worst(model.inl_dnl(shifted)[0])))
 
     # spread the units over the population
-    groups = model.population(units, sigma, offsets=model.unit_offsets(units, rises=rises))
+    rise_offsets = model.unit_offsets(units, rises=rises)
+    groups = model.population(units, sigma, offsets={group: rise_offsets[group] + trims[group]
+                                                     for group in model.GROUPS})
     population = model.code_currents(groups, conductance, load_ohm, load_v, v_op)
     worst_inl, worst_dnl = model.worst_inl_dnl(population)
     tones = model.tone_levels(population)

@@ -3,6 +3,7 @@
 .include ../analog/dash_steer_cosim.spice
 .include supplies.inc
 .include next_stage.inc
+.include rest_nodeset.inc
 
 * reference
 iref vdda_ref iref 50u
@@ -19,22 +20,26 @@ rpd pd_drive pd 1k
 
 * every bit toggles at the falling clock edges, so the code runs 0, 255, 0 ...
 vcode code_drive 0 pulse(0 {vddd} 19.95n 100p 100p 19.9n 40n)
-rcode0 code_drive code0 1k
-rcode1 code_drive code1 1k
+rcode0 vssa code0 1k
+rcode1 vssa code1 1k
 rcode2 code_drive code2 1k
 rcode3 code_drive code3 1k
 rcode4 code_drive code4 1k
 rcode5 code_drive code5 1k
 rcode6 code_drive code6 1k
 rcode7 code_drive code7 1k
+rcode8 code_drive code8 1k
+rcode9 code_drive code9 1k
 
 * macro
-xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 vdda vssa vddd vssa dash_steer_cosim
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdda vssa vddd vssa dash_steer_cosim
 
 * The figure is a mean over ten full cycles, so the truncation error may be looser
 * than the default: trtol=50 takes a third fewer steps on the clock and code edges
 * and moves the mean by about 0.3 %.
-.options method=gear reltol=1e-4 klu trtol=50
+* The calibration buses float while every calibration switch is off, which leaves the
+* operating point singular, so every node gets 1 TOhm to ground.
+.options method=gear reltol=1e-4 klu trtol=50 rshunt=1e12
 .control
 save vdda#branch vref#branch vsense_p#branch v(vdda) v(vdda_ref) xdut.xcore.vcas xdut.xcore.vbias
 * ngspice drops trtol to 1 in a circuit that holds XSPICE devices, so xtrtol restores

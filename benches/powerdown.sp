@@ -3,6 +3,7 @@
 .include ../analog/dash_steer_cosim.spice
 .include supplies.inc
 .include next_stage.inc
+.include rest_nodeset.inc
 .param release=1020n entry=1900n
 
 * reference, removed at entry
@@ -22,17 +23,19 @@ rrst rst_drive rst_n 1k
 vpd pd_drive 0 pwl(0 0 {entry} 0 {entry + 100p} {vddd})
 rpd pd_drive pd 1k
 vcode code_drive 0 {vddd}
-rcode0 code_drive code0 1k
-rcode1 code_drive code1 1k
+rcode0 vssa code0 1k
+rcode1 vssa code1 1k
 rcode2 code_drive code2 1k
 rcode3 code_drive code3 1k
 rcode4 code_drive code4 1k
 rcode5 code_drive code5 1k
 rcode6 code_drive code6 1k
 rcode7 code_drive code7 1k
+rcode8 code_drive code8 1k
+rcode9 code_drive code9 1k
 
 * macro
-xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 vdda vssa vddd vssa dash_steer_cosim
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdda vssa vddd vssa dash_steer_cosim
 
 * A node left floating in power-down must not stop the operating point, so every node
 * gets 1 TOhm to ground, which adds 3.3 pA of supply current for each node at vdda.
@@ -42,6 +45,10 @@ xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 cod
 .options method=gear reltol=1e-4 klu rshunt=1e12 trtol=50
 .control
 save vdda#branch vload#branch vsense_p#branch vsense_n#branch ioutp ioutn xdut.seg0 v(vdda) xdut.xcore.vcas xdut.xcore.vbias
+save @n.xdut.xcore.xkt0_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt1_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt2_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt3_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt4_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt5_bus_a.xsw.nsg13_hv_nmos[ids]
+save @n.xdut.xcore.xkt6_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt7_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt8_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt9_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt10_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt11_bus_a.xsw.nsg13_hv_nmos[ids]
+save @n.xdut.xcore.xkt12_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt13_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt14_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkb3_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkb3_bus_b.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkb2_bus_a.xsw.nsg13_hv_nmos[ids]
+save @n.xdut.xcore.xkb2_bus_b.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkb1_bus_b.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkb0_bus_b.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xks1_bus_b.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xks0_bus_b.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkscal_bus_b.xsw.nsg13_hv_nmos[ids]
 * ngspice drops trtol to 1 in a circuit that holds XSPICE devices, so xtrtol restores
 * the value above.
 set xtrtol=50
@@ -80,6 +87,12 @@ let ipeak = (ipeak_before + ipeak_after + abs(ipeak_before - ipeak_after)) / 2
 let reset_sum_overshoot_pct = (ipeak / isettled - 1) * 100
 let reset_output_min_v = (vlow_before + vlow_after - abs(vlow_before - vlow_after)) / 2
 let reset_release_error_pct = abs(irelease / isettled - 1) * 100
+
+* take the current of every calibration switch, which must stay off through the run
+let ibus = abs(@n.xdut.xcore.xkt0_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt1_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt2_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt3_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt4_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt5_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt6_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt7_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt8_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt9_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt10_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt11_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt12_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt13_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkt14_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkb3_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkb3_bus_b.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkb2_bus_a.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkb2_bus_b.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkb1_bus_b.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkb0_bus_b.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xks1_bus_b.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xks0_bus_b.xsw.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xkscal_bus_b.xsw.nsg13_hv_nmos[ids])
+meas tran ibus_max max ibus from=20n to=4.3u
+let bus_current_ua = ibus_max * 1e6
+print bus_current_ua
 
 * give the release figures only from a parked start
 * The power-down current is taken 2 us after entry and gives its figure in any case.

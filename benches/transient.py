@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,8 +18,9 @@ TIMEOUT_S = 3600
 
 # The front end acts at transistor level wherever its own edges can set the figure,
 # and through d_cosim with kit buffers elsewhere.
+# A figure that the deck prints itself is passed on from its log.
 DECKS = {
-    "wakeup": {"deck": "wakeup.sp"},
+    "wakeup": {"deck": "wakeup.sp", "relay": ["bus_current_ua"]},
     "function": {"deck": "function.sp", "cosim_deck": "function_cosim.sp", "cosim_corners": ("slow", "fast")},
 }
 
@@ -54,6 +56,15 @@ def main():
         print(f"FAILED {fault}")
     if faults:
         return 1
+
+    # pass on the figures that the deck prints
+    log = deck.with_suffix(".log").read_text(errors="replace")
+    for name in setting.get("relay", []):
+        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        if len(values) != 1:
+            print(f"{arguments.bench} bench fails: the deck printed {len(values)} values of {name}, expected 1")
+            return 1
+        print(f"{name} = {values[0]}")
 
     # read the figures with the bench's own script
     post = [sys.executable, str(BENCHES / f"{arguments.bench}_post.py"), *arguments.post]

@@ -15,6 +15,8 @@ from dash_steer.waveform import read_table, run_file
 from dash_steer.wakeup import line_release, release_figures
 
 BAND_LSB = 0.5
+FULL_SCALE10 = 1023
+LSB10_PER_LSB = 4
 SUFFIXES = {"meg": 1e6, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -37,9 +39,9 @@ def main():
     parser.add_argument("--release", type=seconds, required=True, help="fall of pd at the pin (1e-7 or 100n)")
     arguments = parser.parse_args()
 
-    # take the settled full scale from the reference operating point
+    # take the settled full scale at code 1023 from the reference operating point
     reference_p, reference_n = read_reference(run_file("reference.txt"))
-    lsb = reference_p / 255
+    lsb10 = reference_p / FULL_SCALE10
     print(f"reference full scale {reference_p:.6e} A")
 
     path = run_file("wakeup.txt")
@@ -47,8 +49,12 @@ def main():
     columns = ["time", "i(vsense_p)", "i(vsense_n)", "v(ioutp)", "v(ioutn)", "v(xdut.seg0)"]
     table = read_table(path, columns)
 
-    wake = settling_time(table["time"], table["i(vsense_p)"], reference_p, BAND_LSB * lsb, arguments.release)
+    # settle to half an LSB at 8 and at 10 bits
+    wake = settling_time(table["time"], table["i(vsense_p)"], reference_p, BAND_LSB * LSB10_PER_LSB * lsb10,
+                         arguments.release)
     print(f"t_wake_us = {wake * 1e6:.4f}")
+    wake10 = settling_time(table["time"], table["i(vsense_p)"], reference_p, BAND_LSB * lsb10, arguments.release)
+    print(f"t_wake10_us = {wake10 * 1e6:.4f}")
 
     # judge both outputs from the fall of pd
     settled = reference_p + reference_n

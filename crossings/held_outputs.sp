@@ -58,8 +58,13 @@ rsleep sleep_drive sleep 1k
 vhold hold_drive 0 0
 rhold hold_drive hold 1k
 
+* sub-LSB lines low, trims at code 32, calibration lines at rest
+vtrim_high trim_high 0 {vddd}
+rsub0 vssa sub0 1k
+rsub1 vssa sub1 1k
+
 * macro core
-xcore iref ioutp ioutn sleep hold seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 bit0 bit1 bit2 bit3 vdda vssa vddd vssa dash_steer_core
+xcore vdda vssa vddd vssa iref ioutp ioutn sleep hold seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 bit0 bit1 bit2 bit3 sub0 sub1 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa vssa vssa vssa trim_high vssa vssa cmp_out dash_steer_core
 
 .options reltol=1e-5 abstol=1e-13
 .control

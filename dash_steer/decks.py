@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -341,3 +342,90 @@ def read_reference(path):
     if not current_p > 0:
         raise ValueError(f"{path}: reference full scale {current_p:g} A is not positive")
     return current_p, current_n
+
+
+class Session:
+    """One ngspice run driven command by command, so a bench can act between analyses.
+
+    A run keeps its mismatch draw for its whole life, which lets a trim search, the
+    trims it finds and the analyses with them applied share one draw.
+    """
+
+    MARK = "end_of_command"
+
+    def __init__(self, deck, folder, init_folder, log_path, timeout=TIMEOUT_S):
+        environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(init_folder))
+        self.timeout = timeout
+        self.log = open(log_path, "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            self.log.close()
+            raise ValueError("ngspice is not installed") from None
+        try:
+            self.command("echo deck loaded")
+        except ValueError:
+            self.close()
+            raise
+
+    def command(self, text):
+        """Run one or more control lines and return what ngspice printed.
+
+        Raise ValueError when ngspice ends, runs past the time-out, reports an
+        error, or falls back in an operating point or a time step.
+        """
+        self.process.stdin.write(text + f"\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        output = []
+        timer = threading.Timer(self.timeout, self.process.kill)
+        timer.start()
+        try:
+            while True:
+                line = self.process.stdout.readline()
+                if not line:
+                    raise ValueError(f"ngspice ended during: {text.splitlines()[0]}")
+                self.log.write(line)
+                if line.strip() == self.MARK:
+                    break
+                output.append(line)
+        finally:
+            timer.cancel()
+        self.log.flush()
+        printed = "".join(output)
+        faults = solver_faults(printed) + [line.strip() for line in output
+                                           if line.lower().startswith("error") or "no such command" in line.lower()]
+        if faults:
+            raise ValueError(f"ngspice fault during {text.splitlines()[0]}: {faults[0]}")
+        return printed
+
+    def values(self, names):
+        """Print each vector or device quantity and return {name: value}."""
+        text = self.command("\n".join(f"print {name}" for name in names))
+        found = {}
+        for line in text.splitlines():
+            match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+            if match:
+                found[match.group(1).lower()] = float(match.group(2))
+        missing = [name for name in names if name.lower() not in found]
+        if missing:
+            raise ValueError(f"ngspice printed no value for {missing[0]}")
+        return {name: found[name.lower()] for name in names}
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

@@ -47,11 +47,11 @@ def settled_levels(time, current, codes, start, period, first_edge, latency, win
     return np.array(levels)
 
 
-def function_error(levels, codes, reference_fullscale):
+def function_error(levels, codes, reference_fullscale, top=255):
     """Return the worst error in LSB and its details.
 
     Each level is taken against the line through the same run's codes 0 and
-    255, and those two against zero and the reference full scale.
+    top, and those two against zero and the reference full scale.
     """
     levels = np.asarray(levels, dtype=float)
     codes = np.asarray(codes)
@@ -59,14 +59,14 @@ def function_error(levels, codes, reference_fullscale):
         raise ValueError(f"{len(levels)} levels for {len(codes)} codes")
     if not (np.all(np.isfinite(levels)) and math.isfinite(reference_fullscale)):
         raise ValueError("non-finite level")
-    if not (np.any(codes == 0) and np.any(codes == 255)):
-        raise ValueError("the sequence needs codes 0 and 255")
+    if not (np.any(codes == 0) and np.any(codes == top)):
+        raise ValueError(f"the sequence needs codes 0 and {top}")
 
     zero = levels[codes == 0].mean()
-    fullscale = levels[codes == 255].mean()
-    lsb = (fullscale - zero) / 255
+    fullscale = levels[codes == top].mean()
+    lsb = (fullscale - zero) / top
     if not lsb > 0:
-        raise ValueError(f"code 255 is not above code 0 ({fullscale:g} against {zero:g}): inverted polarity or dead output")
+        raise ValueError(f"code {top} is not above code 0 ({fullscale:g} against {zero:g}): inverted polarity or dead output")
 
     errors = (levels - zero) / lsb - codes
     zero_error = zero / lsb

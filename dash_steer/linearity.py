@@ -39,7 +39,7 @@ def read_sweep(path, column="i(vsense_p)"):
     return table[column]
 
 
-def read_staircase(path, column="i(vsense_p)", code_column="v(code)"):
+def read_staircase(path, column="i(vsense_p)", code_column="v(code)", codes=CODES):
     """Return (currents, drift) of a transient code staircase, indexed by code.
 
     Code k is held from k * HOLD_S to (k + 1) * HOLD_S, and its current is taken at
@@ -56,24 +56,24 @@ def read_staircase(path, column="i(vsense_p)", code_column="v(code)"):
         raise ValueError(f"{path}: time is not strictly increasing")
 
     # check the record reaches the end of the last step
-    ends = HOLD_S * (np.arange(CODES) + 1)
+    ends = HOLD_S * (np.arange(codes) + 1)
     if time[0] > 0 or time[-1] < ends[-1] - EDGE_S / 100:
-        last = min(int(time[-1] // HOLD_S), CODES - 1)
+        last = min(int(time[-1] // HOLD_S), codes - 1)
         raise ValueError(f"{path}: record covers {time[0]:g} to {time[-1]:g} s and stops in the step "
                          f"of code {last}, expected 0 to {ends[-1]:g} s")
 
     # check each step holds its own code up to its end
     for offset in (SETTLE_WINDOW_S, 0.0):
-        codes = np.interp(ends - offset, time, table[code_column])
-        wrong = np.abs(codes - np.arange(CODES)) > 1e-3
+        held = np.interp(ends - offset, time, table[code_column])
+        wrong = np.abs(held - np.arange(codes)) > 1e-3
         if np.any(wrong):
             first = int(np.argmax(wrong))
-            raise ValueError(f"{path}: code {first} reads {codes[first]:g} at "
+            raise ValueError(f"{path}: code {first} reads {held[first]:g} at "
                              f"{(ends[first] - offset) * 1e9:g} ns, {offset * 1e9:g} ns before the end of its step")
 
     # take each code at the end of its step and check it has settled
     currents = np.interp(ends, time, table[column])
-    lsb = (currents[-1] - currents[0]) / (CODES - 1)
+    lsb = (currents[-1] - currents[0]) / (codes - 1)
     if not lsb > 0:
         raise ValueError(f"{path}: full scale {currents[-1] - currents[0]:g} is not positive")
     drift = (currents - np.interp(ends - SETTLE_WINDOW_S, time, table[column])) / lsb

@@ -272,3 +272,55 @@ With the front end through ``d_cosim``, the power-down bench read the output sum
 Cause: the sum was read at the instant ``seg0`` crossed half its swing, where the first lines to move have already kicked the outputs, so the reading followed where the time steps fell. ngspice also lowers ``trtol`` to 1 in any circuit with XSPICE devices, which moved the steps of the new decks again. With ``trtol=1`` in both, the two agreed within 0.0011 %.
 
 Fix: the sum is read 1 ns before the lines cross half their swing, where no switch has moved, in the power-down deck and in the wake-up post script alike, and the ``d_cosim`` decks restore their own ``trtol`` with ``set xtrtol``. Both views of the front end then agree within 0.0004 % at typical and fast with both supply settings. In the CI run of commit 1bc53ff the wake-up bench, whose front end stays at transistor level, read 0.0229, 0.0123 and 0.0337 % at typical, slow and fast against 0.0055, 0.0064 and 0.0121 % at the crossing in the CI run of commit 03cc5e1, because at fast the sum stood 0.86 uA above its settled value just before the lines moved and the kick of the first lines had pulled it back at the crossing. The row of 0.05 % still holds, with 0.016 % to spare at fast.
+
+A bleed split at the cascode did not track its trim bit
+-------------------------------------------------------
+
+The first trim DAC took its 8 uA bleed off the group net through a narrow device beside the group's cascode, gate on ``vcas`` and drain on ``vdda``, so that code 32 of the trim would give the group's own current back. At 1.6 um the bleed took 10.5 uA at typical against 7.97 uA from bit 5, and at 1.2 um it took 9.2, 11.7 and 7.9 uA at typical, slow and fast (operating points of the core at code 255 with ``signoff sim``, extracted array). With a device on top of the bleed, gate on ``vdda``, which holds its drain at the level of the common node, it still took 9.8, 11.1 and 9.0 uA.
+
+Cause: the cascodes run in moderate inversion with little overdrive, so the split between the 8 um fingers of a segment's cascode and the narrow bleed follows their threshold difference, which changes with the corner. With the drain on ``vdda`` the bleed also sees about 1.3 V more drain voltage than the cascode beside it.
+
+Fix: the bleed is an hv PMOS in each trim DAC that sources 8 uA into the group net from ``vdda``, mirrored from ``bleed_bias``, whose branch is a copy of bit 5 with its own source-leg switch held on and a cascode at the unit density. The bleed then follows the bit that restores it: 7.99, 8.00 and 8.02 uA against bit 5 at 7.97, 7.97 and 7.98 uA, and full scale at code 255 came back to 2.5527, 2.5512 and 2.5565 mA against 2.5532, 2.5518 and 2.5566 mA before the 10-bit cells (same runs). The bleed still returns its current to ``vdda`` and never to an output, so its output conductance stays out of the transfer curve.
+
+The core's logic supply floated
+-------------------------------
+
+The first operating point of the 10-bit core gave 7e-9 mA of full scale with ``iref`` at 20 V: every lv inverter of the drivers sat with its output near 0 V whatever its input.
+
+Cause: ngspice reads a node name past about the 99th place of a subcircuit instance line as a parameter when a ``.param`` of that name exists. The core has about 170 ports, ``vddd`` is both a node and a parameter in every deck, and the expanded netlist showed the lv devices on a node named ``{vddd}`` that nothing drove. A test deck with a 200-port subcircuit connected a node named like a parameter at place 90 and lost it at place 99.
+
+Fix: the supplies are the first ports of ``dash_steer_core``, and the trim lines that rest high are tied to a net of their own (``trim_high``): a kit ``sg13g2_tiehi`` cell in the macro, and a source at ``vddd`` in the benches.
+
+Narrow trim bits broke the trim's monotonicity
+----------------------------------------------
+
+The first trim DAC scaled its lower bits by width at the unit's 2 um length down to 0.5 um, and the search's operating points read bit 2 at 1.30 uA where 1.0 uA was meant, bit 3 at 2.1 uA and bit 1 at 0.53 uA (``signoff sim`` of the linearity bench at typical). Code 15 then gave 4.2 uA and code 16 4.0 uA, a step back in the middle of the range.
+
+Cause: the narrow devices carry more than their W/L at the same gate voltage.
+
+Fix: the lower bits keep their widths and are lengthened to the currents that a typical operating point gives (bit 3 2.1 um, bit 2 2.45 um, bit 1 4.2 um, bit 0 7.5 um). The search uses each group's measured bit currents, so the small spread left over the corners does not enter the trims.
+
+The transient benches lost their operating point
+------------------------------------------------
+
+With the 10-bit cells in the core, the wake-up and function decks stopped in the operating point with "Transient op failed, timestep too small", after "singular matrix" at a calibration switch.
+
+Cause: while every calibration switch is off, the calibration buses connect to nothing but off devices and the comparator's inputs, so the operating point has no DC path to them. The full-scale deck, which does not use KLU, converged.
+
+Fix: every transient deck of the core gives each node 1 TOhm to ground (``rshunt=1e12``), as the power-down deck already did.
+
+Line edges kicked the logic inputs past vddd
+--------------------------------------------
+
+The first lv stress figure was 1.3411 V at the fast corner, with ``vddd`` at 1.32 V, on the lv inverter of a line driver 1.71 us into the run, where the count releases the lines.
+
+Cause: the gate of each level shifter's hv pull-down couples the falling latch node into the line, about 20 mV past ``vddd`` for well under a nanosecond.
+
+Fix: none in the circuit. The stress figure counts a level once it has held for 1 ns, and the bench records the kick here. Every lv device then sat within 1.32 V, the highest being the gates held at ``vddd`` itself.
+
+A trim search could not run between analyses of one deck
+--------------------------------------------------------
+
+The static search must run on the mismatch draw of the linearity staircase, so the trims it finds have to be applied inside the same ngspice run. In batch mode, a control block that wrote the trims from a ``shell`` command and read them back with ``source`` or as a script had no effect on the circuit.
+
+Fix: the linearity bench drives ngspice in pipe mode (``dash_steer.decks.Session``), sending each analysis, reading the printed operating points, running the search in Python and sending the trims back as ``alter`` lines. A command that reports an error, an unknown command or a fallback in an operating point fails the run.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14, a read of the plan for the drawn array added cases 15 to 18, a read of the plan for the model, the logic and the glitch bench added cases 19 to 22, a review of the landed netlists and CI waveforms added cases 23 to 27, and a review of the repaired macro's run time and of the plan for the 10-bit mode added cases 28 to 30. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
+The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14, a read of the plan for the drawn array added cases 15 to 18, a read of the plan for the model, the logic and the glitch bench added cases 19 to 22, a review of the landed netlists and CI waveforms added cases 23 to 27, a review of the repaired macro's run time and of the plan for the 10-bit mode added cases 28 to 30, and the reads of the plan for the 10-bit mode with its calibration added cases 31 to 37. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,39 @@ The plan was reviewed before design work by reads that had only the requirements
      - moderate
      - Every deck with the front end through ``d_cosim`` holds ``rst_n`` low for 1 us, measures ``vcas`` and ``vbias`` at the release and gives its release figures only when both are within 1 mV of their parked levels. In a command bench, a ``d_cosim`` simulation that does not load fails the run.
      - the ``power`` row, the project rows ``reset_output_sum``, ``reset_output_low`` and ``reset_release_error`` on the power-down bench, and the ``function`` rows at slow and fast
+   * - 31
+     - Decoupling ``vbias`` enough to bring a code step's error to 0.05 LSB one sample later takes about 100 pF, which 50 uA cannot charge within the 1 us wake-up, and a ``vcas`` capacitor on the 10 uA branch takes 1.6 us.
+     - serious
+     - The kick is cut at ``vcas`` with 10 pF and a charge path that acts only while ``hold`` is high, and ``vbias`` carries no added capacitor.
+     - the wake-up bench at slow with the capacitors fitted (``wakeup``, ``wakeup_release_error``) and the project row ``function_settled`` at every corner
+   * - 32
+     - A 1,024-code staircase in each of the 24 linearity runs and a calibration bench with the front end at transistor level came to 340 to 440 core-minutes.
+     - serious
+     - The 10-bit figures are the group currents of transistor operating points of the same draw, summed code by code with the load closed. One 10-bit staircase with the trims applied runs at typical on each of two samples and holds the summed figures. The calibration bench (with the calibration logic) runs both logic blocks through ``d_cosim``.
+     - project row ``agreement10`` (at most 0.05 LSB10 on 2 samples at typical), and the summed run time in the README
+   * - 33
+     - Once ``b2`` and ``b3`` are trimmed, every segment's reference carries four times the error of the uncalibrated sum below it, and a 5-bit trim of 4 uA either way left 6 % of dies out of range, 69 % once a 2 uA comparator offset was added.
+     - serious
+     - A 6-bit trim of 0.25 uA steps with an 8 uA bleed, so code 32 is nominal and the range runs about 8 uA either way. The static search takes a 2 uA comparator offset in both chopper positions.
+     - locked rows ``dnl10`` and ``inl10``, the project row ``trim_range`` (no search at an end of its range, 8 samples at every corner), and ``tests/test_calibration.py`` with searches that saturate at both ends
+   * - 34
+     - A bleed whose drain sits on ``ioutn`` passes its own output conductance into the transfer curve, a bow of 0.82 LSB10 at slow that calibration cannot remove.
+     - serious
+     - The bleeds take their current from ``vdda`` and never from an output. The first bleeds, split off at each cascode, did not track their trim bit over the corners, so each bleed is now a PMOS mirror of a copy of bit 5 (design notes).
+     - locked row ``inl10`` at slow, and the project row ``trim_nominal`` (code 32 within 0.05 LSB10 of the group's own current at every corner)
+   * - 35
+     - Unit gm/I falls 24 % from -40 C to 105 C, so a calibration made at one end of the range and used at the other moves a 4-sigma segment by about 0.55 LSB10.
+     - moderate
+     - Drift runs in both directions, and the datasheet states the temperature window of a calibration.
+     - *open*: the drift runs come with the corners work of the 10-bit mode
+   * - 36
+     - With ``vcas`` parked at ``vdda`` the group nets rise to about 2.6 V in reset and power-down (2.9 V at 3.6 V), so lv trim switches on the group nets would see up to 2.9 V for the whole of every reset and power-down.
+     - serious
+     - Each trim bit is an hv device on ``vbias`` with its drain on the group net and its lv switch in its source leg.
+     - project row ``lv_stress`` (bench ``stress``: every lv device of the core from reset through power-down and wake-up at the fast corner, within 1.32 V); the calibration's part comes with the calibration logic
+   * - 37
+     - The 8-bit driver always turns one side of its pair on, so a group under measurement keeps its dump switch on and its current splits between ``ioutn`` and the bus by the switches' threshold mismatch, 3 to 4 trim steps.
+     - serious
+     - Every driver but that of the dump unit has a park input that takes both gates low through head and foot devices on a level-shifted park line. The calibration switch turns on before the pair is parked and off after it is released.
+     - the project rows ``common_node`` (switching bench) and ``bus_move`` (a group parked onto either bus keeps its current within 0.04 LSB10), the ``glitch`` row on the changed driver, and *open*: the ``calibration`` row comes with the calibration logic
+

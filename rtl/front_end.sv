@@ -5,9 +5,10 @@ module front_end (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        pd,
-  input  logic [7:0]  code,
+  input  logic [9:0]  code,
   output logic [14:0] seg,
   output logic [3:0]  bin,
+  output logic [1:0]  sub,
   output logic        sleep,
   output logic        hold
 );
@@ -19,7 +20,7 @@ module front_end (
   assign clear_n = rst_n & ~pd;
 
   // Register the code
-  logic [7:0] code_q;
+  logic [9:0] code_q;
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) code_q <= '0;
     else          code_q <= code;
@@ -55,7 +56,7 @@ module front_end (
   // Decode the upper nibble
   logic [14:0] seg_next;
   for (genvar k = 0; k < 15; k++) begin : decoder
-    assign seg_next[k] = code_q[7:4] > k;
+    assign seg_next[k] = code_q[9:6] > k;
   end
 
   // Register the steering lines
@@ -63,12 +64,15 @@ module front_end (
     if (!clear_n) begin
       seg <= '0;
       bin <= '0;
+      sub <= '0;
     end else if (ready) begin
       seg <= seg_next;
-      bin <= code_q[3:0];
+      bin <= code_q[5:2];
+      sub <= code_q[1:0];
     end else begin
       seg <= '0;
       bin <= '0;
+      sub <= '0;
     end
 
 endmodule

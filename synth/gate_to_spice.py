@@ -12,17 +12,19 @@ SUPPLY = {"VDD": "vddd", "VSS": "vssd"}
 
 PORTS = (
     ["vddd", "vssd", "clk", "rst_n", "pd"]
-    + [f"code{i}" for i in range(8)]
+    + [f"code{i}" for i in range(10)]
     + [f"t{k}" for k in range(15)]
     + [f"b{j}" for j in range(4)]
+    + [f"s{j}" for j in range(2)]
     + ["sleep", "hold"]
 )
 
 # SPICE name of each Verilog port bit
 PORT_BITS = {"clk": "clk", "rst_n": "rst_n", "pd": "pd", "sleep": "sleep", "hold": "hold"}
-PORT_BITS.update({f"code[{i}]": f"code{i}" for i in range(8)})
+PORT_BITS.update({f"code[{i}]": f"code{i}" for i in range(10)})
 PORT_BITS.update({f"seg[{k}]": f"t{k}" for k in range(15)})
 PORT_BITS.update({f"bin[{j}]": f"b{j}" for j in range(4)})
+PORT_BITS.update({f"sub[{j}]": f"s{j}" for j in range(2)})
 
 TOKEN = re.compile(
     r"\s*(?:(\\\S+)|([A-Za-z_][A-Za-z0-9_$]*)|(\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+)|(\S))"
@@ -247,7 +249,7 @@ def node_names(directions, aliases, instances):
 
 
 def check_ports(directions):
-    outputs = {bit for bit in PORT_BITS if bit.startswith(("seg[", "bin[")) or bit in ("sleep", "hold")}
+    outputs = {bit for bit in PORT_BITS if bit.startswith(("seg[", "bin[", "sub[")) or bit in ("sleep", "hold")}
     expected = {bit: "output" if bit in outputs else "input" for bit in PORT_BITS}
     for bit, direction in expected.items():
         if directions.get(bit) != direction:

@@ -1,4 +1,4 @@
-"""Tests of the deck set-up of the command benches."""
+"""Tests of the deck set-up and the ngspice session of the command benches."""
 
 import pytest
 
@@ -83,3 +83,62 @@ def test_transient_bench_refuses_an_unknown_bench(tmp_path):
     result = run_script("benches/transient.py", tmp_path, "glitch")
     assert result.returncode != 0
     assert "invalid choice" in result.stderr
+
+
+# command session
+
+
+DIVIDER = "* divider\nvdd top 0 1.2\nr1 top mid 1k\nr2 mid 0 3k\n.end\n"
+
+
+def start_session(folder, body=DIVIDER, timeout=60):
+    """Open a session on a small deck with a start-up file of its own."""
+    init = folder / "init"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / "deck.cir"
+    deck.write_text(body)
+    print(f"starting ngspice on {deck}")
+    return decks.Session(deck, folder, init, folder / "session.log", timeout=timeout)
+
+
+def test_session_known_operating_point(tmp_path):
+    with start_session(tmp_path) as run:
+        run.command("op")
+        assert run.values(["v(mid)", "i(vdd)"]) == {"v(mid)": pytest.approx(0.9, rel=1e-9),
+                                                    "i(vdd)": pytest.approx(-0.3e-3, rel=1e-9)}
+
+        # the run keeps its circuit between commands
+        run.command("alter r2 1k\nop")
+        assert run.values(["v(mid)"]) == {"v(mid)": pytest.approx(0.6, rel=1e-9)}
+    assert "v(mid) = 6" in (tmp_path / "session.log").read_text()
+
+
+def test_session_fails_on_a_missing_value(tmp_path):
+    with start_session(tmp_path) as run:
+        run.command("op")
+        with pytest.raises(ValueError, match=r"no value for v\(nothing\)"):
+            run.values(["v(mid)", "v(nothing)"])
+
+
+def test_session_fails_on_an_ngspice_error(tmp_path):
+    with start_session(tmp_path) as run:
+        with pytest.raises(ValueError, match="ngspice fault during alter r9 1k: Error: no such device"):
+            run.command("alter r9 1k")
+
+
+def test_session_fails_on_a_bad_deck(tmp_path):
+    with pytest.raises(ValueError, match="unknown subckt"):
+        start_session(tmp_path, DIVIDER.replace(".end", "x1 mid 0 nothing\n.end"))
+
+
+def test_session_fails_when_ngspice_ends(tmp_path):
+    with start_session(tmp_path) as run:
+        with pytest.raises(ValueError, match="ngspice ended during: quit"):
+            run.command("quit")
+
+
+def test_session_fails_on_a_time_out(tmp_path):
+    with start_session(tmp_path, timeout=2) as run:
+        with pytest.raises(ValueError, match="ngspice ended during: tran"):
+            run.command("tran 1f 1m 0 1f")

@@ -234,6 +234,13 @@ def test_bench_on_the_build(tmp_path):
     assert 0 < figures["code_setup_slow_ns"] < 20
     assert (tmp_path / "timing_slow.rpt").is_file() and (tmp_path / "timing_fast.rpt").is_file()
 
+    # Every bit of the 10-bit code timed at both corners
+    for corner in ("slow", "fast"):
+        report = (tmp_path / f"timing_{corner}.rpt").read_text()
+        for bit in range(10):
+            for delay in ("max", "min"):
+                assert f"pin code[{bit}] {delay} " in report, f"code[{bit}] {delay} not timed at {corner}"
+
 
 def test_bench_refuses_another_netlist(tmp_path):
     text = routed_build().read_text()

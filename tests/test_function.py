@@ -8,10 +8,10 @@ import pytest
 import function_codes
 from dash_steer.function import function_error, settled_levels
 from dash_steer.waveform import read_table
-from function_codes import CODES, FIRST_EDGE, LATENCY, PERIOD, T_START, T_STOP
+from function_codes import BITS, CODES, FIRST_EDGE, FULL_SCALE, LATENCY, PERIOD, T_START, T_STOP
 
-LSB = 10e-6
-FULLSCALE = 255 * LSB
+LSB = 2.5e-6
+FULLSCALE = FULL_SCALE * LSB
 
 
 def dac_record(level=lambda code: code * LSB, latency=LATENCY, stop=T_STOP, step=0.5e-9, rise=3e-9):
@@ -48,36 +48,36 @@ def write_function(path, time, current, reference):
 def test_perfect_record():
     levels = levels_of(*dac_record())
     assert levels == pytest.approx(np.array(CODES) * LSB, abs=1e-15)
-    error, details = function_error(levels, CODES, FULLSCALE)
+    error, details = function_error(levels, CODES, FULLSCALE, top=FULL_SCALE)
     assert error == pytest.approx(0, abs=1e-9)
     assert details["lsb"] == pytest.approx(LSB)
 
 
 @pytest.mark.parametrize("offset", [1.5, -1.5])
 def test_one_code_off(offset):
-    record = dac_record(lambda code: (code + (offset if code == 96 else 0)) * LSB)
-    error, details = function_error(levels_of(*record), CODES, FULLSCALE)
+    record = dac_record(lambda code: (code + (offset if code == 320 else 0)) * LSB)
+    error, details = function_error(levels_of(*record), CODES, FULLSCALE, top=FULL_SCALE)
     assert error == pytest.approx(1.5, abs=1e-6)
-    assert details["errors"][CODES.index(96)] == pytest.approx(offset, abs=1e-6)
+    assert details["errors"][CODES.index(320)] == pytest.approx(offset, abs=1e-6)
 
 
 def test_gain_error_counts_once():
     record = dac_record(lambda code: code * 0.999 * LSB)
-    error, _ = function_error(levels_of(*record), CODES, 0.999 * FULLSCALE)
+    error, _ = function_error(levels_of(*record), CODES, 0.999 * FULLSCALE, top=FULL_SCALE)
     assert error == pytest.approx(0, abs=1e-6)
 
 
 def test_low_full_scale_fails_level_check():
     record = dac_record(lambda code: code * 0.98 * LSB)
-    error, details = function_error(levels_of(*record), CODES, FULLSCALE)
+    error, details = function_error(levels_of(*record), CODES, FULLSCALE, top=FULL_SCALE)
     assert np.max(np.abs(details["errors"])) == pytest.approx(0, abs=1e-6)
-    assert details["fullscale_error"] == pytest.approx(-0.02 * 255 / 0.98, abs=1e-6)
-    assert error == pytest.approx(0.02 * 255 / 0.98, abs=1e-6)
+    assert details["fullscale_error"] == pytest.approx(-0.02 * 1023 / 0.98, abs=1e-6)
+    assert error == pytest.approx(0.02 * 1023 / 0.98, abs=1e-6)
 
 
 def test_offset_fails_level_check():
     record = dac_record(lambda code: (code + 1.2) * LSB)
-    error, details = function_error(levels_of(*record), CODES, FULLSCALE + 1.2 * LSB)
+    error, details = function_error(levels_of(*record), CODES, FULLSCALE + 1.2 * LSB, top=FULL_SCALE)
     assert details["zero_error"] == pytest.approx(1.2, abs=1e-6)
     assert error == pytest.approx(1.2, abs=1e-6)
 
@@ -89,7 +89,7 @@ def test_offset_fails_level_check():
 )
 def test_inverted_polarity_raises(level):
     with pytest.raises(ValueError, match="inverted polarity"):
-        function_error(levels_of(*dac_record(level)), CODES, FULLSCALE)
+        function_error(levels_of(*dac_record(level)), CODES, FULLSCALE, top=FULL_SCALE)
 
 
 def test_short_record_raises():
@@ -105,9 +105,9 @@ def test_wrong_latency_gives_large_error(latency):
     levels = levels_of(time, current, latency)
     assert np.max(np.abs(levels - np.array(CODES) * LSB)) > 100 * LSB
 
-    # a shifted code 0 or 255 can also turn the line over
+    # a shifted code 0 or 1023 can also turn the line over
     try:
-        error, _ = function_error(levels, CODES, FULLSCALE)
+        error, _ = function_error(levels, CODES, FULLSCALE, top=FULL_SCALE)
     except ValueError as failure:
         assert "inverted polarity" in str(failure)
     else:
@@ -115,14 +115,18 @@ def test_wrong_latency_gives_large_error(latency):
 
 
 def test_window_opens_10_ns_after_the_edge():
-    settled = function_error(levels_of(*dac_record(rise=8.5e-9)), CODES, FULLSCALE)[0]
+    settled = function_error(levels_of(*dac_record(rise=8.5e-9)), CODES, FULLSCALE, top=FULL_SCALE)[0]
     assert settled == pytest.approx(0, abs=1e-6)
-    assert function_error(levels_of(*dac_record(rise=12e-9)), CODES, FULLSCALE)[0] > 0.1
+    assert function_error(levels_of(*dac_record(rise=12e-9)), CODES, FULLSCALE, top=FULL_SCALE)[0] > 0.1
 
 
 def test_sequence_needs_both_ends():
-    with pytest.raises(ValueError, match="codes 0 and 255"):
-        function_error([0.0, 1e-5, 2e-5], [0, 1, 2], FULLSCALE)
+    with pytest.raises(ValueError, match="codes 0 and 1023"):
+        function_error([0.0, 1e-5, 2e-5], [0, 1, 2], FULLSCALE, top=FULL_SCALE)
+
+    # an 8-bit sequence cannot be judged at 10 bits
+    with pytest.raises(ValueError, match="codes 0 and 1023"):
+        function_error([0.0, 1e-5, 2.55e-3], [0, 1, 255], FULLSCALE, top=FULL_SCALE)
 
 
 # code sequence and stimulus
@@ -130,10 +134,17 @@ def test_sequence_needs_both_ends():
 
 def test_sequence_covers_the_converter():
     pairs = set(zip(CODES, CODES[1:]))
-    assert len(CODES) >= 24
-    assert {0, 255, 1, 2, 4, 8} <= set(CODES)
-    assert {code >> 4 for code in CODES} >= set(range(1, 16))
-    assert {(127, 128), (128, 127), (0, 255), (255, 0)} <= pairs
+    assert BITS == 10 and FULL_SCALE == 2**BITS - 1
+    assert {0, 1023} <= set(CODES) and all(0 <= code <= 1023 for code in CODES)
+
+    # sub-LSB, binary and segment carries on the way up
+    assert {(1, 2), (3, 4)} <= pairs
+    assert {(7, 8), (15, 16), (31, 32), (63, 64)} <= pairs
+    assert {(64 * k - 1, 64 * k) for k in range(1, 16)} <= pairs
+
+    # major carry both ways, full-scale steps and the 8-bit steps at 10 bits
+    assert {(511, 512), (512, 511), (0, 1023), (1023, 0)} <= pairs
+    assert {(1020, 0), (0, 1020), (680, 1016), (1016, 340)} <= pairs
     assert all(a != b for a, b in pairs)
 
 
@@ -147,12 +158,12 @@ def test_stimulus_is_current(delay):
 @pytest.mark.parametrize("delay", sorted(function_codes.STIMULUS))
 def test_stimulus_drives_the_codes(tmp_path, delay):
     deck = tmp_path / "stimulus.cir"
-    probes = " ".join(f"v(code{bit})" for bit in range(8))
+    probes = " ".join(f"v(code{bit})" for bit in range(BITS))
     deck.write_text(
         "* Code lines of the function stimulus\n"
         ".param vddd=1.2\n"
         f".include {function_codes.STIMULUS[delay]}\n"
-        + "".join(f"rload{bit} code{bit} 0 1meg\n" for bit in range(8))
+        + "".join(f"rload{bit} code{bit} 0 1meg\n" for bit in range(BITS))
         + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
         f"tran 1n {(delay + T_STOP) * 1e9:.0f}n\n"
         f"wrdata {tmp_path / 'lines.txt'} {probes}\n"
@@ -162,10 +173,10 @@ def test_stimulus_drives_the_codes(tmp_path, delay):
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
 
-    table = read_table(tmp_path / "lines.txt", [f"v(code{bit})" for bit in range(8)])
+    table = read_table(tmp_path / "lines.txt", [f"v(code{bit})" for bit in range(BITS)])
 
     def code_at(instant):
-        bits = [np.interp(instant, table["time"], table[f"v(code{bit})"]) > 0.6 for bit in range(8)]
+        bits = [np.interp(instant, table["time"], table[f"v(code{bit})"]) > 0.6 for bit in range(BITS)]
         return sum(bit << index for index, bit in enumerate(bits))
 
     start = delay + T_START
@@ -190,8 +201,9 @@ def test_post_known_answer(tmp_path, cases, run_post):
     (tmp_path / "reference.txt").write_bytes((cases / "reference_fullscale.txt").read_bytes())
     result = run_post("function_post.py", tmp_path)
     assert result.returncode == 0
-    assert result.figures == {"max_error_lsb": pytest.approx(0.7, abs=1e-3)}
-    assert "+0.7000 LSB at code 64" in result.stdout
+    assert result.figures == {"max_error10_lsb": pytest.approx(0.7, abs=1e-3),
+                              "max_error_lsb": pytest.approx(0.7 / 4, abs=1e-3)}
+    assert "+0.7000 LSB10 at code 64" in result.stdout
 
 
 def test_post_reports_level_error(tmp_path, run_post):
@@ -199,8 +211,9 @@ def test_post_reports_level_error(tmp_path, run_post):
     write_function(tmp_path / "function.txt", time, current, FULLSCALE)
     result = run_post("function_post.py", tmp_path)
     assert result.returncode == 0
-    assert result.figures["max_error_lsb"] == pytest.approx(0.02 * 255 / 0.98, abs=1e-3)
-    assert "level of code 255" in result.stdout
+    assert result.figures["max_error10_lsb"] == pytest.approx(0.02 * 1023 / 0.98, abs=1e-3)
+    assert result.figures["max_error_lsb"] == pytest.approx(0.02 * 1023 / 0.98 / 4, abs=1e-3)
+    assert "level of code 1023" in result.stdout
 
 
 def test_post_fails_on_inverted_polarity(tmp_path, run_post):
@@ -246,7 +259,7 @@ def test_post_reads_the_cosim_record_later(tmp_path, run_post):
                    np.concatenate(([0.0], current)), FULLSCALE)
     result = run_post("function_post.py", tmp_path, "--cosim")
     assert result.returncode == 0
-    assert result.figures["max_error_lsb"] == pytest.approx(0.02 * 255 / 0.98, abs=1e-3)
+    assert result.figures["max_error10_lsb"] == pytest.approx(0.02 * 1023 / 0.98, abs=1e-3)
 
 
 def test_post_without_the_cosim_flag_reads_the_wrong_windows(tmp_path, run_post):

@@ -1,10 +1,10 @@
-"""Tests of the INL and DNL fit, the sweep readers and the linearity post script."""
+"""Tests of the INL and DNL fit, the sweep readers and the printed linearity figures."""
 
 import numpy as np
 import pytest
 
-from dash_steer.linearity import (EDGE_S, HOLD_S, SETTLE_LSB, SETTLE_WINDOW_S, endpoint_inl_dnl, read_staircase,
-                                  read_sweep, solver_faults, worst)
+from dash_steer.linearity import (EDGE_S, HOLD_S, SETTLE_LSB, SETTLE_WINDOW_S, endpoint_inl_dnl, print_figures,
+                                  read_staircase, read_sweep, solver_faults, worst)
 
 CODES = np.arange(256)
 CLEAN_LOG = """
@@ -22,7 +22,7 @@ def bowed(bow, count=256):
     return codes + 4 * bow * codes * (count - 1 - codes) / (count - 1) ** 2
 
 
-def write_staircase(path, currents, tails=None, stop=None, codes=CODES):
+def write_staircase(path, currents, tails=None, stop=None, codes=CODES, code_column="v(code)"):
     """Write a made-up transient staircase: each code settles to its current, and tails[k]
     (in A) is what code k still lacks SETTLE_WINDOW_S before the end of its step."""
     tails = np.zeros(len(currents)) if tails is None else tails
@@ -35,7 +35,7 @@ def write_staircase(path, currents, tails=None, stop=None, codes=CODES):
                  (start + HOLD_S, current, code)]
     if stop is not None:
         rows = [row for row in rows if row[0] <= stop]
-    lines = [" time            i(vsense_p)     i(vsense_n)     v(code)"]
+    lines = [f" time            i(vsense_p)     i(vsense_n)     {code_column}"]
     lines += [f" {time:.12e}  {current:.12e}  {2.56e-3 - current:.12e}  {code:.6e}" for time, current, code in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -236,6 +236,23 @@ def test_staircase_with_wrong_codes_fails(tmp_path, codes, first):
         read_staircase(path)
 
 
+def test_staircase_of_10_bits(tmp_path):
+    codes10 = np.arange(1024)
+    currents = 2.5e-6 * codes10 + np.where(codes10 == 600, 1e-6, 0.0)
+    path = write_staircase(tmp_path / "staircase10.txt", currents, codes=codes10, code_column="v(code10)")
+    read, _ = read_staircase(path, code_column="v(code10)", codes=1024)
+    assert read == pytest.approx(currents, abs=1e-15)
+    assert endpoint_inl_dnl(read)[0][600] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_truncated_staircase_of_10_bits_fails(tmp_path):
+    codes10 = np.arange(1024)
+    path = write_staircase(tmp_path / "staircase10.txt", 2.5e-6 * codes10, stop=700.5 * HOLD_S, codes=codes10,
+                           code_column="v(code10)")
+    with pytest.raises(ValueError, match="stops in the step of code 700"):
+        read_staircase(path, code_column="v(code10)", codes=1024)
+
+
 def test_dc_sweep_is_no_staircase(cases):
     with pytest.raises(ValueError, match=r"no column v\(code\)"):
         read_staircase(cases / "sweep_bowed.txt")
@@ -281,56 +298,20 @@ def test_clean_log_passes():
     assert solver_faults(CLEAN_LOG) == []
 
 
-# post script
+# printed figures
 
 
-def post_folder(folder, currents, log=CLEAN_LOG, **staircase):
-    write_staircase(folder / "staircase.txt", currents, **staircase)
-    if log is not None:
-        (folder / "run.log").write_text(log)
-    return folder
-
-
-def test_post_known_answer(tmp_path, run_post):
-    currents = 1e-5 * bowed(0.4) + np.where(CODES == 128, 3e-6, 0.0)
-    result = run_post("linearity_post.py", post_folder(tmp_path, currents))
-    assert result.returncode == 0
-    assert result.figures == {"dnl_lsb": pytest.approx(0.3, abs=1e-3), "inl_lsb": pytest.approx(0.7, abs=1e-3)}
-    assert "-0.3000 LSB from code 128 to 129" in result.stdout
-    assert "+0.7000 LSB at code 128" in result.stdout
-
-
-def test_post_fails_without_staircase(tmp_path, run_post):
-    (tmp_path / "run.log").write_text(CLEAN_LOG)
-    result = run_post("linearity_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "staircase.txt" in result.stderr
-    assert not result.figures
-
-
-def test_post_fails_without_log(tmp_path, run_post):
-    result = run_post("linearity_post.py", post_folder(tmp_path, 1e-5 * CODES, log=None))
-    assert result.returncode != 0
-    assert "run.log" in result.stderr
-    assert not result.figures
-
-
-def test_post_fails_on_a_fallback(tmp_path, run_post):
-    log = CLEAN_LOG + "Warning: Dynamic gmin stepping failed\nNote: Transient op started\n"
-    result = run_post("linearity_post.py", post_folder(tmp_path, 1e-5 * CODES, log=log))
-    assert result.returncode != 0
-    assert "Transient op started" in result.stderr
-    assert not result.figures
-
-
-def test_post_fails_on_a_truncated_staircase(tmp_path, run_post):
-    result = run_post("linearity_post.py", post_folder(tmp_path, 1e-5 * CODES, stop=128.5 * HOLD_S))
-    assert result.returncode != 0
-    assert "code 128" in result.stderr
-    assert not result.figures
-
-
-def test_post_fails_on_swapped_sign(tmp_path, run_post):
-    result = run_post("linearity_post.py", post_folder(tmp_path, -1e-5 * CODES))
-    assert result.returncode != 0
-    assert not result.figures
+@pytest.mark.parametrize("sign", [1, -1])
+def test_printed_figures_known_answer(tmp_path, capsys, sign):
+    currents = 1e-5 * bowed(0.4 * sign) + np.where(CODES == 128, 3e-6 * sign, 0.0)
+    read, _ = read_staircase(write_staircase(tmp_path / "staircase.txt", currents))
+    print_figures(read)
+    text = capsys.readouterr().out
+    figures = {}
+    for line in text.splitlines():
+        name, equals, number = line.partition(" = ")
+        if equals:
+            figures[name] = float(number)
+    assert figures == {"dnl_lsb": pytest.approx(0.3, abs=1e-3), "inl_lsb": pytest.approx(0.7, abs=1e-3)}
+    assert f"{-0.3 * sign:+.4f} LSB from code 128 to 129" in text
+    assert f"{0.7 * sign:+.4f} LSB at code 128" in text

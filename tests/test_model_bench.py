@@ -92,8 +92,18 @@ def test_truncated_operating_point_fails(tmp_path):
     names = bench.operating_names(units, "op")
     path = tmp_path / "op.txt"
     path.write_text(" ".join(names[:-1]) + "\n" + " ".join("1e-5" for _ in names[:-1]) + "\n")
-    with pytest.raises(ValueError, match="no column op_sense_n"):
+    with pytest.raises(ValueError, match="no column op_trim_t14"):
         bench.read_operating_point(path, units, "op")
+
+
+def test_operating_lines_take_every_trim_less_its_bleed():
+    text, counts = rewritten()
+    lines = bench.operating_lines(bench.unit_instances(text, counts), "op")
+    trims = [line for line in lines if line.startswith("let op_trim_")]
+    assert len(trims) == 17
+    assert trims[0].startswith("let op_trim_b2 = @n.xcore.xtrimb2.xi0.nsg13_hv_nmos[ids] + ")
+    assert trims[0].endswith(" - abs(@n.xcore.xtrimb2.xbleed.nsg13_hv_pmos[ids])")
+    assert "xi5" in trims[-1] and "xi6" not in trims[-1]
 
 
 def test_model_deck_sweeps_only_when_asked(tmp_path):

@@ -8,8 +8,10 @@ import pytest
 from dash_steer.settling import settling_time
 from dash_steer.wakeup import line_release, release_figures
 
-FULLSCALE = 2.55e-3
-BAND = 5e-6
+LSB10 = 2.5e-6
+FULLSCALE = 1023 * LSB10
+BAND = 0.5 * 4 * LSB10
+BAND10 = 0.5 * LSB10
 
 
 def first_order(start=1e-6, tau=50e-9, step=0.5e-9, stop=2e-6, initial=0.0, final=FULLSCALE):
@@ -73,7 +75,7 @@ def test_ringing_counts_last_entry():
     ]
     time, signal = piecewise(points)
     last_entry = 1.5e-6 + (2.545e-3 - 2.535e-3) / (2.551e-3 - 2.535e-3) * 0.1e-6
-    assert settling_time(time, signal, FULLSCALE, BAND, 1e-6) == pytest.approx(last_entry - 1e-6, abs=1e-12)
+    assert settling_time(time, signal, 2.55e-3, 5e-6, 1e-6) == pytest.approx(last_entry - 1e-6, abs=1e-12)
 
 
 def test_inside_from_start_gives_zero():
@@ -146,10 +148,11 @@ def test_post_known_answer(tmp_path, cases, run_post):
     result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
     assert result.returncode == 0
     assert result.figures == {
-        "t_wake_us": pytest.approx(0.7092857, abs=1e-4),
-        "sum_overshoot_pct": pytest.approx(1.5625, abs=1e-3),
+        "t_wake_us": pytest.approx(0.7, abs=1e-4),
+        "t_wake10_us": pytest.approx(0.715, abs=1e-4),
+        "sum_overshoot_pct": pytest.approx((2.6 / 2.57 - 1) * 100, abs=1e-3),
         "output_min_v": pytest.approx(2.26, abs=1e-3),
-        "release_error_pct": pytest.approx(0.0390625, abs=1e-4),
+        "release_error_pct": pytest.approx((2.571 / 2.57 - 1) * 100, abs=1e-4),
     }
 
 
@@ -158,7 +161,8 @@ def test_post_reads_release_forms(tmp_path, cases, run_post, release):
     (tmp_path / "wakeup.txt").write_bytes((cases / "wakeup_ring.txt").read_bytes())
     (tmp_path / "reference.txt").write_bytes((cases / "reference_fullscale.txt").read_bytes())
     result = run_post("wakeup_post.py", tmp_path, "--release", release)
-    assert result.figures["t_wake_us"] == pytest.approx(0.7092857, abs=1e-4)
+    assert result.figures["t_wake_us"] == pytest.approx(0.7, abs=1e-4)
+    assert result.figures["t_wake10_us"] == pytest.approx(0.715, abs=1e-4)
 
 
 def test_post_synthetic_first_order(tmp_path, run_post):
@@ -166,7 +170,8 @@ def test_post_synthetic_first_order(tmp_path, run_post):
     write_wakeup(tmp_path / "wakeup.txt", time, signal, np.full(len(time), FULLSCALE), release=0.3e-6)
     result = run_post("wakeup_post.py", tmp_path, "--release", "0.3e-6")
     assert result.returncode == 0
-    assert result.figures["t_wake_us"] == pytest.approx(0.04 * math.log(510), rel=0.01)
+    assert result.figures["t_wake_us"] == pytest.approx(0.04 * math.log(FULLSCALE / BAND), rel=0.01)
+    assert result.figures["t_wake10_us"] == pytest.approx(0.04 * math.log(FULLSCALE / BAND10), rel=0.01)
     assert result.figures["sum_overshoot_pct"] == pytest.approx(0, abs=1e-6)
     assert result.figures["release_error_pct"] == pytest.approx(0, abs=1e-6)
 
@@ -212,6 +217,16 @@ def test_post_fails_when_never_settled(tmp_path, run_post):
     result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
     assert result.returncode != 0
     assert not result.figures
+
+
+@pytest.mark.parametrize("offset", [3e-6, -3e-6])
+def test_post_fails_when_only_the_8_bit_band_is_reached(tmp_path, run_post, offset):
+    time, signal = first_order(final=FULLSCALE + offset)
+    write_wakeup(tmp_path / "wakeup.txt", time, signal, np.full(len(time), FULLSCALE))
+    result = run_post("wakeup_post.py", tmp_path, "--release", "1e-6")
+    assert result.returncode != 0
+    assert "never settles" in result.stderr
+    assert "t_wake10_us" not in result.figures
 
 
 @pytest.mark.parametrize("arguments", [[], ["--release"], ["--release", "soon"], ["--release", "100x"]])

@@ -20,7 +20,7 @@ def test_reads_ngspice_transient(cases):
     assert table["time"][0] == 0
     assert np.all(np.diff(table["time"]) > 0)
     assert table["time"][-1] == pytest.approx(2e-6)
-    assert np.all(table["i(vsense_ref)"] == pytest.approx(2.55e-3))
+    assert np.all(table["i(vsense_ref)"] == pytest.approx(2.5575e-3))
 
 
 def test_scale_can_be_requested(cases):

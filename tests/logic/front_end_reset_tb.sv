@@ -10,18 +10,19 @@ module front_end_reset_tb;
   logic        clk = 1'bx;
   logic        rst_n = 1'bx;
   logic        pd = 1'bx;
-  logic [7:0]  code = 8'hxx;
+  logic [9:0]  code = 10'hxxx;
   logic [14:0] seg;
   logic [3:0]  bin;
+  logic [1:0]  sub;
   logic        sleep;
   logic        hold;
 
   front_end dut (.*);
 
-  wire [20:0] outputs = {seg, bin, sleep, hold};
+  wire [22:0] outputs = {seg, bin, sub, sleep, hold};
 
-  string names[21];
-  bit    unknown[21];
+  string names[23];
+  bit    unknown[23];
   bit    armed = 1'b0;
   int    samples = 0;
   int    seed = Seed;
@@ -30,8 +31,9 @@ module front_end_reset_tb;
   initial begin
     names[0] = "hold";
     names[1] = "sleep";
-    for (int j = 0; j < 4; j++) names[2 + j] = $sformatf("bin[%0d]", j);
-    for (int k = 0; k < 15; k++) names[6 + k] = $sformatf("seg[%0d]", k);
+    for (int j = 0; j < 2; j++) names[2 + j] = $sformatf("sub[%0d]", j);
+    for (int j = 0; j < 4; j++) names[4 + j] = $sformatf("bin[%0d]", j);
+    for (int k = 0; k < 15; k++) names[8 + k] = $sformatf("seg[%0d]", k);
   end
 
   // Note each output bit that is ever x or z
@@ -39,7 +41,7 @@ module front_end_reset_tb;
   // concatenation of nets.
   task automatic sample();
     samples++;
-    for (int i = 0; i < 21; i++)
+    for (int i = 0; i < 23; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         if (!unknown[i])
           $display("  %s unknown (%b) at %0.1f ns", names[i], outputs[i], $realtime);
@@ -54,7 +56,7 @@ module front_end_reset_tb;
   bit clock_on = 1'b0;
   always #10 if (clock_on) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
 
-  task automatic drive(input logic [7:0] value);
+  task automatic drive(input logic [9:0] value);
     @(negedge clk);
     code = value;
   endtask
@@ -74,7 +76,7 @@ module front_end_reset_tb;
     $display("front_end_reset_tb: release with the code unknown for 20 edges");
     @(negedge clk) rst_n = 1'b1;
     repeat (20) @(posedge clk);
-    @(negedge clk) code = 8'h00;
+    @(negedge clk) code = 10'h000;
     repeat (FirstLive) drive($random(seed));
     for (int count = 0; count < RandomCodes; count++) drive($random(seed));
 
@@ -84,40 +86,40 @@ module front_end_reset_tb;
     clock_on = 1'b0;
     pd = 1'b1;
     #1 clk = 1'bx;
-    code = 8'hxx;
+    code = 10'hxxx;
     #300 clk = 1'bz;
     #100 clk = 1'b0;
     pd = 1'b0;
     #50 clock_on = 1'b1;
     repeat (10) @(posedge clk);
-    @(negedge clk) code = 8'h80;
+    @(negedge clk) code = 10'h200;
     repeat (FirstLive + 5) drive($random(seed));
 
     // Pulse pd and rst_n
     $display("front_end_reset_tb: 10 ns pd pulse and rst_n pulsed during pd");
     @(posedge clk);
     #3 pd = 1'b1;
-    code = 8'hxx;
+    code = 10'hxxx;
     #10 pd = 1'b0;
     repeat (5) @(posedge clk);
-    @(negedge clk) code = 8'h7f;
+    @(negedge clk) code = 10'h1ff;
     repeat (FirstLive + 5) drive($random(seed));
     @(negedge clk) pd = 1'b1;
     repeat (2) @(negedge clk);
     rst_n = 1'b0;
-    code = 8'hxx;
+    code = 10'hxxx;
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     repeat (3) @(negedge clk);
     pd = 1'b0;
-    code = 8'hff;
+    code = 10'h3ff;
     repeat (FirstLive + 5) drive($random(seed));
 
     // Count the outputs that were ever unknown
     armed = 1'b0;
     clock_on = 1'b0;
     total = 0;
-    for (int i = 0; i < 21; i++) total += unknown[i];
+    for (int i = 0; i < 23; i++) total += unknown[i];
     $display("front_end_reset_tb: %0d samples since the first reset", samples);
     $display("%0d unknown outputs", total);
     $finish(0);

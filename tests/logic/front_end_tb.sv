@@ -14,9 +14,10 @@ module front_end_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        pd = 1'b0;
-  logic [7:0]  code = 8'hxx;
+  logic [9:0]  code = 10'hxxx;
   logic [14:0] seg;
   logic [3:0]  bin;
+  logic [1:0]  sub;
   logic        sleep;
   logic        hold;
 
@@ -25,7 +26,7 @@ module front_end_tb;
   // Join the outputs on one wire
   // Icarus 13 returns 1 from $isunknown on a concatenation of nets, even when
   // every bit is known, so the check reads this wire instead.
-  wire [20:0] outputs = {seg, bin, sleep, hold};
+  wire [22:0] outputs = {seg, bin, sub, sleep, hold};
 
   int passed = 0;
   int failed = 0;
@@ -42,7 +43,7 @@ module front_end_tb;
   // Counts rising edges since pd and rst_n were last released and keeps the
   // codes of the last two edges.
   int         edges = 0;
-  logic [7:0] sampled, older;
+  logic [9:0] sampled, older;
   wire        clear = pd || !rst_n;
 
   always @(posedge clk or posedge clear)
@@ -53,12 +54,12 @@ module front_end_tb;
       sampled <= code;
     end
 
-  function automatic logic [18:0] decode(input logic [7:0] value);
-    logic [14:0] thermometer = 15'h7fff >> (15 - value[7:4]);
-    return {thermometer, value[3:0]};
+  function automatic logic [20:0] decode(input logic [9:0] value);
+    logic [14:0] thermometer = 15'h7fff >> (15 - value[9:6]);
+    return {thermometer, value[5:0]};
   endfunction
 
-  function automatic logic [18:0] model_lines();
+  function automatic logic [20:0] model_lines();
     return edges >= FirstLive ? decode(older) : '0;
   endfunction
 
@@ -69,21 +70,21 @@ module front_end_tb;
       failed++;
       case_failed++;
       if (failed <= 25)
-        $display("  FAIL at %0.1f ns, %s: sleep %b, hold %b, seg %b, bin %b", $realtime, what, sleep,
-                 hold, seg, bin);
+        $display("  FAIL at %0.1f ns, %s: sleep %b, hold %b, seg %b, bin %b, sub %b", $realtime, what,
+                 sleep, hold, seg, bin, sub);
     end
   endtask
 
   task automatic check_model(input string what);
     record(sleep === (edges < WakeEdges) && hold === (edges < ChargeEdges)
-           && outputs[20:2] === model_lines(),
+           && outputs[22:2] === model_lines(),
            $sformatf("%s (model: edge %0d, sleep %b, hold %b, lines %b)", what, edges,
                      edges < WakeEdges, edges < ChargeEdges, model_lines()));
   endtask
 
   task automatic check_state(input string what, input logic sleep_expected,
-                             input logic hold_expected, input logic [18:0] lines_expected);
-    record(sleep === sleep_expected && hold === hold_expected && outputs[20:2] === lines_expected,
+                             input logic hold_expected, input logic [20:0] lines_expected);
+    record(sleep === sleep_expected && hold === hold_expected && outputs[22:2] === lines_expected,
            $sformatf("%s (expected sleep %b, hold %b, lines %b)", what, sleep_expected,
                      hold_expected, lines_expected));
   endtask
@@ -100,25 +101,47 @@ module front_end_tb;
   // Check the carry codes against typed-out lines
   // These do not go through the model's decoder, so a slip shared by the model
   // and the design still shows at the major carry and at both ends of the range.
+  // Codes 0, 508, 512 and 1020 are the 8-bit codes 0, 127, 128 and 255.
   always @(posedge clk) begin
     #2;
     if (watch_unknown && edges >= FirstLive)
       case (older)
-        8'd0:   record(seg === 15'h0000 && bin === 4'h0, "code 0 on the lines");
-        8'd127: record(seg === 15'h007f && bin === 4'hf, "code 127 on the lines");
-        8'd128: record(seg === 15'h00ff && bin === 4'h0, "code 128 on the lines");
-        8'd255: record(seg === 15'h7fff && bin === 4'hf, "code 255 on the lines");
+        10'd0:    record(seg === 15'h0000 && bin === 4'h0 && sub === 2'h0, "code 0 on the lines");
+        10'd3:    record(seg === 15'h0000 && bin === 4'h0 && sub === 2'h3, "code 3 on the lines");
+        10'd4:    record(seg === 15'h0000 && bin === 4'h1 && sub === 2'h0, "code 4 on the lines");
+        10'd508:  record(seg === 15'h007f && bin === 4'hf && sub === 2'h0, "code 508 on the lines");
+        10'd511:  record(seg === 15'h007f && bin === 4'hf && sub === 2'h3, "code 511 on the lines");
+        10'd512:  record(seg === 15'h00ff && bin === 4'h0 && sub === 2'h0, "code 512 on the lines");
+        10'd1020: record(seg === 15'h7fff && bin === 4'hf && sub === 2'h0, "code 1020 on the lines");
+        10'd1023: record(seg === 15'h7fff && bin === 4'hf && sub === 2'h3, "code 1023 on the lines");
         default: ;
       endcase
   end
 
+  // Weigh the lines against the code
+  // The weights are those of the groups in LSB10 (64 a segment, 32 to 4 for b3 to
+  // b0, 2 and 1 for s1 and s0). The check does not use the model's decoder, so it
+  // also catches lines that the model and the design exchange alike.
+  function automatic int weight(input logic [14:0] segments, input logic [3:0] binary,
+                                input logic [1:0] fraction);
+    return 64 * $countones(segments) + 4 * binary + fraction;
+  endfunction
+
+  always @(posedge clk) begin
+    #2;
+    if (watch_unknown && edges >= FirstLive)
+      record(!$isunknown(outputs) && (seg & (seg + 15'd1)) == 15'h0
+             && weight(seg, bin, sub) == int'(older),
+             $sformatf("code %0d weighed on the lines as %0d", older, weight(seg, bin, sub)));
+  end
+
   // Note every line seen at both levels
-  logic [18:0] seen_high = '0, seen_low = '0;
+  logic [20:0] seen_high = '0, seen_low = '0;
   always @(posedge clk) begin
     #2;
     if (watch_unknown && edges >= FirstLive) begin
-      seen_high |= outputs[20:2];
-      seen_low  |= ~outputs[20:2];
+      seen_high |= outputs[22:2];
+      seen_low  |= ~outputs[22:2];
     end
   end
 
@@ -126,26 +149,31 @@ module front_end_tb;
   always @(outputs)
     if (watch_unknown && $isunknown(outputs)) begin
       unknown_events++;
-      $display("  unknown output at %0.1f ns: sleep %b, hold %b, seg %b, bin %b", $realtime, sleep,
-               hold, seg, bin);
+      $display("  unknown output at %0.1f ns: sleep %b, hold %b, seg %b, bin %b, sub %b", $realtime,
+               sleep, hold, seg, bin, sub);
     end
 
   // Follow a release edge by edge
-  // Code 0xff is held so that a short count would raise every line.
+  // Code 1023 is held so that a short count would raise every line.
   task automatic expect_wake_up(input string label);
-    code = 8'hff;
+    code = 10'h3ff;
     for (int count = 1; count <= FirstLive + 1; count++) begin
       @(posedge clk);
       #2;
       check_state($sformatf("%s, edge %0d after release", label, count), count < WakeEdges,
-                  count < ChargeEdges, count < FirstLive ? 19'h0 : 19'h7ffff);
+                  count < ChargeEdges, count < FirstLive ? 21'h0 : 21'h1fffff);
     end
   endtask
 
   // Drive one code a cycle
-  task automatic drive(input logic [7:0] value);
+  task automatic drive(input logic [9:0] value);
     @(negedge clk);
     code = value;
+  endtask
+
+  // Drive an 8-bit code as 8-bit use does, in code[9:2] with code[1:0] low
+  task automatic drive_8bit(input logic [7:0] value);
+    drive({value, 2'b00});
   endtask
 
   task automatic start_case(input string name);
@@ -168,14 +196,16 @@ module front_end_tb;
     clock_on = 1'b1;
     repeat (3) @(negedge clk);
     check_state("rst_n held low for three edges", 1'b1, 1'b1, '0);
-    code = 8'hff;
+    code = 10'h3ff;
     rst_n = 1'b1;
     watch_unknown = 1'b1;
     #1 record(!$isunknown(outputs), "outputs known right after the release of rst_n");
     expect_wake_up("reset release");
 
-    for (int value = 0; value < 256; value++) drive(value[7:0]);
-    for (int value = 255; value >= 0; value--) drive(value[7:0]);
+    for (int value = 0; value < 1024; value++) drive(value[9:0]);
+    for (int value = 1023; value >= 0; value--) drive(value[9:0]);
+    for (int value = 0; value < 256; value++) drive_8bit(value[7:0]);
+    for (int value = 255; value >= 0; value--) drive_8bit(value[7:0]);
     for (int count = 0; count < RandomCodes; count++) drive($random(seed));
     repeat (3) @(negedge clk);
     end_case("case 1");
@@ -183,26 +213,30 @@ module front_end_tb;
     // Case 2: directed codes
     start_case("case 2, major carry, full-scale steps and single bits");
     for (int count = 0; count < 8; count++) begin
-      drive(8'd127);
-      drive(8'd128);
+      drive(10'd511);
+      drive(10'd512);
+      drive_8bit(8'd127);
+      drive_8bit(8'd128);
     end
     for (int count = 0; count < 4; count++) begin
-      drive(8'd0);
-      drive(8'd255);
+      drive(10'd0);
+      drive(10'd1023);
+      drive_8bit(8'd0);
+      drive_8bit(8'd255);
     end
     for (int segment = 1; segment < 16; segment++) begin
-      drive(8'(16 * segment - 1));
-      drive(8'(16 * segment));
-      drive(8'(16 * segment - 1));
+      drive_8bit(8'(16 * segment - 1));
+      drive_8bit(8'(16 * segment));
+      drive_8bit(8'(16 * segment - 1));
     end
-    for (int bit_index = 0; bit_index < 8; bit_index++) begin
-      drive(8'(1 << bit_index));
-      drive(8'h00);
-      drive(~8'(1 << bit_index));
-      drive(8'hff);
+    for (int bit_index = 0; bit_index < 10; bit_index++) begin
+      drive(10'(1 << bit_index));
+      drive(10'h000);
+      drive(~10'(1 << bit_index));
+      drive(10'h3ff);
     end
     repeat (3) @(negedge clk);
-    for (int line = 0; line < 19; line++)
+    for (int line = 0; line < 21; line++)
       record(seen_high[line] && seen_low[line],
              $sformatf("line %0d seen at 0 and at 1 (%b%b)", line, seen_low[line],
                        seen_high[line]));
@@ -210,9 +244,9 @@ module front_end_tb;
 
     // Case 3: pd with the clock stopped
     start_case("case 3, pd asserted as the clock stops");
-    code = 8'hff;
+    code = 10'h3ff;
     repeat (3) @(negedge clk);
-    check_state("awake before pd", 1'b0, 1'b0, 19'h7ffff);
+    check_state("awake before pd", 1'b0, 1'b0, 21'h1fffff);
     clock_on = 1'b0;
     pd = 1'b1;
     #1 check_state("1 ns after pd rises, clock stopped", 1'b1, 1'b1, '0);
@@ -245,7 +279,7 @@ module front_end_tb;
     repeat (4) @(negedge clk);
     pd = 1'b1;
     #10 pd = 1'b0;
-    code = 8'hff;
+    code = 10'h3ff;
     repeat (WakeEdges + 20) @(posedge clk);
     #3 pd = 1'b1;
     #10 pd = 1'b0;
@@ -304,10 +338,23 @@ module front_end_tb;
     end
     end_case("case 8");
 
-    // Case 9: no unknown output since the reset release
-    start_case("case 9, no x or z on any output after the reset release");
-    record(unknown_events == 0, $sformatf("%0d unknown output events", unknown_events));
+    // Case 9: every carry of the 10-bit code
+    // Each step from an odd code to the next code carries out of s0, into the binary
+    // lines from every code 3 modulo 4 and into the segments from every code 63
+    // modulo 64, and each is crossed up and back down.
+    start_case("case 9, every sub-LSB, binary and segment carry of the 10-bit code both ways");
+    for (int value = 1; value < 1023; value += 2) begin
+      drive(10'(value));
+      drive(10'(value + 1));
+      drive(10'(value));
+    end
+    repeat (3) @(negedge clk);
     end_case("case 9");
+
+    // Case 10: no unknown output since the reset release
+    start_case("case 10, no x or z on any output after the reset release");
+    record(unknown_events == 0, $sformatf("%0d unknown output events", unknown_events));
+    end_case("case 10");
 
     watch_unknown = 1'b0;
     clock_on = 1'b0;
