@@ -414,7 +414,10 @@ def main():
     except ValueError as error:
         print(error)
         return 1
-    print(f"comparator bench at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')} in {folder}", flush=True)
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    seeded = seed not in ("", "0", "none")
+    print(f"comparator bench at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, seed {seed or 'none'}"
+          f"{', offset only' if seeded else ''}, in {folder}", flush=True)
 
     try:
         for path in (header, netlist):
@@ -451,6 +454,16 @@ def main():
             drops = np.concatenate([table["v(vdda)"] - table["v(bus_a)"], table["v(vdda)"] - table["v(bus_b)"]])
             print(f"chop {chop}: buses {drops.min():.4f} to {drops.max():.4f} V below vdda "
                   f"from {COMMON_UA[0]} to {COMMON_UA[1]} uA", flush=True)
+
+        # the mismatch samples hold the offset alone
+        if seeded:
+            for chop in CHOPS:
+                for common_ua in COMMON_UA:
+                    print(f"trip_{common_ua}ua_chop_{chop}_ua = {trips[(common_ua, chop)]:+.4f}")
+            (common_ua, chop), offset = largest(trips)
+            print(f"The largest trip is at {common_ua} uA with chop {chop}.")
+            print(f"offset_ua = {abs(offset):.4f}")
+            return 0
 
         # noise either side of the trips
         text, points = noise_deck(common, trips)

@@ -3,7 +3,6 @@
 .include ../analog/dash_steer.spice
 .include supplies.inc
 .include next_stage.inc
-.include rest_nodeset.inc
 .include function_stimulus.inc
 
 * reference

@@ -3,7 +3,6 @@
 .include ../analog/dash_steer.spice
 .include supplies.inc
 .include next_stage.inc
-.include rest_nodeset.inc
 
 * Reset ends before the first rise of clk, so the wake-up count releases the lines
 * near 690 ns. Code 127 is held until the fall of clk at carry, then code 128 and

@@ -59,22 +59,29 @@ def operating_point(run, names):
     return found
 
 
-def group_figures(run, vdd, extra=()):
-    """Return ({group: A}, {group: S}, load ohm, ioutp V, {extra: value}) at code 1023 from two operating points."""
+def group_figures(run, vdd, extra=(), stepped=True):
+    """Return ({group: A}, {group: S}, load ohm, ioutp V, {extra: value}) at code 1023.
+
+    The conductances take a second operating point with the load supply stepped, and
+    are None without it.
+    """
     names = [output_current(group) for group in STEERED + ["scal"]]
     base = operating_point(run, names + list(extra))
+    currents = {group: base[output_current(group)] for group in STEERED + ["scal"]}
+    load_ohm = (vdd - base["v(ioutp)"]) / base["i(vsense_p)"]
+    values = {name: base[name] for name in extra}
+    if not stepped:
+        return currents, None, load_ohm, base["v(ioutp)"], values
     run.command(f"alter vload dc = {vdd - LOAD_STEP_V}")
-    stepped = operating_point(run, names)
+    shifted = operating_point(run, names)
     run.command(f"alter vload dc = {vdd}")
 
-    moved = base["v(ioutp)"] - stepped["v(ioutp)"]
+    moved = base["v(ioutp)"] - shifted["v(ioutp)"]
     if not moved > 0.5 * LOAD_STEP_V:
         raise ValueError(f"ioutp moved by {moved:g} V for a {LOAD_STEP_V} V load step")
-    currents = {group: base[output_current(group)] for group in STEERED + ["scal"]}
-    conductances = {group: (base[output_current(group)] - stepped[output_current(group)]) / moved
+    conductances = {group: (base[output_current(group)] - shifted[output_current(group)]) / moved
                     for group in STEERED}
-    load_ohm = (vdd - base["v(ioutp)"]) / base["i(vsense_p)"]
-    return currents, conductances, load_ohm, base["v(ioutp)"], {name: base[name] for name in extra}
+    return currents, conductances, load_ohm, base["v(ioutp)"], values
 
 
 def summed_figures(currents, conductances, load_ohm, vdd, v_op, label):
@@ -106,7 +113,7 @@ def measure(run, folder, vdd, vddd, agreement):
     # group currents and conductances at code 1023, trims at code 32, with bit 5 of every trim
     run.command("alter vsel dc = 1\nalter vcode10 dc = 1023")
     names = [bit_current(group, bit) for group in CALIBRATED for bit in range(calibration.TRIM_BITS)]
-    untrimmed, slopes, load_ohm, v_op, nominal = group_figures(run, vdd, names)
+    untrimmed, _, load_ohm, v_op, nominal = group_figures(run, vdd, names, stepped=False)
     print(f"load {load_ohm:.2f} ohm, ioutp at {v_op:.4f} V at code {TOP10}")
 
     # the other trim bits at code 31
@@ -135,7 +142,9 @@ def measure(run, folder, vdd, vddd, agreement):
     print(f"trimmed group currents against the search's prediction: largest difference {miss * 1e9:.2f} nA")
 
     # 10-bit figures from the group currents summed code by code
-    summed_figures(untrimmed, slopes, load_ohm, vdd, v_op, "untrimmed, for the record")
+    # The trims move the output conductances by far less than they move the currents, so
+    # the untrimmed record takes the trimmed conductances and saves an operating point.
+    summed_figures(untrimmed, trimmed_slopes, load_ohm, vdd, v_op, "untrimmed, for the record")
     inl, dnl = summed_figures(trimmed, trimmed_slopes, trimmed_load, vdd, trimmed_v, "trimmed")
     print(f"dnl10_lsb = {np.max(np.abs(dnl)):.4f}")
     print(f"inl10_lsb = {np.max(np.abs(inl)):.4f}")

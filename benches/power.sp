@@ -3,7 +3,6 @@
 .include ../analog/dash_steer_cosim.spice
 .include supplies.inc
 .include next_stage.inc
-.include rest_nodeset.inc
 
 * reference
 iref vdda_ref iref 50u

@@ -3,7 +3,6 @@
 .include ../analog/dash_steer_cosim.spice
 .include supplies.inc
 .include next_stage.inc
-.include rest_nodeset.inc
 .param release=1020n entry=1900n
 
 * reference, removed at entry

@@ -307,7 +307,10 @@ With the 10-bit cells in the core, the wake-up and function decks stopped in the
 
 Cause: while every calibration switch is off, the calibration buses connect to nothing but off devices and the comparator's inputs, so the operating point has no DC path to them. The full-scale deck, which does not use KLU, converged.
 
-Fix: every transient deck of the core gives each node 1 TOhm to ground (``rshunt=1e12``), as the power-down deck already did.
+Fix: every deck of the core gives each node 1 TOhm to ground (``rshunt=1e12``), as the power-down deck already did. The staircase and operating-point decks of the linearity, gradient, model and loop benches needed it as well: in a ``signoff run`` without it, 12 of the 24 linearity runs stopped in an operating point on "Dynamic gmin stepping failed". Two decks still failed:
+
+- The switching deck at typical failed its gmin stepping with KLU, and converged without it, so it keeps the default solver.
+- The function deck with the front end through ``d_cosim`` failed at the slow corner. Its 38 level shifters of the calibration lines, whose inputs stand still, now start from the state of their lines (``.nodeset``, ``benches/rest_nodeset.inc``), and it converged at all three corners. The same nodesets in the wake-up and power-down decks made their operating points fail at the fast corner in a clean-clone CI run (the wake-up deck, and the power-down deck under the planted ``vcas`` stack fault), where both had converged without them, so only the function deck with ``d_cosim`` carries them.
 
 Line edges kicked the logic inputs past vddd
 --------------------------------------------

@@ -1,6 +1,6 @@
 # dash-steer datasheet
 
-dash-steer is an 8-bit current-steering DAC hard macro for IHP SG13G2. It sets the modulation current of a VCSEL driver: you give it an 8-bit code on a 50 MHz clock, and it sinks the code times 10 uA from `ioutp` and the rest of a constant 2.56 mA from `ioutn`. It is untrimmed. Its linearity comes from a 16 x 16 array of sg13_hv unit sinks placed in two-dimensional common-centroid order, and a power-down input parks the bias without a clock. After power-down the output is back within 0.5 LSB in under 1 us.
+dash-steer is an 8-bit current-steering DAC hard macro for IHP SG13G2. It sets the modulation current of a VCSEL driver: you give it an 8-bit code on a 50 MHz clock, and it sinks the code times 10 uA from `ioutp` and the rest of a constant 2.57 mA from `ioutn`. It is untrimmed. The macro also carries the analog cells of a 10-bit mode with a foreground current calibration, described under 10-bit mode; its calibration logic is not part of this release. Its linearity comes from a 16 x 16 array of sg13_hv unit sinks placed in two-dimensional common-centroid order, and a power-down input parks the bias without a clock. After power-down the output is back within 0.5 LSB in under 1 us.
 
 | Item | Value |
 |---|---|
@@ -17,13 +17,13 @@ dash-steer is an 8-bit current-steering DAC hard macro for IHP SG13G2. It sets t
 
 | Pin | Direction | Domain | Range and function |
 |---|---|---|---|
-| `code[7:0]` | input | `vddd` | sample code, registered on the rising edge of `clk` within the setup and hold times under Input timing |
+| `code[9:0]` | input | `vddd` | sample code, registered on the rising edge of `clk` within the setup and hold times under Input timing; for 8-bit use put the code on `code[9:2]` and hold `code[1:0]` low |
 | `clk` | input | `vddd` | 50 MHz sample clock; it must run while the macro wakes |
 | `rst_n` | input | `vddd` | asynchronous reset, active low; parks the bias and steers every unit to `ioutn` |
 | `pd` | input | `vddd` | power-down, active high; acts at once without a clock, and a pulse of 10 ns is enough |
 | `iref` | input | `vdda` | 50 uA reference sunk by the macro, pin at 0.83 to 0.99 V over the corners; no current flows in power-down |
 | `ioutp` | output | `vdda` | steered current, 0 to 2.55 mA; pin voltage 1.75 V to `vdda` |
-| `ioutn` | output | `vdda` | complementary current, 2.56 mA less the `ioutp` current; pin voltage 1.75 V to `vdda` |
+| `ioutn` | output | `vdda` | complementary current, 2.57 mA less the `ioutp` current; pin voltage 1.75 V to `vdda` |
 | `vdda`, `vssa` | supply | | analog supply 3.0 to 3.6 V and its ground |
 | `vddd`, `vssd` | supply | | logic supply 1.08 to 1.32 V and its ground, joined to `vssa` outside the macro |
 
