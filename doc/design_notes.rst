@@ -327,3 +327,22 @@ A trim search could not run between analyses of one deck
 The static search must run on the mismatch draw of the linearity staircase, so the trims it finds have to be applied inside the same ngspice run. In batch mode, a control block that wrote the trims from a ``shell`` command and read them back with ``source`` or as a script had no effect on the circuit.
 
 Fix: the linearity bench drives ngspice in pipe mode (``dash_steer.decks.Session``), sending each analysis, reading the printed operating points, running the search in Python and sending the trims back as ``alter`` lines. A command that reports an error, an unknown command or a fallback in an operating point fails the run.
+
+The glitch impulse rose with the 10-bit cells
+---------------------------------------------
+
+In the first ``signoff run`` with the 10-bit cells, the major-carry glitch impulse read 5.26, 5.97 and 5.38 pV s at typical, slow and fast, against 3.88, 4.41 and 3.90 pV s in the CI run of commit 1bc53ff. The glitch row is a stretch goal of the specification and gates nothing.
+
+Cause, in part: the park input put a head device of 6 um in series with each 2 um pull-up of the driver's output inverters, which slows the rising gate. With one head device of 12 um shared by both pull-ups, since only one of them rises at a time, the impulse at slow fell to 5.75 pV s (``signoff sim`` of the glitch bench outside CI). The rest was not traced. The trim DACs and the bleed put the drains of seven more devices on every calibrated group net, and the park devices load both gates.
+
+Fix: the shared head device is kept. The clean-clone CI run of commit ff74c95 read 5.05, 5.75 and 4.89 pV s, so the stretch row is missed at typical and slow. The next step is to trace the impulse to its groups with the common nodes and group nets saved, once the drivers and switches are drawn.
+
+The 10-bit core came close to the run-time budget
+-------------------------------------------------
+
+The first clean-clone CI run with the 10-bit cells (commit 3b8e96a) summed to 151.8 core-minutes with two runs that stopped early, against a budget of 150, and the wake-up run at fast would have added about 5 more.
+
+Cause: the core grew from 622 to 1,244 MOS devices and the core without its drivers from 412 to 673, and a bench's time grows with the devices it carries. The linearity bench alone took 50.6 core-minutes, 24 runs of an 8-bit staircase of about 74 s, five operating points, and the two 10-bit staircases of about 300 s each.
+
+Fix: the comparator leaves the staircase core, since it hangs on the buses behind open calibration switches and carries none of the output current (the linearity figures on samples 1 and 2 at typical were the same to the last printed digit both ways); the linearity bench takes the untrimmed record with the trimmed conductances and saves an operating point; the comparator's mismatch samples run only the trip sweep that their row needs; the wake-up record ends at 1.1 us instead of 1.3 us, 0.3 us after the output settles; and the operating points with the groups on the buses left the fullscale deck for a bench of their own, so the planted trim fault reruns only the short deck. The next clean-clone CI run (commit ff74c95) summed to 132.9 core-minutes. Neither a 1 ns code edge nor a larger print step made the staircase faster: the edge took 792 time points for 32 codes against 670.
+

@@ -85,7 +85,7 @@ def wakeup(spec, out, label):
     axis.axvline(0.1, color="0.5", lw=0.7, ls=":")
     axis.set_xlabel("time (us), pd falls at 0.1 us")
     axis.set_ylabel("output current (mA)")
-    axis.set_title("Wake-up at code 255, logic acting, extracted array")
+    axis.set_title("Wake-up at code 1023, logic acting, extracted array")
     axis.legend(fontsize=7, ncol=3, loc="lower right")
     axis.grid(alpha=0.3)
     save(figure, out / "wakeup.png", f"{label}, wakeup bench")

@@ -59,7 +59,17 @@ code[9:0], clk, rst_n, pd (1.2 V)
 
 One LSB10 is 2.5 uA, and code 1023 sinks 2.5575 mA from `ioutp`. `code[9:6]` drives the 15 segments, `code[5:2]` the binary groups `b3` to `b0` and `code[1:0]` the sub-LSB cells `s1` (5 uA) and `s0` (2.5 uA). A third sub-LSB cell, `scal` (2.5 uA), stays on `ioutn` except while it serves in a calibration reference, so `ioutn` carries 10 uA more than in the first 8-bit macro at every code.
 
-Untrimmed, the array's 10-bit INL reaches about 1.4 LSB10, so the groups `b2`, `b3` and `t0` to `t14` each carry a 6-bit trim. A fixed 8 uA bleed from `vdda` is taken off the group by its cascode, and six binary sinks of 0.25 to 8 uA on `vbias` add current back, so code 32 gives the group's own current and the range runs about 8 uA either way. Each group is calibrated against the sum of the groups below it plus `scal`, which is one LSB10 larger than that sum, in the order `b2`, `b3`, `t0` to `t14`. While a group is measured, its calibration switch moves its current onto bus A, the switches of its reference groups move theirs onto bus B, both pairs are parked with both gates low, and the comparator decides which bus carries more. The search runs 6 successive-approximation steps in each position of the comparator's chopper and takes the rounded mean of both codes, so the comparator's offset cancels.
+Untrimmed, the array's 10-bit INL reached up to 1.33 LSB10 over the 24 mismatch samples of the CI run below, so the groups `b2`, `b3` and `t0` to `t14` each carry a 6-bit trim. A fixed 8 uA bleed from `vdda` is taken off the group by its cascode, and six binary sinks of 0.25 to 8 uA on `vbias` add current back, so code 32 gives the group's own current and the range runs about 8 uA either way. Each group is calibrated against the sum of the groups below it plus `scal`, which is one LSB10 larger than that sum, in the order `b2`, `b3`, `t0` to `t14`. While a group is measured, its calibration switch moves its current onto bus A, the switches of its reference groups move theirs onto bus B, both pairs are parked with both gates low, and the comparator decides which bus carries more. The search runs 6 successive-approximation steps in each position of the comparator's chopper and takes the rounded mean of both codes, so the comparator's offset cancels.
+
+```
+  measured group      units + trim -> cascode -> common node -> cal_switch -> bus A --+
+  (t0 to t14, b3, b2)                     pair parked                                |
+                                                                       comparator (chop, cmp_en) -> cmp_out
+  reference groups    units -> cascodes -> common nodes -> cal_switches -> bus B ----+
+  (b3, b2, b1, b0,                        pairs parked
+   s1, s0, scal)
+  every other group   on ioutn
+```
 
 The trim, park, calibration-switch, chopper and comparator-enable lines are ports of `dash_steer_core`. Until the calibration logic drives them, `analog/dash_steer.spice` holds every trim at code 32 through a kit tie-high cell and every park, calibration switch and the comparator off, so the macro is the 8-bit converter of every 8-bit row. The linearity bench runs the calibration's search on each mismatch draw (`dash_steer/calibration.py`) and applies the trims through the core's trim lines in the same ngspice run.
 
@@ -75,47 +85,71 @@ The trim, park, calibration-switch, chopper and comparator-enable lines are port
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside the last CI run (`.ci/run` on a clean clone of commit 1bc53ff with an empty HOME). The macro's configuration ended SIGNOFF OPEN with only the 10-bit rows failing, each listed in `signoff/pending` because the 10-bit mode is not built yet, and the drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The bias, cascode row, switch pairs and drivers are schematic netlists. The logic acts as the routed gate netlist of the stock flow, at transistor level in the wake-up and glitch benches and in the function bench at typical, and in Icarus through `d_cosim` with a kit buffer at transistor level on every line in the function bench at slow and fast and in the power and power-down benches. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
+Every figure below comes from the `signoff run` of each configuration inside the last CI run (`.ci/run` on a clean clone of commit ff74c95 with an empty HOME). The macro's configuration ended SIGNOFF OPEN with only the `calibration` row failing, which `signoff/pending` lists because the calibration logic is not built yet, and the drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The other analog blocks are schematic netlists. The logic acts as the routed gate netlist of the stock flow, at transistor level in the wake-up and glitch benches and in the function bench at typical, and in Icarus through `d_cosim` with a kit buffer at transistor level on every line in the function bench at slow and fast and in the power, power-down and stress benches. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
+
+Every 8-bit row is judged with `code[1:0]` low and every trim at code 32, as the macro runs without calibration.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| `dnl`, worst of 8 samples | at most 0.5 LSB | 0.201 | 0.220 | 0.177 |
-| `inl`, endpoint, worst of 8 samples | at most 1.0 LSB | 0.261 | 0.285 | 0.229 |
-| `inl_gradient_x`, 2 mV threshold gradient | at most 0.25 LSB | 0.0070 | 0.0090 | 0.0053 |
-| `inl_gradient_y` | at most 0.25 LSB | 0.0037 | 0.0045 | 0.0033 |
+| `dnl`, worst of 8 samples | at most 0.5 LSB | 0.194 | 0.212 | 0.173 |
+| `inl`, endpoint, worst of 8 samples | at most 1.0 LSB | 0.294 | 0.321 | 0.259 |
+| `inl_gradient_x`, 2 mV threshold gradient | at most 0.25 LSB | 0.0078 | 0.0101 | 0.0054 |
+| `inl_gradient_y` | at most 0.25 LSB | 0.0063 | 0.0074 | 0.0038 |
 | `inl_gradient_x_row_order`, reported | none | 0.027 | 0.030 | 0.024 |
 | `inl_gradient_y_row_order`, reported | none | 0.436 | 0.476 | 0.385 |
-| `full_scale` | 2.4735 to 2.6265 mA | 2.5532 | 2.5518 | 2.5566 |
+| `full_scale` | 2.4735 to 2.6265 mA | 2.5527 | 2.5512 | 2.5565 |
 | `wakeup` | at most 1 us | 0.693 | 0.693 | 0.693 |
-| `powerdown_current` | at most 2 uA | 0.0225 | 0.0191 | 0.0384 |
-| `power` | at most 2 mW | 0.731 | | |
-| `function_typical`, `function` | at most 1 LSB | 0.041 | 0.037 | 0.046 |
-| `bias_loop`, phase margin | at least 60 deg | 88.4 | 88.5 | 88.4 |
-| `model_agreement`, worst of 3 samples | at most 0.15 LSB | 0.0022 | | |
+| `powerdown_current` | at most 2 uA | 0.0052 | 0.0043 | 0.0363 |
+| `power` | at most 2 mW | 1.214 | | |
+| `function_typical`, `function` | at most 1 LSB | 0.058 | 0.067 | 0.054 |
+| `bias_loop`, phase margin | at least 60 deg | 88.3 | 88.4 | 88.2 |
+| `model_agreement`, worst of 3 samples | at most 0.15 LSB | 0.0021 | | |
 | `sfdr` (stretch, model) | at least 55 dBc | 59.3 | 58.5 | 60.3 |
-| `glitch` (stretch) | at most 5 pV s | 3.88 | 4.41 | 3.90 |
+| `glitch` (stretch) | at most 5 pV s | 5.05 | 5.75 | 4.89 |
 | `logic_bench`, `logic_reset` (Icarus) | 0 | 0, 0 | | |
-| `logic_setup_slack`, `logic_hold_slack` (flow, worst of its slow and fast corners) | at least 0 ns | 1.89, 0.124 | | |
+| `logic_setup_slack`, `logic_hold_slack` (flow, worst of its slow and fast corners) | at least 0 ns | 1.80, 0.113 | | |
 | `logic_route` | 0 | 0 | | |
-| `logic_leakage` (reported, flow's slow corner) | none | 0.149 uW | | |
-| `dnl10`, `inl10`, `full_scale10`, `wakeup10`, `function10_typical`, `function10`, `calibration` | | open, 10-bit mode not built yet | | |
-| `function_settled` (the project's own row) | at most 0.1 LSB | 0.041 | 0.037 | 0.046 |
-| `wakeup_output_sum` (the project's own row) | at most 5 % | 1.10 | 1.25 | 0.89 |
-| `wakeup_output_low` (the project's own row) | at least 1.75 V | 2.264 | 1.871 | 2.653 |
-| `wakeup_release_error` (the project's own row) | at most 0.05 % | 0.0229 | 0.0123 | 0.0337 |
-| `reset_output_sum` (the project's own row) | at most 5 % | 1.06 | 1.20 | 0.86 |
-| `reset_output_low` (the project's own row) | at least 1.75 V | 2.264 | 1.872 | 2.653 |
-| `reset_release_error` (the project's own row) | at most 0.05 % | 0.0112 | 0.0061 | 0.0160 |
+| `logic_leakage` (reported, flow's slow corner) | none | 0.167 uW | | |
+| `function_settled` (the project's own row) | at most 0.1 LSB | 0.058 | 0.067 | 0.054 |
+| `wakeup_output_sum` (the project's own row) | at most 5 % | 2.10 | 2.25 | 1.65 |
+| `wakeup_output_low` (the project's own row) | at least 1.75 V | 2.250 | 1.856 | 2.642 |
+| `wakeup_release_error` (the project's own row) | at most 0.05 % | 0.0380 | 0.0221 | 0.0463 |
+| `reset_output_sum` (the project's own row) | at most 5 % | 1.92 | 2.10 | 1.65 |
+| `reset_output_low` (the project's own row) | at least 1.75 V | 2.251 | 1.857 | 2.642 |
+| `reset_release_error` (the project's own row) | at most 0.05 % | 0.0178 | 0.0099 | 0.0253 |
 | `model_yield` (the project's own row, model) | at least 99.9 % | 100 | 100 | 100 |
 | `model_spread` (the project's own row, worst of 3 samples) | at most 15 % | 5.0 | 4.8 | 5.3 |
-| `common_node` (the project's own row) | at least 0.95 V | 1.94 | 1.61 | 2.25 |
+| `common_node` (the project's own row) | at least 0.95 V | 1.93 | 1.60 | 2.25 |
 | `source_rise_mean` (the project's own row) | at most 0.75 mV | 0.127 | 0.094 | 0.166 |
-| `inl_source_drop` (the project's own row) | at most 0.1 LSB | 0.0022 | 0.0037 | 0.0013 |
-| `powerdown_current_low_supply` (the project's own row, fast corner at 3.0 V and 1.08 V) | at most 2 uA | | | 0.0367 |
+| `inl_source_drop` (the project's own row) | at most 0.1 LSB | 0.0023 | 0.0037 | 0.0013 |
+| `powerdown_current_low_supply` (the project's own row, fast corner at 3.0 V and 1.08 V) | at most 2 uA | | | 0.0297 |
 
-The loop bench put the crossover of the bias loop at 5.29, 5.84 and 4.61 MHz with a loop gain of 31.3, 31.1 and 32.3 dB at 1 kHz. The three planted faults of this configuration were caught in the same run: the closed `vcas` stack switch by `powerdown_current` (85.1 to 106.1 uA), the narrow segment cascode by `model_yield` (0 % at every corner), and the short wake-up count by `logic_bench` (1625 failures).
+The 10-bit rows of the same run:
 
-The linearity and model figures differ from the CI run of commit 03cc5e1 because the drivers now come last in the core, and the kit draws mismatch in netlist order, so every seeded sample is a new draw. Both release errors are now read 1 ns before the lines move, where the earlier runs read them at the instant the first line crossed half its swing and the kick of the first lines to move had already pulled the sum toward its settled value (design notes). The other figures agree with that run within its last printed digit or the differences that the design notes give for each bench change.
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| `dnl10`, with the trims of the static search, worst of 8 samples | at most 0.5 LSB10 | 0.272 | 0.291 | 0.289 |
+| `inl10`, endpoint, same | at most 1.0 LSB10 | 0.294 | 0.554 | 0.226 |
+| `full_scale10`, code 1023 | 2.4735 to 2.6265 mA | 2.5604 | 2.5590 | 2.5640 |
+| `wakeup10`, to within 0.5 LSB10 | at most 1 us | 0.695 | 0.694 | 0.698 |
+| `function10_typical`, `function10` | at most 1 LSB10 | 0.232 | 0.267 | 0.216 |
+| `calibration` | at most 1 step | open, calibration logic not built yet | | |
+| `agreement10` (the project's own row, samples 1 and 2) | at most 0.05 LSB10 | 0.027 | | |
+| `trim_range` (the project's own row, searches at an end of the range, 8 samples) | 0 | 0 | 0 | 0 |
+| `trim_nominal` (the project's own row, trim at code 32 against its bleed) | at most 0.05 LSB10 | 0.012 | 0.015 | 0.0024 |
+| `bus_move` (the project's own row, group moved onto a calibration bus) | at most 0.04 LSB10 | 0.00004 | 0.00014 | 0.00020 |
+| `lv_stress` (the project's own row, held for 1 ns) | at most 1.32 V | | | 1.320 |
+| `comparator_offset` (the project's own row, worst of 4 samples) | at most 2 uA | 1.61 | 1.73 | 1.48 |
+| `comparator_decision` (the project's own row) | at most 320 ns | 191 | 188 | 191 |
+| `comparator_noise` (the project's own row, estimate from `.noise`) | at most 0.03 uA rms | 0.021 | 0.019 | 0.022 |
+| `comparator_idle` (the project's own row) | at most 0.01 uA | 0.0005 | 0.0004 | 0.0027 |
+| `comparator_bus_shift` (the project's own row) | at most 0.25 V | 0.039 | 0.053 | 0.121 |
+
+Without calibration, with every trim at code 32, the same operating points gave a 10-bit DNL of up to 0.82, 0.97 and 0.68 LSB10 and an INL of up to 1.19, 1.33 and 1.05 LSB10 at typical, slow and fast, printed by the linearity bench for the record. The searches found trims of 33 to 43, about 1.5 uA above nominal at the slow corner, because the sub-LSB cells come out a few percent larger than their ratio (narrow devices), so every reference is a little larger than its group. No search ended at either end of its range. The `lv_stress` figure is the logic supply itself, on the gates held at `vddd`. The largest current through the 24 calibration switches was below 1e-30 uA in the wake-up and power-down runs at every corner, where the calibration switches are off, and the comparator's own current with `cmp_en` low is the `comparator_idle` row.
+
+The power rose from 0.731 mW to 1.214 mW with the 10-bit cells, most of it the 17 bleeds of 8 uA from `vdda` and their reference (0.48 mW at 3.3 V). The glitch impulse, a stretch row, rose from 3.88, 4.41 and 3.90 pV s to 5.05, 5.75 and 4.89 pV s (design notes). The other 8-bit figures agree with the CI run of commit 1bc53ff within a few percent, and the linearity figures differ because the core's netlist order changed, so every seeded sample is a new draw.
+
+The four planted faults of this configuration were caught in the same run: the closed `vcas` stack switch by `powerdown_current` (85.1 to 106.1 uA), the narrow segment cascode by `model_yield` (0 % at every corner), the short wake-up count by `logic_bench` (1625 failures), and the exchanged upper trim bits by `trim_nominal` (1.57 to 1.59 LSB10).
 
 The drawn array alone, from `signoff run signoff/unit_array.toml` in the same CI run, ends SIGNOFF PASS:
 
@@ -129,60 +163,38 @@ The drawn array alone, from `signoff run signoff/unit_array.toml` in the same CI
 | `wide_metal_spacing` (the project's own row) | 0 | 0 |
 | planted fault `exchanged_drain_lines` | caught | caught by `layout_table_differences` |
 
-The shortest benches and the function bench were run outside CI at the crossings of the ranges (`make crossings`: the low supplies with both temperature ends, passives against the transistor corner, ss at 3.6 V with `vddd` at 1.08 V, and both outputs held at 1.75 V) on commit 03cc5e1, before the benches took the run-time levers of commit 1bc53ff, and were not run again since. Every row held there, and the figures are in the design notes. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner.
+The shortest benches and the function bench were run outside CI at the crossings of the ranges (`make crossings`) on commit 03cc5e1, before the run-time levers and the 10-bit cells, and were not run again since. Every row held there, and the figures are in the design notes. The wake-up time is set by the 32-cycle count at 50 MHz, because the bias settles before the lines are released at every corner.
 
 ### Run times
 
-The CI run above took 704 s (11.7 minutes) for `make test` on 8 cores and 11 min 45 s from installing packages to the last plot, against an aim of 30 minutes. The runs of `signoff run` summed to 61.1 + 1.2 = 62.3 core-minutes, against 100 for the 8-bit macro and 150 with the 10-bit mode. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
+The CI run above took 1402 s (23.4 minutes) for `make test` on 8 cores and 23 min 24 s from installing packages to the last plot, against an aim of 30 minutes. The runs of `signoff run` summed to 131.8 + 1.1 = 132.9 core-minutes, against 150 on the machine of the run. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
 
 | Configuration | Wall time | Summed run time |
 |---|---|---|
-| `signoff/dash_steer.toml`, rows and three faults | 602 s | 61.1 core-minutes |
-| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 23 s | 1.2 core-minutes |
-| both | | 62.3 core-minutes |
+| `signoff/dash_steer.toml`, rows and four faults | 1299 s | 131.8 core-minutes |
+| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 23 s | 1.1 core-minutes |
+| both | | 132.9 core-minutes |
 
-The table below splits the runs by bench, taken from the time stamps of the files in each run folder of `build/signoff/dash_steer/spec` and of the fault folders, with eight runs sharing the 8 cores. The gradient command runs its ngspice decks two at a time, so its core time is up to twice its wall time. The last column is the same split in the CI run of commit 03cc5e1, on another machine of the same kind on which the unchanged glitch bench took 12 % longer.
+The table below splits the runs by bench, from the time stamps of the files in each run folder, with eight runs sharing the 8 cores. The last column is the same split in the CI run of commit 1bc53ff, before the 10-bit cells, when the core had 622 MOS devices against 1,244 now (673 without its drivers, level shifters and comparator, against 412).
 
-| Bench | Runs | Front end | Sum of run wall times | Longest run | Commit 03cc5e1 |
+| Bench | Runs | Front end | Sum of run wall times | Longest run | Commit 1bc53ff |
 |---|---|---|---|---|---|
-| `glitch` | 3 | transistor level | 14.5 min | 301 s (slow) | 16.2 min |
-| `linearity` | 24 | none, gates at the rails | 13.1 min | 36 s (typical, sample 8) | 42.6 min |
-| `wakeup` | 3 | transistor level | 12.8 min | 268 s (typical) | 20.3 min |
-| `function` | 3 | transistor level at typical, `d_cosim` at slow and fast | 8.8 min | 390 s (typical), 64 s (slow) | 27.8 min |
-| `powerdown` | 4, one of them for `powerdown_current_low_supply` | `d_cosim` | 2.6 min | 44 s (typical) | 15.2 min |
-| `model` | 12, three seeded at typical with the code staircase, six seeded at slow and fast without it | none, gates at the rails | 2.5 min | 36 s (typical, sample 1) | 6.3 min |
-| `gradient` | 3 | none, gates at the rails | 2.3 min | 47 s (slow) | 8.0 min |
-| `power` | 1 | `d_cosim` | 1.1 min | 64 s | 7.1 min |
-| `switching`, `fullscale`, `loop` | 9 | none | 1.3 min | 13 s | 1.5 min |
+| `linearity` | 24 | none, gates at the rails | 42.5 min | 354 s (typical, sample 2, with the 10-bit staircase) | 13.1 min |
+| `glitch` | 3 | transistor level | 20.9 min | 434 s (slow) | 14.5 min |
+| `function` | 3 | transistor level at typical, `d_cosim` at slow and fast | 20.0 min | 750 s (typical) | 8.8 min |
+| `wakeup` | 3 | transistor level | 16.7 min | 340 s (slow) | 12.8 min |
+| `powerdown` | 4 | `d_cosim` | 5.6 min | 85 s (fast) | 2.6 min |
+| `model` | 12 | none, gates at the rails | 5.0 min | 77 s (typical, sample 3) | 2.5 min |
+| `gradient` | 3 | none, gates at the rails | 4.5 min | 98 s (slow) | 2.3 min |
+| `power` | 1 | `d_cosim` | 2.4 min | 143 s | 1.1 min |
+| `stress` | 1 | `d_cosim` | 2.3 min | 141 s (fast) | |
+| `switching`, `fullscale`, `buses`, `loop` | 12 | none | 6.1 min | 44 s | 1.3 min |
+| `comparator` | 15 | none | 0.8 min | 9 s | |
 | `logic`, `flow` | 4 | Icarus, OpenSTA | under 0.1 min | 1 s | under 0.1 min |
-| faults: `powerdown` (3), `model` (3), `logic` (1) | 7 | as their benches | 1.9 min | 35 s (`powerdown`, typical) | 6.3 min |
-| total | | | 60.9 min | | 154.8 core-minutes |
+| faults: `powerdown` (3), `fullscale` (3), `model` (3), `logic` (1) | 10 | as their benches | 4.9 min | 70 s (`powerdown`, slow) | 1.9 min |
+| total | | | 131.7 min | | 60.9 min |
 
-`make build` runs the stock flow once, in about a minute on 2 threads.
-
-### Run-time forecast for the 10-bit mode
-
-The 10-bit mode grows the core from 622 MOS devices by 450 to 650. The forecast below takes about 590: the trim DACs (102 hv devices and 102 lv switches), 17 bleeds, the sub-LSB cells (about 12), 22 calibration switches, the comparator with its chopper (about 45), and about 290 in drivers (22 level-shifting drivers of the calibration switches, three of the sub-LSB cells and the park inputs of 20 drivers). The front end grows by about 120 for the two more code bits. The calibration engine acts through `d_cosim`, and its trim and calibration lines stand still outside the calibration bench, so they are held by sources at the logic levels and add no devices there. A bench's time is taken to grow with the MOS devices that it carries.
-
-| Bench | Devices now | Devices, 10-bit | Now | Forecast |
-|---|---|---|---|---|
-| `linearity` staircases, and the operating points of the static search (about 5 core-minutes, from the Run cost paragraph of the architecture) | 412 (core without drivers) | 712 | 13.1 | 27.7 |
-| `glitch` | 2,238 (front end and core) | 2,952 | 14.5 | 19.1 |
-| `wakeup` | 2,238 | 2,952 | 12.8 | 16.9 |
-| `function` at typical | 2,238 | 2,952 | 6.5 | 8.6 |
-| `function` at slow and fast, `power`, `powerdown` | 706 (core and 21 buffers) | 1,304 | 6.0 | 11.1 |
-| `gradient` (core time, twice its wall time) and `model` | 412 | 712 | 7.1 | 12.3 |
-| `switching`, `fullscale`, `loop` | 622 | 1,212 | 1.3 | 2.5 |
-| faults of today | 706 and 412 | 1,304 and 712 | 1.9 | 3.5 |
-| 10-bit agreement staircase, 1,024 codes at typical on one sample | | 712 | | 3.8 |
-| `calibration` bench, both logic blocks through `d_cosim` (Run cost paragraph of the architecture) | | | | 6.0 |
-| `comparator` bench | | | | 2.0 |
-| new faults: one on the trim path (short bench) and one on the calibration, which reruns the `calibration` bench | | | | 7.0 |
-| logic bench and flow of the calibration engine | | | | 0.5 |
-| `signoff/unit_array.toml` | | | 1.2 | 1.2 |
-| total | | | 64.4 | 122.2 |
-
-The column of today counts the gradient bench at twice its wall time, so it sums to 64.4 rather than the 62.3 that `time` measured. The agreement staircase is scaled from the linearity staircase (256 codes in 33 s on 412 devices, so 1,024 codes in about 230 s on 712). The forecast of 122 core-minutes is within 150 on the machine of this run. On a machine a quarter slower it would come to about 153, so the 10-bit work has to recover a few core-minutes there or show that the estimates taken from the architecture (the operating points of the static search and the calibration bench) are high. The longest run grows to about 510 s (the function bench at typical), so the CI stays near 20 minutes on 8 cores, and about 80 minutes on 2 cores.
+Two 10-bit staircases of 1,024 codes (229 to 302 s each) take a quarter of the linearity bench, and each 8-bit staircase about 75 s. The forecast of the 10-bit work was 122 core-minutes, with a core of about 1,210 MOS devices against the 1,244 built: the function bench, which now carries 55 codes against 33, and the fullscale and buses decks, whose operating points flip the level shifters of the calibration lines, ran above it. The longest run is the function bench at typical, 750 s, so the CI would take about 70 minutes on 2 cores.
 
 ## Placement and layout
 

@@ -5,6 +5,7 @@ dash-steer is an 8-bit current-steering DAC hard macro for IHP SG13G2. It sets t
 | Item | Value |
 |---|---|
 | Resolution | 8 bits, 255 steps of 10 uA |
+| 10-bit mode | 1023 steps of 2.5 uA with the cells of a foreground calibration, whose logic is not part of this release |
 | Full scale | 2.55 mA into `ioutp` |
 | Architecture | 15 thermometer segments of 16 units and a 4-bit binary section, cascoded NMOS sinks, sg13_hv switch pairs with 3.3 V drivers |
 | Sample rate | 50 MS/s |
@@ -44,7 +45,7 @@ Every figure below was measured with each output loaded by 400 ohm of `rppd` to 
 
 A code sampled on a rising edge of `clk` reaches the steering lines on the next rising edge, since the decoder output is registered as well. The flow holds the lines to within 3 ns of the clock edge at both of its corners, with 2.0 ns to spare, so the output has the rest of the period to settle.
 
-When `pd` rises or `rst_n` falls, an asleep flag is set without a clock. It parks the unit gates (`vbias`) and the replica at `vssa` and the cascode gates (`vcas`) at `vdda`, opens the `iref` path and steers every unit to `ioutn`. You may stop the clock and remove the reference at the same instant. When `pd` falls, the flag is cleared through two clocked stages, and a count of 32 clock edges then holds every unit on the dump side while the bias settles. Because `vcas` starts high, the replica conducts from the first moment and `vbias` rises without overshoot, so the two outputs together never carry more than 1.3 % above their settled current at the three corners below, and 1.7 % at the crossings of the ranges (`make crossings`, extracted array, listed in the design notes). For the first 16 edges of the count, four switched copies of the `vcas` branch charge the 10 pF that decouples `vcas` from the code steps, and they are released 320 ns before the lines so that the bias has settled again when the lines carry the code. The output is within 0.5 LSB of its full-scale level 0.69 us after `pd` falls at every corner. This time is set by the count, because the bias settles before the lines are released. The same sequence follows the release of `rst_n`.
+When `pd` rises or `rst_n` falls, an asleep flag is set without a clock. It parks the unit gates (`vbias`) and the replica at `vssa` and the cascode gates (`vcas`) at `vdda`, opens the `iref` path and steers every unit to `ioutn`. You may stop the clock and remove the reference at the same instant. When `pd` falls, the flag is cleared through two clocked stages, and a count of 32 clock edges then holds every unit on the dump side while the bias settles. Because `vcas` starts high, the replica conducts from the first moment and `vbias` rises without overshoot, so the two outputs together never carry more than 2.3 % above their settled current at the three corners below. The crossings of the ranges gave at most 1.7 % before the 10-bit cells (`make crossings`, extracted array, listed in the design notes) and were not run again since. For the first 16 edges of the count, four switched copies of the `vcas` branch charge the 10 pF that decouples `vcas` from the code steps, and they are released 320 ns before the lines so that the bias has settled again when the lines carry the code. The output is within 0.5 LSB of its full-scale level 0.69 us after `pd` falls at every corner. This time is set by the count, because the bias settles before the lines are released. The same sequence follows the release of `rst_n`.
 
 ## Connecting `vssa`
 
@@ -52,9 +53,9 @@ The unit array returns its 2.56 mA through two `vssa` pins of 3 um Metal2, 60.8 
 
 ## Characteristics
 
-The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit 1bc53ff, which ended SIGNOFF OPEN with only the rows of the 10-bit mode, not built yet, failing. The source column tells you what each figure was computed from:
+The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit ff74c95, which ended SIGNOFF OPEN with only the `calibration` row failing, since the calibration logic is not built yet. Every figure in this table is taken with `code[1:0]` low and every trim at code 32. The source column tells you what each figure was computed from:
 
-- *extracted*: ngspice at transistor level, with the unit array extracted from its layout with its capacitance, the bias, cascode row, switch pairs and drivers as schematics with estimated wire loads, and the logic (where it acts) as the routed gate netlist on the kit's cells, at transistor level in the wake-up and glitch rows and the function row at typical, and in Icarus through `d_cosim` with a kit buffer at transistor level on every line in the power, power-down and function rows at slow and fast;
+- *extracted*: ngspice at transistor level, with the unit array extracted from its layout with its capacitance, the other analog blocks as schematics with estimated wire loads, and the logic (where it acts) as the routed gate netlist on the kit's cells, at transistor level in the wake-up and glitch rows and the function row at typical, and in Icarus through `d_cosim` with a kit buffer at transistor level on every line in the power, power-down, stress and function rows at slow and fast;
 - *model*: the static-error model, fitted to an operating point of the same extracted netlist at the same corner;
 - *flow*: the kit's stock OpenROAD flow and OpenSTA on the routed front end;
 - *Icarus*: the front end's testbenches in Icarus Verilog.
@@ -63,39 +64,39 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C
 
 | Parameter | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| DNL, worst of 8 samples | at most 0.5 LSB | 0.201 | 0.220 | 0.177 | extracted |
-| Endpoint INL, untrimmed, worst of 8 samples | at most 1.0 LSB | 0.261 | 0.285 | 0.229 | extracted |
-| INL under a 2 mV threshold gradient along x | at most 0.25 LSB | 0.0070 | 0.0090 | 0.0053 | extracted |
-| INL under a 2 mV threshold gradient along y | at most 0.25 LSB | 0.0037 | 0.0045 | 0.0033 | extracted |
+| DNL, worst of 8 samples | at most 0.5 LSB | 0.194 | 0.212 | 0.173 | extracted |
+| Endpoint INL, untrimmed, worst of 8 samples | at most 1.0 LSB | 0.294 | 0.321 | 0.259 | extracted |
+| INL under a 2 mV threshold gradient along x | at most 0.25 LSB | 0.0078 | 0.0101 | 0.0054 | extracted |
+| INL under a 2 mV threshold gradient along y | at most 0.25 LSB | 0.0063 | 0.0074 | 0.0038 | extracted |
 | INL along x with a row-order placement, for comparison | none | 0.027 | 0.030 | 0.024 | extracted |
 | INL along y with a row-order placement, for comparison | none | 0.436 | 0.476 | 0.385 | extracted |
-| Full-scale current | 2.4735 to 2.6265 mA | 2.5532 | 2.5518 | 2.5566 | extracted |
+| Full-scale current | 2.4735 to 2.6265 mA | 2.5527 | 2.5512 | 2.5565 | extracted |
 | Wake-up from `pd` release to within 0.5 LSB | at most 1 us | 0.693 | 0.693 | 0.693 | extracted |
-| Largest sum of both output currents above settled, from the fall of `pd` (from the release of `rst_n`), apart from the 5 ns after the lines move | at most 5 % | 1.10 (1.06) | 1.25 (1.20) | 0.89 (0.86) | extracted |
-| Lowest output voltage over the same span, both releases | at least 1.75 V | 2.264 | 1.871 | 2.653 | extracted |
-| Sum of both output currents against settled 1 ns before the lines move, from `pd` (from `rst_n`) | at most 0.05 % | 0.0229 (0.0112) | 0.0123 (0.0061) | 0.0337 (0.0160) | extracted |
-| Power-down current into `vdda`, `ioutp` and `ioutn` (analog and load supplies), reference off | at most 2 uA | 0.023 | 0.019 | 0.038 | extracted |
-| Power-down current as above, fast at 105 C with `vdda` 3.0 V and `vddd` 1.08 V | at most 2 uA | | | 0.037 | extracted |
-| Power at codes 0 and 255 alternating at 50 MS/s, less the steered current and the logic | at most 2 mW | 0.731 | | | extracted |
-| Worst settled error over a code sequence at 50 MS/s, with the steps 255 to 0 to 255 and 170 to 254 to 85 | at most 1 LSB, and 0.1 LSB by the project's own row | 0.041 | 0.037 | 0.046 | extracted |
-| Phase margin of the bias loop | at least 60 deg | 88.4 | 88.5 | 88.4 | extracted |
-| Crossover of the bias loop | reported | 5.29 MHz | 5.84 MHz | 4.61 MHz | extracted |
-| Lowest switch common node through code changes | at least 0.95 V | 1.94 | 1.61 | 2.25 | extracted |
+| Largest sum of both output currents above settled, from the fall of `pd` (from the release of `rst_n`), apart from the 5 ns after the lines move | at most 5 % | 2.10 (1.92) | 2.25 (2.10) | 1.65 (1.65) | extracted |
+| Lowest output voltage over the same span, both releases | at least 1.75 V | 2.250 | 1.856 | 2.642 | extracted |
+| Sum of both output currents against settled 1 ns before the lines move, from `pd` (from `rst_n`) | at most 0.05 % | 0.0380 (0.0178) | 0.0221 (0.0099) | 0.0463 (0.0253) | extracted |
+| Power-down current into `vdda`, `ioutp` and `ioutn` (analog and load supplies), reference off | at most 2 uA | 0.005 | 0.004 | 0.036 | extracted |
+| Power-down current as above, fast at 105 C with `vdda` 3.0 V and `vddd` 1.08 V | at most 2 uA | | | 0.030 | extracted |
+| Power at codes 0 and 255 alternating at 50 MS/s, less the steered current and the logic | at most 2 mW | 1.214 | | | extracted |
+| Worst settled error over a 10-bit code sequence at 50 MS/s, with the 8-bit steps 255 to 0 to 255 and 170 to 254 to 85, in LSB | at most 1 LSB, and 0.1 LSB by the project's own row | 0.058 | 0.067 | 0.054 | extracted |
+| Phase margin of the bias loop | at least 60 deg | 88.3 | 88.4 | 88.2 | extracted |
+| Crossover of the bias loop | reported | 4.84 MHz | 5.34 MHz | 4.21 MHz | extracted |
+| Lowest switch common node through code changes | at least 0.95 V | 1.93 | 1.60 | 2.25 | extracted |
 | Mean source rise of the units over the drawn `vssa` metal, from the two pins | at most 0.75 mV | 0.127 | 0.094 | 0.166 | extracted, with the project's own resistance solve |
-| INL from the source rises alone | at most 0.1 LSB | 0.0022 | 0.0037 | 0.0013 | extracted |
-| Major-carry glitch impulse, 127 to 128 and back | at most 5 pV s | 3.88 | 4.41 | 3.90 | extracted |
+| INL from the source rises alone | at most 0.1 LSB | 0.0023 | 0.0037 | 0.0013 | extracted |
+| Major-carry glitch impulse, 127 to 128 and back | at most 5 pV s | 5.05 | 5.75 | 4.89 | extracted |
 | SFDR of a 1.013 MHz tone at 50 MS/s, level that 99 % of arrays reach | at least 55 dBc | 59.3 | 58.5 | 60.3 | model |
 | Share of 10,000 arrays that meet the DNL and INL limits | at least 99.9 % | 100 | 100 | 100 | model |
-| Largest per-code INL difference, model against transistors, 3 samples | at most 0.15 LSB | 0.002 | | | model and extracted |
+| Largest per-code INL difference, model against transistors, 3 samples | at most 0.15 LSB | 0.0021 | | | model and extracted |
 | Measured unit spread against the population's sigma(I)/I, worst of 3 samples | at most 15 % | 5.0 | 4.8 | 5.3 | model and extracted |
-| Setup slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 1.89 | | | flow |
-| Hold slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 0.124 | | | flow |
+| Setup slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 1.80 | | | flow |
+| Hold slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 0.113 | | | flow |
 | Detailed-route violations of the front end | 0 | 0 | | | flow |
-| Logic leakage, slow corner of the flow | reported | 0.149 uW | | | flow |
+| Logic leakage, slow corner of the flow | reported | 0.167 uW | | | flow |
 | Failed checks of the front end's testbench, RTL and routed netlist | 0 | 0 | | | Icarus |
 | Outputs unknown after reset or power-down | 0 | 0 | | | Icarus |
 
-The bias loop is broken at the gates of the five replica units, and its loop gain is minus the signal returned at `vbias` over the one injected there, 31 to 32 dB at 1 kHz. It stays that low because the `vcas` branch is mirrored from `vbias` and lowers the impedance at the replica's cascode drain. The function error is largest at code 254 after 170 at every corner. At the crossings of the ranges, run outside CI and listed in the design notes, it reached 0.066 to 0.076 LSB at the hot corners, within the project's 0.1 LSB but above its 0.05 LSB goal.
+The bias loop is broken at the gates of the five replica units, and its loop gain is minus the signal returned at `vbias` over the one injected there, 31 to 32 dB at 1 kHz. It stays that low because the `vcas` branch is mirrored from `vbias` and lowers the impedance at the replica's cascode drain. The function error is largest at 10-bit code 1016 after 680 at every corner, where a step of 336 LSB10 leaves its tail in the bias one sample later. At the crossings of the ranges, run outside CI before the 10-bit cells and listed in the design notes, it reached 0.066 to 0.076 LSB at the hot corners, within the project's 0.1 LSB but above its 0.05 LSB goal.
 
 The flow's timing corners are its own: slow at 1.08 V and 125 C, fast at 1.32 V and -40 C. The logic leakage at its fast corner is 0.068 uW. The glitch impulse is larger from 128 to 127, where the entering bits switch before the leaving segment. The glitch and SFDR rows are stretch goals of the specification and gate nothing.
 
@@ -108,10 +109,10 @@ The model takes these parameters from its operating points:
 | Output conductance of one segment | 9.8 nS | 14.0 nS | 7.5 nS |
 | Load seen at full scale | 399.9 ohm | 435.2 ohm | 365.7 ohm |
 | Median SFDR of the population | 67.3 dBc | 67.2 dBc | 67.4 dBc |
-| Lowest output resistance of a segment | 102.2 MOhm | 71.5 MOhm | 133.4 MOhm |
-| Lowest output resistance of a binary group (`b3`) | 187.8 MOhm | 127.3 MOhm | 250.1 MOhm |
+| Lowest output resistance of a segment | 102.4 MOhm | 71.7 MOhm | 133.5 MOhm |
+| Lowest output resistance of a binary group (`b3`) | 188.2 MOhm | 127.7 MOhm | 250.4 MOhm |
 
-The table comes from the unseeded runs of the model bench in the same CI run (extracted array, schematic cascode row). Each segment needs at least 4.6 MOhm to keep the output-resistance bow within 0.1 LSB, so the lowest segment has about 15 times that at the slow corner. In the seeded draws of the same run the lowest segment had 60.2 MOhm (slow, sample 2).
+The table comes from the unseeded runs of the model bench in the same CI run (extracted array, schematic cascode row). Each segment needs at least 4.6 MOhm to keep the output-resistance bow within 0.1 LSB, so the lowest segment has about 15 times that at the slow corner. In the seeded draws of the same run the lowest segment had 60.5 MOhm (slow).
 
 The agreement row (`model_agreement`) compares the model with the code staircase of the same ngspice run and mismatch draw, since the model is fitted to that draw's own unit currents. It shows that the model's sums, output conductances and load solve reproduce the transistors (group currents within 0.0006 LSB, per-code INL within 0.0022 LSB). It does not show that the population is right, because yield and SFDR spread every unit by the sigma(I)/I of the kit's mismatch constants, which no single draw tests. The project's row `model_spread` holds that sigma against the transistors. In 3 seeded runs at each corner, the measured spread of the 256 unit currents must lie within 15 % of the population's sigma(I)/I, and the spread of one draw of 256 units scatters by 4.4 % of itself. In the CI run the spreads were as follows, with an error of at most 5.3 %.
 
@@ -121,20 +122,54 @@ The agreement row (`model_agreement`) compares the model with the code staircase
 | Slow | 1.59 % | 1.51, 1.58, 1.61 % | 4.8 % |
 | Fast | 1.29 % | 1.22, 1.28, 1.30 % | 5.3 % |
 
+## 10-bit mode
+
+The same pins carry a 10-bit code. One LSB10 is 2.5 uA and code 1023 sinks 2.5575 mA from `ioutp`. `code[9:6]` drives the 15 segments, `code[5:2]` the binary groups and `code[1:0]` two sub-LSB cells of 5 and 2.5 uA. A third sub-LSB cell of 2.5 uA stays on `ioutn` and serves only in the calibration's references.
+
+The 10-bit linearity rests on a foreground calibration of the binary groups `b2` and `b3` and of every segment. Each of these groups has a 6-bit trim of 0.25 uA steps: an 8 uA bleed from `vdda` comes off the group, and code 32 of the trim adds it back, so the range runs about 8 uA either way. A calibration compares each group with the sum of the groups below it and the third sub-LSB cell, one LSB10 larger than that sum, in a current comparator whose chopper exchanges its inputs. Every group is searched in both positions of the chopper, 6 successive-approximation steps each, and the trim is the rounded mean of both codes, so the comparator's offset cancels.
+
+In this release the trims stand at code 32 and no calibration runs on the macro: the calibration logic, which will run the sequence and hold the trims, is still to come. Without calibration you get the untrimmed 10-bit figures in the last table below. The calibrated figures come from the linearity bench, which runs the calibration's search on each mismatch draw from transistor operating points, with a 2 uA comparator offset in both chopper positions, and applies the trims it finds through the core's trim lines in the same ngspice run. The 10-bit DNL and INL are the group currents of the trimmed operating points summed code by code with the load closed. On two samples at typical a staircase of all 1,024 codes with the same trims agreed with the sums within 0.027 LSB10.
+
+| Parameter | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|
+| DNL at 10 bits with the trims of the static search, worst of 8 samples | at most 0.5 LSB10 | 0.272 | 0.291 | 0.289 | extracted, summed |
+| Endpoint INL at 10 bits, same | at most 1.0 LSB10 | 0.294 | 0.554 | 0.226 | extracted, summed |
+| Full-scale current at code 1023 | 2.4735 to 2.6265 mA | 2.5604 | 2.5590 | 2.5640 | extracted |
+| Wake-up from `pd` release to within 0.5 LSB10 at code 1023 | at most 1 us | 0.695 | 0.694 | 0.698 | extracted |
+| Worst settled error over the 10-bit code sequence at 50 MS/s | at most 1 LSB10 | 0.232 | 0.267 | 0.216 | extracted |
+| Trim at code 32 against its bleed, worst group | at most 0.05 LSB10 | 0.012 | 0.015 | 0.002 | extracted |
+| Change of a group's current moved from `ioutp` at code 511 onto a calibration bus | at most 0.04 LSB10 | 0.00004 | 0.00014 | 0.00020 | extracted |
+| Searches at an end of the trim range, 8 samples | 0 | 0 | 0 | 0 | extracted |
+| Comparator offset before chopping, worst of 4 samples | at most 2 uA | 1.61 | 1.73 | 1.48 | schematic |
+| Comparator decision with 0.1 uA beyond the trip, after an 8 uA step | at most 320 ns | 191 | 188 | 191 | schematic |
+| Comparator input-referred noise, estimate from `.noise` | at most 0.03 uA rms | 0.021 | 0.019 | 0.022 | schematic |
+| Comparator current with `cmp_en` low | at most 0.01 uA | 0.0005 | 0.0004 | 0.0027 | schematic |
+| Bus level against `vdda` - 0.5 V, 40 to 160 uA | at most 0.25 V | 0.039 | 0.053 | 0.121 | schematic |
+| Largest voltage held for 1 ns across an lv device, reset through power-down and wake-up | at most 1.32 V | | | 1.320 | extracted |
+
+*Extracted, summed* figures are the group currents of operating points of the extracted netlist summed code by code with the load closed. *Schematic* figures come from the comparator alone on its schematic between bench sinks.
+
+The comparator's offset before chopping is the largest trip of 4 fixed-seed samples at each corner, with 40 and 160 uA on each bus. Its noise is an estimate from `.noise` over the bandwidth of its decision node, since ngspice's devices are silent in transient. You must leave the comparator enabled for 0.5 us before its first decision, because the bus levels take about 0.34 us to settle after `cmp_en` rises.
+
+| Untrimmed 10-bit figure, for the record | Typical | Slow | Fast | Source |
+|---|---|---|---|---|
+| DNL at 10 bits, every trim at code 32, worst of 8 samples | 0.82 | 0.97 | 0.68 | extracted, summed |
+| Endpoint INL at 10 bits, same | 1.19 | 1.33 | 1.05 | extracted, summed |
+
 ## Input timing
 
-Each input is timed against the rising edge of `clk` at its pin by the `flow` bench (`synth/flow_figures.py`), with OpenSTA on the routed front end and its extracted parasitics, at the flow's slow and fast corners with the 5 % derate. Every input is driven by an sg13g2_buf_4 cell, as in the flow's constraints. The figures below come from the flow bench of the CI run named under Characteristics, on the routed netlist of 135 cells. A negative hold or removal time means that the input may already change that long before the edge.
+Each input is timed against the rising edge of `clk` at its pin by the `flow` bench (`synth/flow_figures.py`), with OpenSTA on the routed front end and its extracted parasitics, at the flow's slow and fast corners with the 5 % derate. Every input is driven by an sg13g2_buf_4 cell, as in the flow's constraints. The figures below come from the flow bench of the CI run named under Characteristics, on the routed netlist of 150 cells. A negative hold or removal time means that the input may already change that long before the edge.
 
 | Pin | Requirement | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) |
 |---|---|---|---|
-| `code[7:0]` | setup | 0.568 ns | 0.235 ns |
-| `code[7:0]` | hold | -0.301 ns | -0.124 ns |
-| `pd`, falling | recovery | 1.381 ns | 0.587 ns |
-| `pd`, falling | removal | -0.353 ns | -0.119 ns |
-| `rst_n`, rising | recovery | 1.448 ns | 0.616 ns |
-| `rst_n`, rising | removal | -0.414 ns | -0.146 ns |
+| `code[9:0]` | setup | 0.562 ns | 0.233 ns |
+| `code[9:0]` | hold | -0.287 ns | -0.118 ns |
+| `pd`, falling | recovery | 1.337 ns | 0.565 ns |
+| `pd`, falling | removal | -0.375 ns | -0.124 ns |
+| `rst_n`, rising | recovery | 1.393 ns | 0.590 ns |
+| `rst_n`, rising | removal | -0.426 ns | -0.147 ns |
 
-`code` must therefore be stable from 0.568 ns before an edge until 0.124 ns before it. `pd` and `rst_n` reach only the asynchronous clears, so their assertion needs no clock and only their release is timed. A release inside the recovery and removal window is absorbed by the two release flip-flops ahead of the count and delays the wake-up by at most one clock.
+`code` must therefore be stable from 0.562 ns before an edge until 0.118 ns before it. `pd` and `rst_n` reach only the asynchronous clears, so their assertion needs no clock and only their release is timed. A release inside the recovery and removal window is absorbed by the two release flip-flops ahead of the count and delays the wake-up by at most one clock.
 
 ## `iref` pin voltage
 
@@ -148,7 +183,7 @@ The `fullscale` bench prints the `iref` pin voltage of its operating point at co
 
 ## Curves
 
-Each plot is drawn by `doc/plots.py` from the run folders of the CI run of commit 1bc53ff and copied from its `build/plots/`. `make test` draws them into `build/plots/` at its end, and `make plots` draws them again from the last `signoff run`.
+Each plot is drawn by `doc/plots.py` from the run folders of the CI run of commit ff74c95. The wake-up plot was drawn again from the same folders after its title was corrected to code 1023, and the others were copied from the run's `build/plots/`. `make test` draws them into `build/plots/` at its end, and `make plots` draws them again from the last `signoff run`.
 
 ![INL and DNL against code](inl_dnl.png)
 
@@ -156,7 +191,7 @@ The worst of the 24 mismatch samples, slow sample 5, from the transient code sta
 
 ![Wake-up](wakeup.png)
 
-The `ioutp` current (solid) and the sum of both output currents (dashed) at code 255 as `pd` falls at 0.1 us, with the logic acting and the 10 pF `vcas` capacitor fitted. The sum rises to its settled 2.56 mA without overshoot while the count holds every unit on `ioutn`, and the lines move at 0.79 us. The short spike there is the switching transient of the outputs.
+The `ioutp` current (solid) and the sum of both output currents (dashed) at code 1023 as `pd` falls at 0.1 us, with the logic acting and the 10 pF `vcas` capacitor fitted. The sum rises to its settled 2.57 mA, at most 2.3 % above it, while the count holds every unit on `ioutn`, and the lines move at 0.79 us. The short spike there is the switching transient of the outputs.
 
 ![Power-down entry](powerdown.png)
 
@@ -176,4 +211,4 @@ The unit array as drawn by `layout/unit_array.py`, with the p+ guard ring, the d
 
 ## Limits of this data
 
-Only the unit array is drawn. The bias, with its 10 pF `vcas` capacitor, the cascode row, switch pairs and drivers are simulated as schematics with estimated wire loads, so the glitch, wake-up, function and power figures will move once they are drawn and extracted. Only capacitance is extracted, and the array's `vssa` resistance enters through the project's own mesh solve. The SFDR is a static figure from the model and leaves out settling and glitch energy. Noise is not characterised.
+Only the unit array is drawn. The bias, with its 10 pF `vcas` capacitor, the cascode row, switch pairs, drivers and every block of the 10-bit mode are simulated as schematics with estimated wire loads, so the glitch, wake-up, function and power figures will move once they are drawn and extracted. Only capacitance is extracted, and the array's `vssa` resistance enters through the project's own mesh solve. The SFDR is a static figure from the model and leaves out settling and glitch energy. Noise is not characterised, except the comparator's estimate from `.noise`. The 10-bit linearity assumes the calibration that the static search models; no calibration has run on the macro, and the drift of a calibration over temperature has not been run.
