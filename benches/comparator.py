@@ -407,6 +407,16 @@ def run(deck_path, text, folder, init_folder):
     check_log(deck_path.with_suffix(".log"))
 
 
+def print_trips(trips):
+    """Print every trip and the offset, the trip of largest magnitude."""
+    for chop in CHOPS:
+        for common_ua in COMMON_UA:
+            print(f"trip_{common_ua}ua_chop_{chop}_ua = {trips[(common_ua, chop)]:+.4f}")
+    (common_ua, chop), offset = largest(trips)
+    print(f"The largest trip is at {common_ua} uA with chop {chop}.")
+    print(f"offset_ua = {abs(offset):.4f}")
+
+
 def main():
     # read the environment
     try:
@@ -457,12 +467,7 @@ def main():
 
         # the mismatch samples hold the offset alone
         if seeded:
-            for chop in CHOPS:
-                for common_ua in COMMON_UA:
-                    print(f"trip_{common_ua}ua_chop_{chop}_ua = {trips[(common_ua, chop)]:+.4f}")
-            (common_ua, chop), offset = largest(trips)
-            print(f"The largest trip is at {common_ua} uA with chop {chop}.")
-            print(f"offset_ua = {abs(offset):.4f}")
+            print_trips(trips)
             return 0
 
         # noise either side of the trips
@@ -515,12 +520,7 @@ def main():
     # print the figures
     print("Noise is from .noise at an operating point, since ngspice's devices make no noise "
           "in a transient, so noise_ua is an estimate.")
-    for chop in CHOPS:
-        for common_ua in COMMON_UA:
-            print(f"trip_{common_ua}ua_chop_{chop}_ua = {trips[(common_ua, chop)]:+.4f}")
-    (common_ua, chop), offset = largest(trips)
-    print(f"The largest trip is at {common_ua} uA with chop {chop}.")
-    print(f"offset_ua = {abs(offset):.4f}")
+    print_trips(trips)
     (common_ua, chop, rising), spent = largest(times)
     print(f"The slowest decision is at {common_ua} uA, chop {chop}, difference {'rising' if rising else 'falling'}.")
     print(f"decision_ns = {spent * 1e9:.1f}")
