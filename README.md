@@ -145,7 +145,7 @@ The 10-bit rows of the same run:
 | `comparator_idle` (the project's own row) | at most 0.01 uA | 0.0005 | 0.0004 | 0.0027 |
 | `comparator_bus_shift` (the project's own row) | at most 0.25 V | 0.039 | 0.053 | 0.121 |
 
-Without calibration, with every trim at code 32, the same operating points gave a 10-bit DNL of up to 0.82, 0.97 and 0.68 LSB10 and an INL of up to 1.19, 1.33 and 1.05 LSB10 at typical, slow and fast, printed by the linearity bench for the record. The searches found trims of 33 to 43, about 1.5 uA above nominal at the slow corner, because the sub-LSB cells come out a few percent larger than their ratio (narrow devices), so every reference is a little larger than its group. No search ended at either end of its range. The `lv_stress` figure is the logic supply itself, on the gates held at `vddd`. The largest current through the 24 calibration switches was below 1e-30 uA in the wake-up and power-down runs at every corner, where the calibration switches are off, and the comparator's own current with `cmp_en` low is the `comparator_idle` row.
+Without calibration, with every trim at code 32, the same operating points gave a 10-bit DNL of up to 0.82, 0.97 and 0.68 LSB10 and an INL of up to 1.19, 1.33 and 1.05 LSB10 at typical, slow and fast, printed by the linearity bench for the record. The searches found trims of 33 to 43, about 1.5 uA above nominal at the slow corner, because the sub-LSB cells come out a few percent larger than their ratio (narrow devices), so every reference is a little larger than its group. No search ended at either end of its range. The `lv_stress` figure is the logic supply itself, on the gates held at `vddd`. The largest current through the 24 calibration switches was below 1e-24 uA in the wake-up and power-down runs at every corner, where the calibration switches are off, and the comparator's own current with `cmp_en` low is the `comparator_idle` row.
 
 The power rose from 0.731 mW to 1.214 mW with the 10-bit cells, most of it the 17 bleeds of 8 uA from `vdda` and their reference (0.48 mW at 3.3 V). The glitch impulse, a stretch row, rose from 3.88, 4.41 and 3.90 pV s to 5.05, 5.75 and 4.89 pV s (design notes). The other 8-bit figures agree with the CI run of commit 1bc53ff within a few percent, and the linearity figures differ because the core's netlist order changed, so every seeded sample is a new draw.
 
