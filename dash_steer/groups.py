@@ -8,14 +8,28 @@ GROUPS = SEGMENTS + BITS + ["dump"]
 CODES = 256
 
 
-def steered(code):
-    """Return the groups steered to ioutp at a code."""
-    if not 0 <= code < CODES:
-        raise ValueError(f"code {code} is outside 0 to {CODES - 1}")
-    upper = code >> 4
+def steered(code, sub_bits=0):
+    """Return the groups steered to ioutp at a code with sub_bits sub-LSB bits (0 or 2)."""
+    count = CODES << sub_bits
+    if not 0 <= code < count:
+        raise ValueError(f"code {code} is outside 0 to {count - 1}")
+    upper = code >> (4 + sub_bits)
     on = [f"t{k}" for k in range(15) if upper > k]
-    on += [f"b{bit}" for bit in range(4) if (code >> bit) & 1]
+    on += [f"b{bit}" for bit in range(4) if (code >> (bit + sub_bits)) & 1]
+    on += [f"s{bit}" for bit in range(sub_bits) if (code >> bit) & 1]
     return on
+
+
+def summed(group_currents, needed, steering, count):
+    """Return the ioutp current of every code from {group: current}, checking the needed groups."""
+    missing = [group for group in needed if group not in group_currents]
+    if missing:
+        raise ValueError(f"no current for group {', '.join(missing)}")
+    values = {group: float(group_currents[group]) for group in needed}
+    bad = [group for group, value in values.items() if not np.isfinite(value)]
+    if bad:
+        raise ValueError(f"non-finite current for group {', '.join(bad)}")
+    return np.array([sum(values[group] for group in steering(code)) for code in range(count)])
 
 
 def code_currents(group_currents):
@@ -24,14 +38,7 @@ def code_currents(group_currents):
     The dump unit is steered to ioutn at every code, so it is not needed. Raise
     ValueError on a missing or non-finite group current.
     """
-    missing = [group for group in SEGMENTS + BITS if group not in group_currents]
-    if missing:
-        raise ValueError(f"no current for group {', '.join(missing)}")
-    values = {group: float(group_currents[group]) for group in SEGMENTS + BITS}
-    bad = [group for group, value in values.items() if not np.isfinite(value)]
-    if bad:
-        raise ValueError(f"non-finite current for group {', '.join(bad)}")
-    return np.array([sum(values[group] for group in steered(code)) for code in range(CODES)])
+    return summed(group_currents, SEGMENTS + BITS, steered, CODES)
 
 
 # 10-bit mode
@@ -42,13 +49,7 @@ CODES10 = 1024
 
 def steered10(code):
     """Return the groups steered to ioutp at a 10-bit code."""
-    if not 0 <= code < CODES10:
-        raise ValueError(f"code {code} is outside 0 to {CODES10 - 1}")
-    upper = code >> 6
-    on = [f"t{k}" for k in range(15) if upper > k]
-    on += [f"b{bit}" for bit in range(4) if (code >> (bit + 2)) & 1]
-    on += [f"s{bit}" for bit in range(2) if (code >> bit) & 1]
-    return on
+    return steered(code, sub_bits=2)
 
 
 def code_currents10(group_currents):
@@ -57,12 +58,4 @@ def code_currents10(group_currents):
     scal and dump stay on ioutn outside a calibration, so they are not needed. Raise
     ValueError on a missing or non-finite group current.
     """
-    needed = SEGMENTS + BITS + SUB_CELLS
-    missing = [group for group in needed if group not in group_currents]
-    if missing:
-        raise ValueError(f"no current for group {', '.join(missing)}")
-    values = {group: float(group_currents[group]) for group in needed}
-    bad = [group for group, value in values.items() if not np.isfinite(value)]
-    if bad:
-        raise ValueError(f"non-finite current for group {', '.join(bad)}")
-    return np.array([sum(values[group] for group in steered10(code)) for code in range(CODES10)])
+    return summed(group_currents, SEGMENTS + BITS + SUB_CELLS, steered10, CODES10)

@@ -220,41 +220,47 @@ def population(units, sigma, count=POPULATION, seed=POPULATION_SEED, offsets=Non
     return np.add.reduceat(currents * (1 + sigma * draws) + offset, STARTS, axis=1)
 
 
-def code_currents(groups, conductances, load_ohm, load_v, v_op):
-    """Return the ioutp current in A of every code, shape (..., 256).
+def code_currents(groups, conductances, load_ohm, load_v, v_op, steering=STEERING):
+    """Return the ioutp current in A of every code, shape (..., codes).
 
-    groups holds the group currents at the operating point, shape (..., 20), and
-    conductances their output conductance in S. v_op is the ioutp level at which the
-    group currents were taken.
+    groups holds the group currents at the operating point, shape (..., groups), and
+    conductances their output conductance in S, in the column order of steering, a
+    table of codes by groups that marks the groups on ioutp. v_op is the ioutp level at
+    which the group currents were taken.
     """
     groups = np.asarray(groups, dtype=float)
     conductances = np.asarray(conductances, dtype=float)
-    if groups.shape[-1] != len(GROUPS) or conductances.shape[-1] != len(GROUPS):
+    count = steering.shape[1]
+    if groups.shape[-1] != count or conductances.shape[-1] != count:
         raise ValueError(f"group arrays end in {groups.shape[-1]} and {conductances.shape[-1]}, "
-                         f"expected {len(GROUPS)}")
+                         f"expected {count}")
     if not (np.all(np.isfinite(groups)) and np.all(np.isfinite(conductances))):
         raise ValueError("non-finite group current or conductance")
+    if not (np.isfinite([load_v, v_op]).all() and np.isfinite(load_ohm) and load_ohm > 0):
+        raise ValueError(f"load of {load_ohm:g} ohm from {load_v:g} V with ioutp at {v_op:g} V, "
+                         f"expected finite levels and a positive load")
 
     # sum the steered groups, I_p = A + G (V_p - V_op)
-    steered_current = groups @ STEERING.T
-    steered_conductance = conductances @ STEERING.T
+    steered_current = groups @ steering.T
+    steered_conductance = conductances @ steering.T
 
     # close the load, V_p = V_load - R I_p
     return (steered_current + steered_conductance * (load_v - v_op)) / (1 + steered_conductance * load_ohm)
 
 
-def inl_dnl(currents):
-    """Return (inl, dnl) in LSB of code currents of shape (..., 256), each against its own endpoint line."""
+def inl_dnl(currents, codes=CODES):
+    """Return (inl, dnl) in LSB of code currents of shape (..., codes), each against its own endpoint line."""
     currents = np.asarray(currents, dtype=float)
-    if currents.shape[-1] != CODES:
-        raise ValueError(f"{currents.shape[-1]} codes, expected {CODES}")
+    count = currents.shape[-1] if currents.ndim else 0
+    if codes < 2 or count != codes:
+        raise ValueError(f"{count} codes, expected {codes}")
     if not np.all(np.isfinite(currents)):
         raise ValueError("non-finite code current")
 
-    lsb = (currents[..., -1:] - currents[..., :1]) / (CODES - 1)
+    lsb = (currents[..., -1:] - currents[..., :1]) / (codes - 1)
     if not np.all(lsb > 0):
         raise ValueError("full scale is not positive in every array (swapped sign or dead output)")
-    inl = (currents - currents[..., :1]) / lsb - np.arange(CODES)
+    inl = (currents - currents[..., :1]) / lsb - np.arange(codes)
     inl[..., -1] = 0.0
     dnl = np.diff(currents, axis=-1) / lsb - 1
     return inl, dnl
@@ -266,9 +272,9 @@ def signed_worst(values):
     return np.take_along_axis(values, index[..., None], axis=-1)[..., 0]
 
 
-def worst_inl_dnl(currents):
+def worst_inl_dnl(currents, codes=CODES):
     """Return (worst INL, worst DNL) in LSB of each array, signed."""
-    inl, dnl = inl_dnl(currents)
+    inl, dnl = inl_dnl(currents, codes)
     return signed_worst(inl), signed_worst(dnl)
 
 

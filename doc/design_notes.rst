@@ -285,7 +285,7 @@ Fix: the bleed is an hv PMOS in each trim DAC that sources 8 uA into the group n
 The core's logic supply floated
 -------------------------------
 
-The first operating point of the 10-bit core gave 7e-9 mA of full scale with ``iref`` at 20 V: every lv inverter of the drivers sat with its output near 0 V whatever its input.
+The first operating point of the 10-bit core (``signoff sim`` of the fullscale bench at typical, extracted array) gave 7e-9 mA of full scale with ``iref`` at 20 V: every lv inverter of the drivers sat with its output near 0 V whatever its input.
 
 Cause: ngspice reads a node name past about the 99th place of a subcircuit instance line as a parameter when a ``.param`` of that name exists. The core has about 170 ports, ``vddd`` is both a node and a parameter in every deck, and the expanded netlist showed the lv devices on a node named ``{vddd}`` that nothing drove. A test deck with a 200-port subcircuit connected a node named like a parameter at place 90 and lost it at place 99.
 
@@ -294,7 +294,7 @@ Fix: the supplies are the first ports of ``dash_steer_core``, and the trim lines
 Narrow trim bits broke the trim's monotonicity
 ----------------------------------------------
 
-The first trim DAC scaled its lower bits by width at the unit's 2 um length down to 0.5 um, and the search's operating points read bit 2 at 1.30 uA where 1.0 uA was meant, bit 3 at 2.1 uA and bit 1 at 0.53 uA (``signoff sim`` of the linearity bench at typical). Code 15 then gave 4.2 uA and code 16 4.0 uA, a step back in the middle of the range.
+The first trim DAC scaled its lower bits by width at the unit's 2 um length down to 0.5 um, and the search's operating points read bit 2 at 1.30 uA where 1.0 uA was meant, bit 3 at 2.1 uA and bit 1 at 0.53 uA (``signoff sim`` of the linearity bench at typical, sample 2, extracted array). Code 15 then gave 4.2 uA and code 16 4.0 uA, a step back in the middle of the range.
 
 Cause: the narrow devices carry more than their W/L at the same gate voltage.
 
@@ -315,7 +315,7 @@ Fix: every deck of the core gives each node 1 TOhm to ground (``rshunt=1e12``), 
 Line edges kicked the logic inputs past vddd
 --------------------------------------------
 
-The first lv stress figure was 1.3411 V at the fast corner, with ``vddd`` at 1.32 V, on the lv inverter of a line driver 1.71 us into the run, where the count releases the lines.
+The first lv stress figure (``signoff sim`` of the stress bench at the fast corner, extracted array, front end through ``d_cosim``) was 1.3411 V, with ``vddd`` at 1.32 V, on the lv inverter of a line driver 1.71 us into the run, where the count releases the lines.
 
 Cause: the gate of each level shifter's hv pull-down couples the falling latch node into the line, about 20 mV past ``vddd`` for well under a nanosecond.
 
@@ -345,4 +345,13 @@ The first clean-clone CI run with the 10-bit cells (commit 3b8e96a) summed to 15
 Cause: the core grew from 622 to 1,244 MOS devices and the core without its drivers from 412 to 673, and a bench's time grows with the devices it carries. The linearity bench alone took 50.6 core-minutes, 24 runs of an 8-bit staircase of about 74 s, five operating points, and the two 10-bit staircases of about 300 s each.
 
 Fix: the comparator leaves the staircase core, since it hangs on the buses behind open calibration switches and carries none of the output current (the linearity figures on samples 1 and 2 at typical were the same to the last printed digit both ways); the linearity bench takes the untrimmed record with the trimmed conductances and saves an operating point; the comparator's mismatch samples run only the trip sweep that their row needs; the wake-up record ends at 1.1 us instead of 1.3 us, 0.3 us after the output settles; and the operating points with the groups on the buses left the fullscale deck for a bench of their own, so the planted trim fault reruns only the short deck. The next clean-clone CI run (commit ff74c95) summed to 132.9 core-minutes. Neither a 1 ns code edge nor a larger print step made the staircase faster: the edge took 792 time points for 32 codes against 670.
+
+The model lost its agreement with the staircase
+-----------------------------------------------
+
+With the 10-bit cells in the core, ``model_agreement`` read 0.050 to 0.061 LSB on the three samples at typical (``signoff sim`` of the model bench, extracted array), against 0.0022 LSB before.
+
+Cause: the model summed each group from its unit currents alone, and a calibrated group now also carries its trim at code 32 less its bleed. Their difference is small on average, but the bleed mirror and the 8 uA bit each have their own mismatch, about 0.15 uA a group, which the staircase sees and the model did not.
+
+Fix: the model bench reads every trim bit's current and every bleed's current in its operating points, and adds each group's net trim current to its units. The agreement came back to 0.0019 to 0.0021 LSB on the same samples, and the CI run of commit ff74c95 read 0.0021 LSB.
 
