@@ -167,34 +167,34 @@ The shortest benches and the function bench were run outside CI at the crossings
 
 ### Run times
 
-The CI run above took 1402 s (23.4 minutes) for `make test` on 8 cores and 23 min 24 s from installing packages to the last plot, against an aim of 30 minutes. The runs of `signoff run` summed to 131.8 + 1.1 = 132.9 core-minutes, against 150 on the machine of the run. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
+The last CI run, on a clean clone of commit 16f7618 with an empty HOME, gave every figure above to its last printed digit and the same verdicts. It took 1521 s (25.4 minutes) for `make test` on 8 cores and 25 min 23 s from installing packages to the last plot, against an aim of 30 minutes. Its runs of `signoff run` summed to 140.6 + 1.2 = 141.8 core-minutes, against 150 on the machine of the run. The run of commit ff74c95, on the same benches, took 23 min 24 s and 132.9 core-minutes, so runs of one commit vary by about 7 % on this machine. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
 
 | Configuration | Wall time | Summed run time |
 |---|---|---|
-| `signoff/dash_steer.toml`, rows and four faults | 1299 s | 131.8 core-minutes |
-| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 23 s | 1.1 core-minutes |
-| both | | 132.9 core-minutes |
+| `signoff/dash_steer.toml`, rows and four faults | 1419 s | 140.6 core-minutes |
+| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 26 s | 1.2 core-minutes |
+| both | | 141.8 core-minutes |
 
-The table below splits the runs by bench, from the time stamps of the files in each run folder, with eight runs sharing the 8 cores. The last column is the same split in the CI run of commit 1bc53ff, before the 10-bit cells, when the core had 622 MOS devices against 1,244 now (673 without its drivers, level shifters and comparator, against 412).
+The table below splits the runs of the last CI run by bench, from the time stamps of the files in each run folder, with eight runs sharing the 8 cores. The last column is the same split in the CI run of commit 1bc53ff, before the 10-bit cells, when the core had 622 MOS devices against 1,244 now (673 without its drivers, level shifters and comparator, against 412).
 
 | Bench | Runs | Front end | Sum of run wall times | Longest run | Commit 1bc53ff |
 |---|---|---|---|---|---|
-| `linearity` | 24 | none, gates at the rails | 42.5 min | 354 s (typical, sample 2, with the 10-bit staircase) | 13.1 min |
-| `glitch` | 3 | transistor level | 20.9 min | 434 s (slow) | 14.5 min |
-| `function` | 3 | transistor level at typical, `d_cosim` at slow and fast | 20.0 min | 750 s (typical) | 8.8 min |
-| `wakeup` | 3 | transistor level | 16.7 min | 340 s (slow) | 12.8 min |
-| `powerdown` | 4 | `d_cosim` | 5.6 min | 85 s (fast) | 2.6 min |
-| `model` | 12 | none, gates at the rails | 5.0 min | 77 s (typical, sample 3) | 2.5 min |
-| `gradient` | 3 | none, gates at the rails | 4.5 min | 98 s (slow) | 2.3 min |
-| `power` | 1 | `d_cosim` | 2.4 min | 143 s | 1.1 min |
-| `stress` | 1 | `d_cosim` | 2.3 min | 141 s (fast) | |
-| `switching`, `fullscale`, `buses`, `loop` | 12 | none | 6.1 min | 44 s | 1.3 min |
-| `comparator` | 15 | none | 0.8 min | 9 s | |
+| `linearity` | 24 | none, gates at the rails | 43.7 min | 373 s (typical, sample 2, with the 10-bit staircase) | 13.1 min |
+| `glitch` | 3 | transistor level | 22.4 min | 463 s (slow) | 14.5 min |
+| `function` | 3 | transistor level at typical, `d_cosim` at slow and fast | 20.9 min | 800 s (typical) | 8.8 min |
+| `wakeup` | 3 | transistor level | 17.6 min | 361 s (typical) | 12.8 min |
+| `powerdown` | 4 | `d_cosim` | 6.4 min | 103 s (typical) | 2.6 min |
+| `model` | 12 | none, gates at the rails | 5.1 min | 81 s (typical, sample 1) | 2.5 min |
+| `gradient` | 3 | none, gates at the rails | 5.0 min | 113 s (typical) | 2.3 min |
+| `power` | 1 | `d_cosim` | 2.6 min | 156 s | 1.1 min |
+| `stress` | 1 | `d_cosim` | 2.4 min | 147 s (fast) | |
+| `switching`, `fullscale`, `buses`, `loop` | 12 | none | 6.3 min | 46 s | 1.3 min |
+| `comparator` | 15 | none | 0.9 min | 9 s | |
 | `logic`, `flow` | 4 | Icarus, OpenSTA | under 0.1 min | 1 s | under 0.1 min |
-| faults: `powerdown` (3), `fullscale` (3), `model` (3), `logic` (1) | 10 | as their benches | 4.9 min | 70 s (`powerdown`, slow) | 1.9 min |
-| total | | | 131.7 min | | 60.9 min |
+| faults: `powerdown` (3), `fullscale` (3), `model` (3), `logic` (1) | 10 | as their benches | 7.0 min | 99 s (`powerdown`, typical) | 1.9 min |
+| total | | | 140.5 min | | 60.9 min |
 
-Two 10-bit staircases of 1,024 codes (229 to 302 s each) take a quarter of the linearity bench, and each 8-bit staircase about 75 s. The forecast of the 10-bit work was 122 core-minutes, with a core of about 1,210 MOS devices against the 1,244 built: the function bench, which now carries 55 codes against 33, and the fullscale and buses decks, whose operating points flip the level shifters of the calibration lines, ran above it. The longest run is the function bench at typical, 750 s, so the CI would take about 70 minutes on 2 cores.
+Two 10-bit staircases of 1,024 codes (284 and 292 s) take a quarter of the linearity bench, and each 8-bit staircase 62 to 96 s. The forecast of the 10-bit work was 122 core-minutes, with a core of about 1,210 MOS devices against the 1,244 built: the function bench, which now carries 55 codes against 33, and the fullscale and buses decks, whose operating points flip the level shifters of the calibration lines, ran above it. The longest run is the function bench at typical, 800 s. On 2 cores the CI would take about 75 minutes, and a machine a quarter slower would sum to about 177 core-minutes, over the budget, so the next work on this macro has to win back run time before it adds the calibration bench.
 
 ## Placement and layout
 
