@@ -9,28 +9,45 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: build netlists sim test pytest signoff crossings plots clean
 
-build: build/front_end.spice build/front_end_cosim.vvp build/gds/unit_array.gds
+build: build/front_end.spice build/cal_engine.spice build/front_end_cosim.vvp build/cal_engine_cosim.vvp \
+	build/logic_cosim.vvp build/gds/unit_array.gds
 
 # Unit array layout, which also rewrites layout/placement.csv with the drawn coordinates
 build/gds/unit_array.gds: layout/unit_array.py layout/vssa_mesh.py layout/placement.py layout/array_netlist.py dash_steer/metal.py
 	$(PYTHON) layout/unit_array.py
 
-build/front_end.spice: rtl/front_end.sv synth/flow.sh synth/flow/config.mk synth/flow/constraint.sdc \
-		synth/flow/make_tracks.tcl synth/flow/fastroute.tcl synth/gate_to_spice.py
-	bash synth/flow.sh
+# Routed logic blocks
+# The flow writes build/BLOCK.v together with build/BLOCK.spice.
+FLOW_FILES := synth/flow.sh synth/flow/common.mk synth/flow/make_tracks.tcl synth/flow/fastroute.tcl \
+	synth/gate_to_spice.py
 
-# Routed front end on the kit's cell models, compiled for d_cosim
-# The flow writes build/front_end.v together with build/front_end.spice.
+build/front_end.spice: rtl/front_end.sv synth/flow/front_end/config.mk synth/flow/front_end/constraint.sdc $(FLOW_FILES)
+	bash synth/flow.sh front_end
+
+build/cal_engine.spice: rtl/cal_engine.sv synth/flow/cal_engine/config.mk synth/flow/cal_engine/constraint.sdc $(FLOW_FILES)
+	bash synth/flow.sh cal_engine
+
+# Routed logic on the kit's cell models, compiled for d_cosim
 CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
 	$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 
-build/front_end_cosim.vvp: benches/front_end_cosim.sv build/front_end.spice $(CELL_MODELS)
-	@for file in benches/front_end_cosim.sv build/front_end.v $(CELL_MODELS); do \
+define cosim
+	@for file in $(1) $(CELL_MODELS); do \
 	  [[ -s $$file ]] || { echo "cosim: missing $$file" >&2; exit 1; }; \
 	done
-	iverilog -g2012 -o $@.new benches/front_end_cosim.sv build/front_end.v $(CELL_MODELS) > build/front_end_cosim.log 2>&1 \
-	  || { cat build/front_end_cosim.log >&2; exit 1; }
+	iverilog -g2012 -o $@.new $(1) $(CELL_MODELS) > $(@:.vvp=.log) 2>&1 \
+	  || { cat $(@:.vvp=.log) >&2; exit 1; }
 	mv $@.new $@
+endef
+
+build/front_end_cosim.vvp: benches/front_end_cosim.sv build/front_end.spice $(CELL_MODELS)
+	$(call cosim,benches/front_end_cosim.sv build/front_end.v)
+
+build/cal_engine_cosim.vvp: benches/cal_engine_cosim.sv build/cal_engine.spice $(CELL_MODELS)
+	$(call cosim,benches/cal_engine_cosim.sv build/cal_engine.v)
+
+build/logic_cosim.vvp: benches/logic_cosim.sv build/front_end.spice build/cal_engine.spice $(CELL_MODELS)
+	$(call cosim,benches/logic_cosim.sv build/front_end.v build/cal_engine.v)
 
 # Regenerate the typed-out netlists and tables, then show any drift from git
 netlists:

@@ -1,9 +1,11 @@
 * function: the whole macro converts a code sequence at 50 MS/s
 .include ../analog/dash_steer_core.spice
-.include ../analog/dash_steer.spice
+.include ../analog/dash_steer_engine_cosim.spice
 .include supplies.inc
 .include next_stage.inc
+.include engine_nodeset.inc
 .include function_stimulus.inc
+.include trim_port_rest.inc
 
 * reference
 iref vdda_ref iref 50u
@@ -17,7 +19,7 @@ vpd pd_drive 0 0
 rpd pd_drive pd 1k
 
 * macro
-xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdda vssa vddd vssa dash_steer
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cal trim_sel0 trim_sel1 trim_sel2 trim_sel3 trim_sel4 trim_wdata0 trim_wdata1 trim_wdata2 trim_wdata3 trim_wdata4 trim_wdata5 trim_we cal_busy cal_valid trim_rdata0 trim_rdata1 trim_rdata2 trim_rdata3 trim_rdata4 trim_rdata5 vdda vssa vddd vssa dash_steer_engine_cosim
 
 * Each level is the mean of a settled window, so the truncation error may be looser
 * than the default: trtol=50 takes a third fewer steps on the clock edges of the logic.
@@ -26,9 +28,22 @@ xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 cod
 .options method=gear reltol=1e-4 klu trtol=50 rshunt=1e12
 .control
 save vsense_p#branch
+save xdut.trim_b2_0 xdut.trim_b2_1 xdut.trim_b2_2 xdut.trim_b2_3 xdut.trim_b2_4 xdut.trim_b2_5 xdut.trim_b3_0 xdut.trim_b3_1 xdut.trim_b3_2 xdut.trim_b3_3 xdut.trim_b3_4 xdut.trim_b3_5
+save xdut.trim_t0_0 xdut.trim_t0_1 xdut.trim_t0_2 xdut.trim_t0_3 xdut.trim_t0_4 xdut.trim_t0_5 xdut.trim_t1_0 xdut.trim_t1_1 xdut.trim_t1_2 xdut.trim_t1_3 xdut.trim_t1_4 xdut.trim_t1_5
+save xdut.trim_t2_0 xdut.trim_t2_1 xdut.trim_t2_2 xdut.trim_t2_3 xdut.trim_t2_4 xdut.trim_t2_5 xdut.trim_t3_0 xdut.trim_t3_1 xdut.trim_t3_2 xdut.trim_t3_3 xdut.trim_t3_4 xdut.trim_t3_5
+save xdut.trim_t4_0 xdut.trim_t4_1 xdut.trim_t4_2 xdut.trim_t4_3 xdut.trim_t4_4 xdut.trim_t4_5 xdut.trim_t5_0 xdut.trim_t5_1 xdut.trim_t5_2 xdut.trim_t5_3 xdut.trim_t5_4 xdut.trim_t5_5
+save xdut.trim_t6_0 xdut.trim_t6_1 xdut.trim_t6_2 xdut.trim_t6_3 xdut.trim_t6_4 xdut.trim_t6_5 xdut.trim_t7_0 xdut.trim_t7_1 xdut.trim_t7_2 xdut.trim_t7_3 xdut.trim_t7_4 xdut.trim_t7_5
+save xdut.trim_t8_0 xdut.trim_t8_1 xdut.trim_t8_2 xdut.trim_t8_3 xdut.trim_t8_4 xdut.trim_t8_5 xdut.trim_t9_0 xdut.trim_t9_1 xdut.trim_t9_2 xdut.trim_t9_3 xdut.trim_t9_4 xdut.trim_t9_5
+save xdut.trim_t10_0 xdut.trim_t10_1 xdut.trim_t10_2 xdut.trim_t10_3 xdut.trim_t10_4 xdut.trim_t10_5 xdut.trim_t11_0 xdut.trim_t11_1 xdut.trim_t11_2 xdut.trim_t11_3 xdut.trim_t11_4 xdut.trim_t11_5
+save xdut.trim_t12_0 xdut.trim_t12_1 xdut.trim_t12_2 xdut.trim_t12_3 xdut.trim_t12_4 xdut.trim_t12_5 xdut.trim_t13_0 xdut.trim_t13_1 xdut.trim_t13_2 xdut.trim_t13_3 xdut.trim_t13_4 xdut.trim_t13_5
+save xdut.trim_t14_0 xdut.trim_t14_1 xdut.trim_t14_2 xdut.trim_t14_3 xdut.trim_t14_4 xdut.trim_t14_5
+* ngspice drops trtol to 1 in a circuit that holds XSPICE devices, so xtrtol restores
+* the value above.
+set xtrtol=50
 tran 1n 2u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt i(vsense_p)
+wrdata trims.txt v(xdut.trim_b2_0) v(xdut.trim_b2_1) v(xdut.trim_b2_2) v(xdut.trim_b2_3) v(xdut.trim_b2_4) v(xdut.trim_b2_5) v(xdut.trim_b3_0) v(xdut.trim_b3_1) v(xdut.trim_b3_2) v(xdut.trim_b3_3) v(xdut.trim_b3_4) v(xdut.trim_b3_5) v(xdut.trim_t0_0) v(xdut.trim_t0_1) v(xdut.trim_t0_2) v(xdut.trim_t0_3) v(xdut.trim_t0_4) v(xdut.trim_t0_5) v(xdut.trim_t1_0) v(xdut.trim_t1_1) v(xdut.trim_t1_2) v(xdut.trim_t1_3) v(xdut.trim_t1_4) v(xdut.trim_t1_5) v(xdut.trim_t2_0) v(xdut.trim_t2_1) v(xdut.trim_t2_2) v(xdut.trim_t2_3) v(xdut.trim_t2_4) v(xdut.trim_t2_5) v(xdut.trim_t3_0) v(xdut.trim_t3_1) v(xdut.trim_t3_2) v(xdut.trim_t3_3) v(xdut.trim_t3_4) v(xdut.trim_t3_5) v(xdut.trim_t4_0) v(xdut.trim_t4_1) v(xdut.trim_t4_2) v(xdut.trim_t4_3) v(xdut.trim_t4_4) v(xdut.trim_t4_5) v(xdut.trim_t5_0) v(xdut.trim_t5_1) v(xdut.trim_t5_2) v(xdut.trim_t5_3) v(xdut.trim_t5_4) v(xdut.trim_t5_5) v(xdut.trim_t6_0) v(xdut.trim_t6_1) v(xdut.trim_t6_2) v(xdut.trim_t6_3) v(xdut.trim_t6_4) v(xdut.trim_t6_5) v(xdut.trim_t7_0) v(xdut.trim_t7_1) v(xdut.trim_t7_2) v(xdut.trim_t7_3) v(xdut.trim_t7_4) v(xdut.trim_t7_5) v(xdut.trim_t8_0) v(xdut.trim_t8_1) v(xdut.trim_t8_2) v(xdut.trim_t8_3) v(xdut.trim_t8_4) v(xdut.trim_t8_5) v(xdut.trim_t9_0) v(xdut.trim_t9_1) v(xdut.trim_t9_2) v(xdut.trim_t9_3) v(xdut.trim_t9_4) v(xdut.trim_t9_5) v(xdut.trim_t10_0) v(xdut.trim_t10_1) v(xdut.trim_t10_2) v(xdut.trim_t10_3) v(xdut.trim_t10_4) v(xdut.trim_t10_5) v(xdut.trim_t11_0) v(xdut.trim_t11_1) v(xdut.trim_t11_2) v(xdut.trim_t11_3) v(xdut.trim_t11_4) v(xdut.trim_t11_5) v(xdut.trim_t12_0) v(xdut.trim_t12_1) v(xdut.trim_t12_2) v(xdut.trim_t12_3) v(xdut.trim_t12_4) v(xdut.trim_t12_5) v(xdut.trim_t13_0) v(xdut.trim_t13_1) v(xdut.trim_t13_2) v(xdut.trim_t13_3) v(xdut.trim_t13_4) v(xdut.trim_t13_5) v(xdut.trim_t14_0) v(xdut.trim_t14_1) v(xdut.trim_t14_2) v(xdut.trim_t14_3) v(xdut.trim_t14_4) v(xdut.trim_t14_5)
 .endc
 .end

@@ -3,25 +3,32 @@
 .include ../analog/dash_steer_cosim.spice
 .include supplies.inc
 .include next_stage.inc
+.include logic_nodeset.inc
 .include rest_nodeset.inc
 .include function_stimulus_cosim.inc
+.include trim_port_rest.inc
 
 * reference
 iref vdda_ref iref 50u
 
-* clock and reset through 1 kOhm
+* reset through 1 kOhm
 * The front end acts through d_cosim, which holds the macro awake at the operating point,
 * so rst_n stays low 1 us longer than in the transistor deck while vcas and vbias are
 * parked, and every event comes 1 us later.
-vclk clk_drive 0 pulse(0 {vddd} 9.95n 100p 100p 9.9n 20n)
-rclk clk_drive clk 1k
 vrst rst_drive 0 pwl(0 0 1020n 0 1020.1n {vddd})
 rrst rst_drive rst_n 1k
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
 
+* clock of the logic, 50 MHz rising at 10 ns
+* Only the logic in d_cosim reads clk, so it is a digital oscillator: an analog edge into
+* a bridge costs time points that no analog node needs.
+vclock_control clock_control 0 1
+aclock clock_control clk clock_source
+.model clock_source d_osc cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+
 * macro
-xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdda vssa vddd vssa dash_steer_cosim
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cal trim_sel0 trim_sel1 trim_sel2 trim_sel3 trim_sel4 trim_wdata0 trim_wdata1 trim_wdata2 trim_wdata3 trim_wdata4 trim_wdata5 trim_we cal_busy cal_valid trim_rdata0 trim_rdata1 trim_rdata2 trim_rdata3 trim_rdata4 trim_rdata5 vdda vssa vddd vssa dash_steer_cosim
 
 * Each level is the mean of a settled window, so the truncation error may be looser
 * than the default: trtol=50 takes a third fewer steps on the clock edges.
@@ -29,7 +36,16 @@ xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 cod
 * operating point singular, so every node gets 1 TOhm to ground.
 .options method=gear reltol=1e-4 klu trtol=50 rshunt=1e12
 .control
-save vsense_p#branch v(vdda) xdut.xcore.vcas xdut.xcore.vbias
+save vsense_p#branch
+save xdut.trim_b2_0 xdut.trim_b2_1 xdut.trim_b2_2 xdut.trim_b2_3 xdut.trim_b2_4 xdut.trim_b2_5 xdut.trim_b3_0 xdut.trim_b3_1 xdut.trim_b3_2 xdut.trim_b3_3 xdut.trim_b3_4 xdut.trim_b3_5
+save xdut.trim_t0_0 xdut.trim_t0_1 xdut.trim_t0_2 xdut.trim_t0_3 xdut.trim_t0_4 xdut.trim_t0_5 xdut.trim_t1_0 xdut.trim_t1_1 xdut.trim_t1_2 xdut.trim_t1_3 xdut.trim_t1_4 xdut.trim_t1_5
+save xdut.trim_t2_0 xdut.trim_t2_1 xdut.trim_t2_2 xdut.trim_t2_3 xdut.trim_t2_4 xdut.trim_t2_5 xdut.trim_t3_0 xdut.trim_t3_1 xdut.trim_t3_2 xdut.trim_t3_3 xdut.trim_t3_4 xdut.trim_t3_5
+save xdut.trim_t4_0 xdut.trim_t4_1 xdut.trim_t4_2 xdut.trim_t4_3 xdut.trim_t4_4 xdut.trim_t4_5 xdut.trim_t5_0 xdut.trim_t5_1 xdut.trim_t5_2 xdut.trim_t5_3 xdut.trim_t5_4 xdut.trim_t5_5
+save xdut.trim_t6_0 xdut.trim_t6_1 xdut.trim_t6_2 xdut.trim_t6_3 xdut.trim_t6_4 xdut.trim_t6_5 xdut.trim_t7_0 xdut.trim_t7_1 xdut.trim_t7_2 xdut.trim_t7_3 xdut.trim_t7_4 xdut.trim_t7_5
+save xdut.trim_t8_0 xdut.trim_t8_1 xdut.trim_t8_2 xdut.trim_t8_3 xdut.trim_t8_4 xdut.trim_t8_5 xdut.trim_t9_0 xdut.trim_t9_1 xdut.trim_t9_2 xdut.trim_t9_3 xdut.trim_t9_4 xdut.trim_t9_5
+save xdut.trim_t10_0 xdut.trim_t10_1 xdut.trim_t10_2 xdut.trim_t10_3 xdut.trim_t10_4 xdut.trim_t10_5 xdut.trim_t11_0 xdut.trim_t11_1 xdut.trim_t11_2 xdut.trim_t11_3 xdut.trim_t11_4 xdut.trim_t11_5
+save xdut.trim_t12_0 xdut.trim_t12_1 xdut.trim_t12_2 xdut.trim_t12_3 xdut.trim_t12_4 xdut.trim_t12_5 xdut.trim_t13_0 xdut.trim_t13_1 xdut.trim_t13_2 xdut.trim_t13_3 xdut.trim_t13_4 xdut.trim_t13_5
+save xdut.trim_t14_0 xdut.trim_t14_1 xdut.trim_t14_2 xdut.trim_t14_3 xdut.trim_t14_4 xdut.trim_t14_5 v(vdda) xdut.xcore.vcas xdut.xcore.vbias
 * ngspice drops trtol to 1 in a circuit that holds XSPICE devices, so xtrtol restores
 * the value above.
 set xtrtol=50
@@ -48,6 +64,7 @@ if (vcas_park_mv < 1) & (vbias_park_mv < 1)
   set wr_singlescale
   set wr_vecnames
   wrdata function.txt i(vsense_p)
+  wrdata trims.txt v(xdut.trim_b2_0) v(xdut.trim_b2_1) v(xdut.trim_b2_2) v(xdut.trim_b2_3) v(xdut.trim_b2_4) v(xdut.trim_b2_5) v(xdut.trim_b3_0) v(xdut.trim_b3_1) v(xdut.trim_b3_2) v(xdut.trim_b3_3) v(xdut.trim_b3_4) v(xdut.trim_b3_5) v(xdut.trim_t0_0) v(xdut.trim_t0_1) v(xdut.trim_t0_2) v(xdut.trim_t0_3) v(xdut.trim_t0_4) v(xdut.trim_t0_5) v(xdut.trim_t1_0) v(xdut.trim_t1_1) v(xdut.trim_t1_2) v(xdut.trim_t1_3) v(xdut.trim_t1_4) v(xdut.trim_t1_5) v(xdut.trim_t2_0) v(xdut.trim_t2_1) v(xdut.trim_t2_2) v(xdut.trim_t2_3) v(xdut.trim_t2_4) v(xdut.trim_t2_5) v(xdut.trim_t3_0) v(xdut.trim_t3_1) v(xdut.trim_t3_2) v(xdut.trim_t3_3) v(xdut.trim_t3_4) v(xdut.trim_t3_5) v(xdut.trim_t4_0) v(xdut.trim_t4_1) v(xdut.trim_t4_2) v(xdut.trim_t4_3) v(xdut.trim_t4_4) v(xdut.trim_t4_5) v(xdut.trim_t5_0) v(xdut.trim_t5_1) v(xdut.trim_t5_2) v(xdut.trim_t5_3) v(xdut.trim_t5_4) v(xdut.trim_t5_5) v(xdut.trim_t6_0) v(xdut.trim_t6_1) v(xdut.trim_t6_2) v(xdut.trim_t6_3) v(xdut.trim_t6_4) v(xdut.trim_t6_5) v(xdut.trim_t7_0) v(xdut.trim_t7_1) v(xdut.trim_t7_2) v(xdut.trim_t7_3) v(xdut.trim_t7_4) v(xdut.trim_t7_5) v(xdut.trim_t8_0) v(xdut.trim_t8_1) v(xdut.trim_t8_2) v(xdut.trim_t8_3) v(xdut.trim_t8_4) v(xdut.trim_t8_5) v(xdut.trim_t9_0) v(xdut.trim_t9_1) v(xdut.trim_t9_2) v(xdut.trim_t9_3) v(xdut.trim_t9_4) v(xdut.trim_t9_5) v(xdut.trim_t10_0) v(xdut.trim_t10_1) v(xdut.trim_t10_2) v(xdut.trim_t10_3) v(xdut.trim_t10_4) v(xdut.trim_t10_5) v(xdut.trim_t11_0) v(xdut.trim_t11_1) v(xdut.trim_t11_2) v(xdut.trim_t11_3) v(xdut.trim_t11_4) v(xdut.trim_t11_5) v(xdut.trim_t12_0) v(xdut.trim_t12_1) v(xdut.trim_t12_2) v(xdut.trim_t12_3) v(xdut.trim_t12_4) v(xdut.trim_t12_5) v(xdut.trim_t13_0) v(xdut.trim_t13_1) v(xdut.trim_t13_2) v(xdut.trim_t13_3) v(xdut.trim_t13_4) v(xdut.trim_t13_5) v(xdut.trim_t14_0) v(xdut.trim_t14_1) v(xdut.trim_t14_2) v(xdut.trim_t14_3) v(xdut.trim_t14_4) v(xdut.trim_t14_5)
 else
   echo "function: vcas or vbias not parked at the release of rst_n, no record"
 end

@@ -1,8 +1,10 @@
 * glitch: major-carry code changes of the whole macro at 50 MS/s
 .include ../analog/dash_steer_core.spice
-.include ../analog/dash_steer.spice
+.include ../analog/dash_steer_engine_cosim.spice
 .include supplies.inc
 .include next_stage.inc
+.include engine_nodeset.inc
+.include trim_port_rest.inc
 
 * Reset ends before the first rise of clk, so the wake-up count releases the lines
 * near 690 ns. Code 127 is held until the fall of clk at carry, then code 128 and
@@ -36,7 +38,7 @@ rcode8 low_drive code8 1k
 rcode9 high_drive code9 1k
 
 * macro
-xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdda vssa vddd vssa dash_steer
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cal trim_sel0 trim_sel1 trim_sel2 trim_sel3 trim_sel4 trim_wdata0 trim_wdata1 trim_wdata2 trim_wdata3 trim_wdata4 trim_wdata5 trim_we cal_busy cal_valid trim_rdata0 trim_rdata1 trim_rdata2 trim_rdata3 trim_rdata4 trim_rdata5 vdda vssa vddd vssa dash_steer_engine_cosim
 
 * Trapezoidal steps at reltol=5e-5 cost about what gear costs at 1e-4, and the
 * impulse agrees with gear at 3e-5 within 0.06 pV s at every corner, where gear at
@@ -46,6 +48,9 @@ xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 cod
 .options method=trap reltol=5e-5 klu rshunt=1e12
 .control
 save v(ioutp) v(ioutn) v(xdut.seg7)
+* ngspice drops trtol to 1 in a circuit that holds XSPICE devices, so xtrtol restores
+* the default.
+set xtrtol=7
 tran 1n 771n 0 2n
 set wr_singlescale
 set wr_vecnames

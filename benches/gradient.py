@@ -86,7 +86,7 @@ def staircase_deck(which, header, netlist, folder, core, stimulus):
         f".options {STAIRCASE_OPTIONS}",
         ".control",
         "save vsense_p#branch vsense_n#branch code",
-        f"tran 1n {CODES * HOLD_S:.6g} 0 40n",
+        f"tran 1n {CODES * HOLD_S:.6g} 0 50n",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {folder}/{which}.txt i(vsense_p) i(vsense_n) v(code)",

@@ -102,7 +102,7 @@ def measure(run, folder, vdd, vddd, agreement):
     # 8-bit staircase with every trim at code 32
     started = time.monotonic()
     run.command("save vsense_p#branch vsense_n#branch code code10 ioutp")
-    run.command(f"tran 1n {CODES * HOLD_S * 1e6:g}u 0 40n")
+    run.command(f"tran 1n {CODES * HOLD_S * 1e6:g}u 0 50n")
     run.command("set wr_singlescale\nset wr_vecnames\nwrdata staircase.txt i(vsense_p) i(vsense_n) v(code)")
     print(f"8-bit staircase took {time.monotonic() - started:.1f} s", flush=True)
     currents, drift = read_staircase(folder / "staircase.txt")
@@ -152,7 +152,7 @@ def measure(run, folder, vdd, vddd, agreement):
     # 10-bit staircase with the trims applied, against the summed figures
     if agreement:
         started = time.monotonic()
-        run.command(f"tran 1n {CODES10 * HOLD_S * 1e6:g}u 0 40n")
+        run.command(f"tran 1n {CODES10 * HOLD_S * 1e6:g}u 0 50n")
         run.command("wrdata staircase10.txt i(vsense_p) v(code10)")
         print(f"10-bit staircase took {time.monotonic() - started:.1f} s", flush=True)
         swept, _ = read_staircase(folder / "staircase10.txt", code_column="v(code10)", codes=CODES10)

@@ -6,7 +6,7 @@
 * settles. Their latches cost most of the Newton iterations at a code step, and each code
 * is read long after its driver has settled.
 
-* Each code is read at the end of its 200 ns step, where the circuit is static and the
+* Each code is read at the end of its 100 ns step, where the circuit is static and the
 * truncation error of the edges no longer counts, so trtol is far above its default.
 * The calibration buses float while every calibration switch is off, so every node
 * gets 1 TOhm to ground.

@@ -110,7 +110,7 @@ def model_deck(header, netlist, units, vdd, sweep):
             "alter vcode dc = 0",
             f"alter vload dc = {vdd:.6f}",
             "save vsense_p#branch vsense_n#branch code",
-            f"tran 1n {CODES * HOLD_S:.6g} 0 40n",
+            f"tran 1n {CODES * HOLD_S:.6g} 0 50n",
             "set wr_singlescale",
             "set wr_vecnames",
             "wrdata staircase.txt i(vsense_p) i(vsense_n) v(code)",

@@ -3,19 +3,26 @@
 .include ../analog/dash_steer_cosim.spice
 .include supplies.inc
 .include next_stage.inc
+.include logic_nodeset.inc
+.include trim_port_rest.inc
 
 * reference
 iref vdda_ref iref 50u
 
-* clock and reset through 1 kOhm
+* reset through 1 kOhm
 * The front end acts through d_cosim, which holds the macro awake at the operating point,
 * so rst_n stays low for 1 us while vcas and vbias are parked.
-vclk clk_drive 0 pulse(0 {vddd} 9.95n 100p 100p 9.9n 20n)
-rclk clk_drive clk 1k
 vrst rst_drive 0 pwl(0 0 1020n 0 1020.1n {vddd})
 rrst rst_drive rst_n 1k
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
+
+* clock of the logic, 50 MHz rising at 10 ns
+* Only the logic in d_cosim reads clk, so it is a digital oscillator: an analog edge into
+* a bridge costs time points that no analog node needs.
+vclock_control clock_control 0 1
+aclock clock_control clk clock_source
+.model clock_source d_osc cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
 
 * every bit toggles at the falling clock edges, so the code runs 0, 255, 0 ...
 vcode code_drive 0 pulse(0 {vddd} 19.95n 100p 100p 19.9n 40n)
@@ -31,7 +38,7 @@ rcode8 code_drive code8 1k
 rcode9 code_drive code9 1k
 
 * macro
-xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdda vssa vddd vssa dash_steer_cosim
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cal trim_sel0 trim_sel1 trim_sel2 trim_sel3 trim_sel4 trim_wdata0 trim_wdata1 trim_wdata2 trim_wdata3 trim_wdata4 trim_wdata5 trim_we cal_busy cal_valid trim_rdata0 trim_rdata1 trim_rdata2 trim_rdata3 trim_rdata4 trim_rdata5 vdda vssa vddd vssa dash_steer_cosim
 
 * The figure is a mean over ten full cycles, so the truncation error may be looser
 * than the default: trtol=50 takes a third fewer steps on the clock and code edges

@@ -3,16 +3,24 @@
 .include ../analog/dash_steer_cosim.spice
 .include supplies.inc
 .include next_stage.inc
-.param release=1020n entry=1900n
+.include logic_nodeset.inc
+.include trim_writes.inc
+.param release=1020n entry=1900n write=1100n
 
 * reference, removed at entry
 iref vdda_ref iref pwl(0 50u {entry} 50u {entry + 1n} 0)
 
-* clock, 95 periods and then low from entry
-* A behavioural source that gated a pulse on time stopped the run at ff, 3.0 V and
-* 105 C with "timestep too small" on clk, so the clock is a pulse source with a count.
-vclk clk_drive 0 pulse(0 {vddd} 9.95n 100p 100p 9.9n 20n 95)
-rclk clk_drive clk 1k
+* clock of the logic, 50 MHz rising at 10 ns, stopped low from entry
+* Only the logic in d_cosim reads clk, so it is a digital oscillator gated by an enable
+* that falls just after the clock's last fall.
+vclock_control clock_control 0 1
+aclock clock_control clock_free clock_source
+.model clock_source d_osc cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+vclock_enable clock_enable_drive 0 pwl(0 1 {entry + 0.5n} 1 {entry + 0.6n} 0)
+aclock_enable [clock_enable_drive] [clock_enable] clock_enable_bridge
+.model clock_enable_bridge adc_bridge in_low=0.5 in_high=0.5
+aclock_gate [clock_free clock_enable] clk clock_gate
+.model clock_gate d_and
 
 * reset, power-down at entry, code 255, each through 1 kOhm
 * The front end acts through d_cosim, which holds the macro awake at the operating point,
@@ -33,8 +41,8 @@ rcode7 code_drive code7 1k
 rcode8 code_drive code8 1k
 rcode9 code_drive code9 1k
 
-* macro
-xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdda vssa vddd vssa dash_steer_cosim
+* macro, with t0 and b2 written through the trim port at write
+xdut iref ioutp ioutn clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cal trim_sel0 trim_sel1 trim_sel2 trim_sel3 trim_sel4 trim_wdata0 trim_wdata1 trim_wdata2 trim_wdata3 trim_wdata4 trim_wdata5 trim_we cal_busy cal_valid trim_rdata0 trim_rdata1 trim_rdata2 trim_rdata3 trim_rdata4 trim_rdata5 vdda vssa vddd vssa dash_steer_cosim
 
 * A node left floating in power-down must not stop the operating point, so every node
 * gets 1 TOhm to ground, which adds 3.3 pA of supply current for each node at vdda.
@@ -48,6 +56,16 @@ save @n.xdut.xcore.xkt0_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt1_bus_a.xs
 save @n.xdut.xcore.xkt6_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt7_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt8_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt9_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt10_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt11_bus_a.xsw.nsg13_hv_nmos[ids]
 save @n.xdut.xcore.xkt12_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt13_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkt14_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkb3_bus_a.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkb3_bus_b.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkb2_bus_a.xsw.nsg13_hv_nmos[ids]
 save @n.xdut.xcore.xkb2_bus_b.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkb1_bus_b.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkb0_bus_b.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xks1_bus_b.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xks0_bus_b.xsw.nsg13_hv_nmos[ids] @n.xdut.xcore.xkscal_bus_b.xsw.nsg13_hv_nmos[ids]
+save @n.xdut.xcore.xcmp.xnd.nsg13_hv_nmos[ids] @n.xdut.xcore.xcmp.xnr.nsg13_hv_nmos[ids] @n.xdut.xcore.xcmp.xnba.nsg13_hv_nmos[ids] @n.xdut.xcore.xcmp.xnbb.nsg13_hv_nmos[ids] @n.xdut.xcore.xcmp.xnsw.nsg13_hv_nmos[ids]
+save xdut.trim_b2_0 xdut.trim_b2_1 xdut.trim_b2_2 xdut.trim_b2_3 xdut.trim_b2_4 xdut.trim_b2_5 xdut.trim_b3_0 xdut.trim_b3_1 xdut.trim_b3_2 xdut.trim_b3_3 xdut.trim_b3_4 xdut.trim_b3_5
+save xdut.trim_t0_0 xdut.trim_t0_1 xdut.trim_t0_2 xdut.trim_t0_3 xdut.trim_t0_4 xdut.trim_t0_5 xdut.trim_t1_0 xdut.trim_t1_1 xdut.trim_t1_2 xdut.trim_t1_3 xdut.trim_t1_4 xdut.trim_t1_5
+save xdut.trim_t2_0 xdut.trim_t2_1 xdut.trim_t2_2 xdut.trim_t2_3 xdut.trim_t2_4 xdut.trim_t2_5 xdut.trim_t3_0 xdut.trim_t3_1 xdut.trim_t3_2 xdut.trim_t3_3 xdut.trim_t3_4 xdut.trim_t3_5
+save xdut.trim_t4_0 xdut.trim_t4_1 xdut.trim_t4_2 xdut.trim_t4_3 xdut.trim_t4_4 xdut.trim_t4_5 xdut.trim_t5_0 xdut.trim_t5_1 xdut.trim_t5_2 xdut.trim_t5_3 xdut.trim_t5_4 xdut.trim_t5_5
+save xdut.trim_t6_0 xdut.trim_t6_1 xdut.trim_t6_2 xdut.trim_t6_3 xdut.trim_t6_4 xdut.trim_t6_5 xdut.trim_t7_0 xdut.trim_t7_1 xdut.trim_t7_2 xdut.trim_t7_3 xdut.trim_t7_4 xdut.trim_t7_5
+save xdut.trim_t8_0 xdut.trim_t8_1 xdut.trim_t8_2 xdut.trim_t8_3 xdut.trim_t8_4 xdut.trim_t8_5 xdut.trim_t9_0 xdut.trim_t9_1 xdut.trim_t9_2 xdut.trim_t9_3 xdut.trim_t9_4 xdut.trim_t9_5
+save xdut.trim_t10_0 xdut.trim_t10_1 xdut.trim_t10_2 xdut.trim_t10_3 xdut.trim_t10_4 xdut.trim_t10_5 xdut.trim_t11_0 xdut.trim_t11_1 xdut.trim_t11_2 xdut.trim_t11_3 xdut.trim_t11_4 xdut.trim_t11_5
+save xdut.trim_t12_0 xdut.trim_t12_1 xdut.trim_t12_2 xdut.trim_t12_3 xdut.trim_t12_4 xdut.trim_t12_5 xdut.trim_t13_0 xdut.trim_t13_1 xdut.trim_t13_2 xdut.trim_t13_3 xdut.trim_t13_4 xdut.trim_t13_5
+save xdut.trim_t14_0 xdut.trim_t14_1 xdut.trim_t14_2 xdut.trim_t14_3 xdut.trim_t14_4 xdut.trim_t14_5
 * ngspice drops trtol to 1 in a circuit that holds XSPICE devices, so xtrtol restores
 * the value above.
 set xtrtol=50
@@ -93,6 +111,12 @@ meas tran ibus_max max ibus from=20n to=4.3u
 let bus_current_ua = ibus_max * 1e6
 print bus_current_ua
 
+* take the comparator's bias and signal sinks, which must stay off outside a calibration
+let icmp = abs(@n.xdut.xcore.xcmp.xnd.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xcmp.xnr.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xcmp.xnba.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xcmp.xnbb.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xcmp.xnsw.nsg13_hv_nmos[ids])
+meas tran icmp_max max icmp from=20n to=4.3u
+let comparator_current_ua = icmp_max * 1e6
+print comparator_current_ua
+
 * give the release figures only from a parked start
 * The power-down current is taken 2 us after entry and gives its figure in any case.
 print idd_ua awake_ma
@@ -104,5 +128,6 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.txt itotal i(vsense_p)
+wrdata trims.txt v(xdut.trim_b2_0) v(xdut.trim_b2_1) v(xdut.trim_b2_2) v(xdut.trim_b2_3) v(xdut.trim_b2_4) v(xdut.trim_b2_5) v(xdut.trim_b3_0) v(xdut.trim_b3_1) v(xdut.trim_b3_2) v(xdut.trim_b3_3) v(xdut.trim_b3_4) v(xdut.trim_b3_5) v(xdut.trim_t0_0) v(xdut.trim_t0_1) v(xdut.trim_t0_2) v(xdut.trim_t0_3) v(xdut.trim_t0_4) v(xdut.trim_t0_5) v(xdut.trim_t1_0) v(xdut.trim_t1_1) v(xdut.trim_t1_2) v(xdut.trim_t1_3) v(xdut.trim_t1_4) v(xdut.trim_t1_5) v(xdut.trim_t2_0) v(xdut.trim_t2_1) v(xdut.trim_t2_2) v(xdut.trim_t2_3) v(xdut.trim_t2_4) v(xdut.trim_t2_5) v(xdut.trim_t3_0) v(xdut.trim_t3_1) v(xdut.trim_t3_2) v(xdut.trim_t3_3) v(xdut.trim_t3_4) v(xdut.trim_t3_5) v(xdut.trim_t4_0) v(xdut.trim_t4_1) v(xdut.trim_t4_2) v(xdut.trim_t4_3) v(xdut.trim_t4_4) v(xdut.trim_t4_5) v(xdut.trim_t5_0) v(xdut.trim_t5_1) v(xdut.trim_t5_2) v(xdut.trim_t5_3) v(xdut.trim_t5_4) v(xdut.trim_t5_5) v(xdut.trim_t6_0) v(xdut.trim_t6_1) v(xdut.trim_t6_2) v(xdut.trim_t6_3) v(xdut.trim_t6_4) v(xdut.trim_t6_5) v(xdut.trim_t7_0) v(xdut.trim_t7_1) v(xdut.trim_t7_2) v(xdut.trim_t7_3) v(xdut.trim_t7_4) v(xdut.trim_t7_5) v(xdut.trim_t8_0) v(xdut.trim_t8_1) v(xdut.trim_t8_2) v(xdut.trim_t8_3) v(xdut.trim_t8_4) v(xdut.trim_t8_5) v(xdut.trim_t9_0) v(xdut.trim_t9_1) v(xdut.trim_t9_2) v(xdut.trim_t9_3) v(xdut.trim_t9_4) v(xdut.trim_t9_5) v(xdut.trim_t10_0) v(xdut.trim_t10_1) v(xdut.trim_t10_2) v(xdut.trim_t10_3) v(xdut.trim_t10_4) v(xdut.trim_t10_5) v(xdut.trim_t11_0) v(xdut.trim_t11_1) v(xdut.trim_t11_2) v(xdut.trim_t11_3) v(xdut.trim_t11_4) v(xdut.trim_t11_5) v(xdut.trim_t12_0) v(xdut.trim_t12_1) v(xdut.trim_t12_2) v(xdut.trim_t12_3) v(xdut.trim_t12_4) v(xdut.trim_t12_5) v(xdut.trim_t13_0) v(xdut.trim_t13_1) v(xdut.trim_t13_2) v(xdut.trim_t13_3) v(xdut.trim_t13_4) v(xdut.trim_t13_5) v(xdut.trim_t14_0) v(xdut.trim_t14_1) v(xdut.trim_t14_2) v(xdut.trim_t14_3) v(xdut.trim_t14_4) v(xdut.trim_t14_5)
 .endc
 .end

@@ -19,9 +19,15 @@ TIMEOUT_S = 3600
 # The front end acts at transistor level wherever its own edges can set the figure,
 # and through d_cosim with kit buffers elsewhere.
 # A figure that the deck prints itself is passed on from its log.
+# The wake-up bench writes trims away from code 32 through the trim port and judges the
+# lines from shortly after the writes, against a reference with the same trims. The
+# function bench converts with the trims at the code 32 that the engine holds from reset.
 DECKS = {
-    "wakeup": {"deck": "wakeup.sp", "relay": ["bus_current_ua"]},
-    "function": {"deck": "function.sp", "cosim_deck": "function_cosim.sp", "cosim_corners": ("slow", "fast")},
+    "wakeup": {"deck": "wakeup.sp", "relay": ["bus_current_ua", "comparator_current_ua"],
+               "reference": "reference_written.sp", "trims": ["--start", "120e-9"]},
+    "function": {"deck": "function.sp", "cosim_deck": "function_cosim.sp", "cosim_corners": ("slow", "fast"),
+                 "reference": "reference.sp", "trims": ["--start", "120e-9", "--nominal"],
+                 "cosim_trims": ["--start", "1120e-9", "--nominal"]},
 }
 
 
@@ -38,7 +44,7 @@ def main():
         init_folder = write_spiceinit(folder / "spiceinit")
 
         # take the settled full scale from an operating point of the same core
-        settled_reference(header, netlist, folder, init_folder)
+        settled_reference(header, netlist, folder, init_folder, BENCHES / setting["reference"])
 
         # pick the front end's view for this corner
         cosim = corner in setting.get("cosim_corners", ())
@@ -66,12 +72,20 @@ def main():
             return 1
         print(f"{name} = {values[0]}")
 
+    # judge the trim lines against the codes written through the trim port
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    trims = [sys.executable, str(BENCHES / "trims_post.py"), *setting["cosim_trims" if cosim else "trims"]]
+    print("running " + " ".join(trims[1:]), flush=True)
+    if subprocess.run(trims, cwd=ROOT, env=environment).returncode != 0:
+        print(f"{arguments.bench} bench fails: the trim check did not finish")
+        return 1
+
     # read the figures with the bench's own script
     post = [sys.executable, str(BENCHES / f"{arguments.bench}_post.py"), *arguments.post]
     if cosim:
         post.append("--cosim")
     print("running " + " ".join(post[1:]), flush=True)
-    result = subprocess.run(post, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    result = subprocess.run(post, cwd=ROOT, env=environment)
     return result.returncode
 
 

@@ -321,11 +321,11 @@ def rooted_copy(path, folder):
 REFERENCE = ROOT / "benches" / "reference.sp"
 
 
-def settled_reference(header, netlist, folder, init_folder):
+def settled_reference(header, netlist, folder, init_folder, source=REFERENCE):
     """Run the reference operating point of the core at code 255 into folder/reference.txt."""
     deck = folder / "reference.sp"
     (folder / "reference.txt").unlink(missing_ok=True)
-    deck.write_text(command_deck(REFERENCE, header, netlist, folder))
+    deck.write_text(command_deck(source, header, netlist, folder))
     faults = run_deck(deck, folder, init_folder)
     if faults:
         raise ValueError("reference operating point failed: " + "; ".join(faults))
@@ -353,9 +353,11 @@ class Session:
 
     MARK = "end_of_command"
 
-    def __init__(self, deck, folder, init_folder, log_path, timeout=TIMEOUT_S):
+    def __init__(self, deck, folder, init_folder, log_path, timeout=TIMEOUT_S, tolerated=None):
         environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(init_folder))
         self.timeout = timeout
+        self.tolerated = re.compile(tolerated) if tolerated else None
+        self.kept = []
         self.log = open(log_path, "w")
         try:
             self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, env=environment,
@@ -374,7 +376,9 @@ class Session:
         """Run one or more control lines and return what ngspice printed.
 
         Raise ValueError when ngspice ends, runs past the time-out, reports an
-        error, or falls back in an operating point or a time step.
+        error, or falls back in an operating point or a time step. A line that
+        matches the session's tolerated pattern is no fault: it is kept in
+        self.kept for the bench to judge.
         """
         self.process.stdin.write(text + f"\necho {self.MARK}\n")
         self.process.stdin.flush()
@@ -393,6 +397,9 @@ class Session:
         finally:
             timer.cancel()
         self.log.flush()
+        if self.tolerated:
+            self.kept += [line.strip() for line in output if self.tolerated.search(line)]
+            output = [line for line in output if not self.tolerated.search(line)]
         printed = "".join(output)
         faults = solver_faults(printed) + [line.strip() for line in output
                                            if line.lower().startswith("error") or "no such command" in line.lower()]

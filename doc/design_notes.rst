@@ -355,3 +355,83 @@ Cause: the model summed each group from its unit currents alone, and a calibrate
 
 Fix: the model bench reads every trim bit's current and every bleed's current in its operating points, and adds each group's net trim current to its units. The agreement came back to 0.0019 to 0.0021 LSB on the same samples, and the CI run of commit ff74c95 read 0.0021 LSB.
 
+Wide d_cosim ports left every output at 0
+-----------------------------------------
+
+In the first runs with the calibration engine through ``d_cosim``, every output of the logic stayed at 0 through the whole transient, with the engine's 150 outputs on one port and with the 173 outputs of both blocks on one port. A port of 33 bits hung the run.
+
+Cause: ivlng, the Icarus shim that ``d_cosim`` loads, passes at most 32 bits a port.
+
+Fix: ``benches/cal_engine_cosim.sv`` and ``benches/logic_cosim.sv`` send the outputs through ports of at most 32 bits in turn, and ``analog/netlists.py`` connects the bridges in the order of those ports, so connection 32 j + k is element k of port j.
+
+Two Icarus instances could not share a run
+------------------------------------------
+
+The first decks with the front end and the engine in two ``d_cosim`` instances failed. The second instance reported "This VVP simulation has already run and can not be reused", and ngspice then crashed.
+
+Cause: ivlng cannot run two Icarus instances in one ngspice run.
+
+Fix: both blocks sit in one wrapper, ``benches/logic_cosim.sv``, compiled to ``build/logic_cosim.vvp``, and act through one ``d_cosim`` instance in the ``dash_steer_cosim`` view wherever both act through ``d_cosim``. The decks with the front end at transistor level carry the engine alone through ``d_cosim``.
+
+The static search and the calibration transient could not share a run
+---------------------------------------------------------------------
+
+In a calibration-bench run at typical, samples 1 and 2, the static search's operating points ran in the same ngspice run as the transient, and the search saw a dead engine.
+
+Cause: ``d_cosim`` cannot start a second analysis in one ngspice run. Icarus reports "This VVP simulation has already run and can not be reused".
+
+Fix: the bench makes two runs of one deck and seed, which draw the same mismatch. The first takes the static search's operating points, with every trim forced to 32 and then 31 through the sources in series with the inputs of the trim lines' output cells. The second writes ``b2`` and ``b3`` through the trim port with the codes found and runs the transient. It fails unless the currents of the groups without a trim (``b1``, ``b0``, ``s1``, ``s0``, ``scal``) in the transient's operating point match the first run's within 0.1 %, since another draw moves each by about 1 %. A first version repeated the operating points after the transient, which cost about 45 s a run.
+
+The decks with the engine lost their operating points
+-----------------------------------------------------
+
+A power-down run at typical stopped in its operating point after gmin and source stepping failed, once the engine's 142 lines came from ``d_cosim``. Each fix that followed moved the failure to another deck or corner: nodesets of the lines alone brought the power-down run through, and the function run at fast stopped instead, then the power run at typical, and the function run at slow.
+
+Cause: not traced in full. ``d_cosim`` holds every output at 0 in the operating point, so every trim stood at code 0 there, where the ties had held code 32, and the 165 output cells added two stages each for the solver to find.
+
+Fix: in the ``d_cosim`` views a source in series with the output cell of each trim line that reset sets high (bit 5) gives the operating point code 32, the reset state, and drops to 0 V 1 ps into the run, long before ``rst_n`` ends. Nodesets (``benches/logic_nodeset.inc``, and ``benches/engine_nodeset.inc`` where the front end is at transistor level) start every line of the logic, the input of its output cell and the cell's inner node where the operating point puts them. With both, the power-down runs at every corner with both supplies, the power run and the function runs at slow and fast came through. The calibration bench's operating points failed at the slow corner with these nodesets, and on one draw at typical without them and with them, where the nodesets of the level shifters' latches (``benches/rest_nodeset.inc``) brought it through. The bench therefore tries its deck without nodesets first and, where an operating point fails, a copy with the level shifters' nodesets and then one with those and the lines'. Nodesets draw no mismatch, and the bench checks that both of its runs share the draw.
+
+Trim bit 5 drove the calibration switches
+-----------------------------------------
+
+A power-down run at typical printed 307 uA through the calibration switches, which must all be off outside a calibration.
+
+Cause: ``analog/netlists.py`` joined the engine's outputs to the core's nets in the core's port order (parks, calibration switches, trims), while the engine's ports run trims, parks, calibration switches, ``chop`` and ``cmp_en``. Trim bit 5, high at code 32 after reset, then drove calibration switches.
+
+Fix: one list, ``ENGINE_LINES`` in ``analog/netlists.py``, holds the engine's lines in its own port order and names the nets of its instance, its bridges, its output cells and its nodesets. The trim checks of the wake-up and power-down benches now compare every trim line with the codes written through the trim port.
+
+The calibration run lost its time step
+--------------------------------------
+
+With ngspice's ``trtol`` held at 1, as it is in any circuit with XSPICE devices, a calibration-bench run at typical, samples 1 and 2, stopped with "timestep too small" at the sleep driver when the front end woke. With ``xtrtol=50``, and again with 7, the runs printed "time reversal in Icarus Shim VPI" once the calibration switches closed, which the bench then took for an ngspice error.
+
+Cause: ngspice rejected a time step after ``d_cosim`` had already run Icarus to its end. Icarus cannot go back, so the shim prints the reversal and keeps its later time, and the logic takes an input that changed within that step up to a step late.
+
+Fix: the calibration bench accepts the reversals that the shim prints, each up to half a clock period (10 ns) with a largest time step of 10 ns, and fails on a larger one. A decision reads ``cmp_out`` 280 ns after the last trial code, so a few nanoseconds change nothing. The runs at typical printed 2 and 5 reversals of at most 4.4 ns. With a largest step of 40 ns the reversals reached 29 ns, so the step stays at 10 ns. At ``xtrtol=50`` a run at the slow corner stopped with a time step too small in the first search, so the bench runs at ``xtrtol=7``, the default.
+
+A cal edge in power-down cleared cal_valid
+------------------------------------------
+
+In the engine's first RTL, a rising edge of ``cal`` with ``pd`` high and ``ready`` high cleared ``cal_valid``. The engine's logic bench caught it in its case 4, which raises ``cal`` in power-down after a completed calibration.
+
+Cause: the start fed the ``cal_valid`` flip-flop, which only ``rst_n`` clears, and ``pd`` held only the sequencer in reset.
+
+Fix: a flip-flop that ``pd`` and ``rst_n`` clear, and that the first clock edge after their release sets, gates the start. In the macro the front end's ``ready`` falls with ``pd`` as well, but the engine holds its flags without it.
+
+The front-end benches slowed down with the engine
+-------------------------------------------------
+
+The benches with the front end at transistor level (wake-up, function at typical and glitch) ran slower once the engine joined them through ``d_cosim``.
+
+Cause: the engine's 142 lines reach the core through kit buffers at transistor level, and ngspice holds ``trtol`` at 1 once a circuit holds XSPICE devices, so these decks lost the truncation tolerance they set for themselves.
+
+Fix: ``set xtrtol`` restores each deck's own truncation tolerance, 50 in the wake-up and function decks and the default 7 in the glitch deck. The buffers stay, so the drivers and level shifters see the edges of an lv cell at the corner's ``vddd``.
+
+The code staircases held each code longer than needed
+-----------------------------------------------------
+
+The staircases of the linearity, model and gradient benches held each code for 200 ns.
+
+Cause: the hold had been set for the bias to recover within 0.001 LSB after a code step, about 150 ns, which is more than the figures need, since only the end of each step is read and the bench fails a code still moving there.
+
+Fix: each code is held for 100 ns, with a largest time step of 50 ns. A code then drifts by at most 0.0004 LSB over the last 40 ns of its step, and on two samples at typical the INL and DNL came within 0.0001 LSB of the 200 ns runs, in about four fifths of the run time.

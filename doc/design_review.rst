@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14, a read of the plan for the drawn array added cases 15 to 18, a read of the plan for the model, the logic and the glitch bench added cases 19 to 22, a review of the landed netlists and CI waveforms added cases 23 to 27, a review of the repaired macro's run time and of the plan for the 10-bit mode added cases 28 to 30, and the reads of the plan for the 10-bit mode with its calibration added cases 31 to 37. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
+The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14, a read of the plan for the drawn array added cases 15 to 18, a read of the plan for the model, the logic and the glitch bench added cases 19 to 22, a review of the landed netlists and CI waveforms added cases 23 to 27, a review of the repaired macro's run time and of the plan for the 10-bit mode added cases 28 to 30, and the reads of the plan for the 10-bit mode with its calibration added cases 31 to 37. Cases 38 to 44 are faults met while the calibration engine was built and joined to the macro. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -191,10 +191,44 @@ The plan was reviewed before design work by reads that had only the requirements
      - With ``vcas`` parked at ``vdda`` the group nets rise to about 2.6 V in reset and power-down (2.9 V at 3.6 V), so lv trim switches on the group nets would see up to 2.9 V for the whole of every reset and power-down.
      - serious
      - Each trim bit is an hv device on ``vbias`` with its drain on the group net and its lv switch in its source leg.
-     - project row ``lv_stress`` (bench ``stress``: every lv device of the core from reset through power-down and wake-up at the fast corner, within 1.32 V); the calibration's part comes with the calibration logic
+     - project row ``lv_stress`` (bench ``stress``: every lv device of the core from reset through power-down and wake-up at the fast corner, within 1.32 V) and project row ``calibration_lv_stress`` (the same judge in the calibration bench, from reset through a calibration of ``t0``)
    * - 37
      - The 8-bit driver always turns one side of its pair on, so a group under measurement keeps its dump switch on and its current splits between ``ioutn`` and the bus by the switches' threshold mismatch, 3 to 4 trim steps.
      - serious
      - Every driver but that of the dump unit has a park input that takes both gates low through head and foot devices on a level-shifted park line. The calibration switch turns on before the pair is parked and off after it is released.
-     - the project rows ``common_node`` (switching bench) and ``bus_move`` (a group parked onto either bus keeps its current within 0.04 LSB10), the ``glitch`` row on the changed driver, and *open*: the ``calibration`` row comes with the calibration logic
-
+     - the project rows ``common_node`` (switching bench) and ``bus_move`` (a group parked onto either bus keeps its current within 0.04 LSB10), the ``glitch`` row on the changed driver, the engine's logic bench, which checks that every pair is parked only while its calibration switch is on and was on one edge before, and the locked row ``calibration`` (the engine's search of ``t0`` on transistors)
+   * - 38
+     - ivlng, the Icarus shim of ``d_cosim``, passes at most 32 bits a port. With the engine's outputs on one port of 150 bits, or 173 bits with the front end, every output stayed at 0 through the run, and a port of 33 bits hung the run.
+     - serious
+     - The wrappers ``benches/cal_engine_cosim.sv`` and ``benches/logic_cosim.sv`` send the outputs through ports of at most 32 bits in turn, and ``analog/netlists.py`` connects the bridges in the order of those ports.
+     - project rows ``trims_kept_wakeup`` and ``trims_kept_powerdown`` (every trim line against the codes written through the trim port), the parked-start check of every deck with the front end through ``d_cosim``, and the locked row ``calibration``
+   * - 39
+     - Two Icarus instances of ``d_cosim`` in one ngspice run fail, with "This VVP simulation has already run and can not be reused" and then a crash, so the front end and the engine could not act through ``d_cosim`` in one deck.
+     - moderate
+     - Both blocks sit in one wrapper, ``benches/logic_cosim.sv``, in one ``d_cosim`` instance (the ``dash_steer_cosim`` view) wherever both act through ``d_cosim``.
+     - every run of the function bench at slow and fast and of the power, power-down, stress and calibration benches, which fails on a crash
+   * - 40
+     - ``d_cosim`` cannot run a second analysis in one ngspice run, so the static search's operating points in the same run as the calibration transient saw a dead engine.
+     - serious
+     - The calibration bench makes two ngspice runs of one deck and seed, which draw the same mismatch. The first runs the static search's operating points, and the second writes its codes and runs the transient, and fails unless the groups without a trim carry the first run's currents within 0.1 % in its operating point.
+     - the calibration bench's comparison of its two runs at every corner and sample, and the locked row ``calibration``
+   * - 41
+     - With the engine's 142 lines coming from ``d_cosim`` at 0 V, the operating point of the power-down deck at typical failed its gmin and source stepping.
+     - moderate
+     - In the ``d_cosim`` views a source in series with the output cell of each trim line that reset sets high gives the operating point code 32 and drops to 0 V 1 ps into the run, and the decks with the logic, except the calibration deck, start every line, the input of its output cell and the cell's inner node where the operating point puts them.
+     - every row of the power-down bench at every corner, and every other deck with the engine, since a run without an operating point gives no figure
+   * - 42
+     - The engine's outputs were joined to the core in the core's port order (parks, calibration switches, trims) instead of the engine's (trims, parks, calibration switches), so trim bit 5 drove calibration switches, and the power-down bench saw 307 uA on the calibration buses.
+     - serious
+     - ``analog/netlists.py`` joins the engine through one list of its lines in its own port order (``ENGINE_LINES``), which names the engine's instance, its bridges, its output cells and its nodesets.
+     - project rows ``trims_kept_wakeup`` and ``trims_kept_powerdown``, the locked row ``calibration``, and the calibration-switch current that the wake-up and power-down benches print
+   * - 43
+     - ngspice holds ``trtol`` at 1 in a circuit with XSPICE devices, and the calibration run then stopped with "timestep too small" at the sleep driver when the front end woke. With ``xtrtol`` at 50 or 7 Icarus printed "time reversal in Icarus Shim VPI" once the calibration switches closed, since a step was rejected after Icarus had moved on, and the bench took the message for an ngspice error.
+     - moderate
+     - The calibration bench runs at ``xtrtol=7`` with a largest step of 10 ns, accepts each reversal up to half a clock period and fails on a larger one, since a decision reads ``cmp_out`` 280 ns after the last trial code.
+     - the calibration bench at every corner and sample, which fails when its transient stops before 7.16 us or a reversal exceeds 10 ns, and ``tests/test_calibration_bench.py``
+   * - 44
+     - In the engine's first RTL a rising edge of ``cal`` with ``pd`` high and ``ready`` high cleared ``cal_valid``, because the start fed the ``cal_valid`` flip-flop, which only ``rst_n`` clears. In the macro ``ready`` falls with ``pd``, but the engine must hold its flags on its own.
+     - minor
+     - A start needs an awake flip-flop that ``pd`` and ``rst_n`` clear and the first clock edge after their release sets.
+     - ``logic_bench`` row (case 4 of the engine's testbench, on the RTL and the routed netlist), and the case ``pd start`` of ``tests/test_logic.py``, which removes the gate and must fail the bench

@@ -6,11 +6,13 @@ module front_end (
   input  logic        rst_n,
   input  logic        pd,
   input  logic [9:0]  code,
+  input  logic        cal_busy,
   output logic [14:0] seg,
   output logic [3:0]  bin,
   output logic [1:0]  sub,
   output logic        sleep,
-  output logic        hold
+  output logic        hold,
+  output logic        ready
 );
 
   // Combine the asynchronous clears
@@ -41,7 +43,6 @@ module front_end (
   // Count the wake-up edges
   // Bit 5 sets on the 32nd edge after awake rises and stops the count.
   logic [5:0] count;
-  logic       ready;
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n)              count <= '0;
     else if (awake && !ready)  count <= count + 6'd1;
@@ -60,12 +61,13 @@ module front_end (
   end
 
   // Register the steering lines
+  // Every line stays on the dump side while the calibration engine runs.
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) begin
       seg <= '0;
       bin <= '0;
       sub <= '0;
-    end else if (ready) begin
+    end else if (ready && !cal_busy) begin
       seg <= seg_next;
       bin <= code_q[5:2];
       sub <= code_q[1:0];

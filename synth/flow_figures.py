@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Timing, routing and leakage of the routed front end."""
+"""Timing, routing and leakage of the routed logic blocks."""
 
 # The figures come from the flow that `make build` ran under build/flow. This script
-# does not run the flow again: it times the routed database in OpenROAD, one corner
-# at a time, and reads the detailed router's own log and report.
+# does not run the flow again: it times each block's routed database in OpenROAD, one
+# corner at a time, and reads the detailed router's own log and report.
 
 import argparse
 import os
@@ -19,11 +19,12 @@ sys.dont_write_bytecode = True
 
 import gate_to_spice  # noqa: E402
 
+BLOCKS = ("front_end", "cal_engine")
 FLOW = Path("build/flow")
-RESULTS = FLOW / "results/ihp-sg13g2/front_end/base"
-LOGS = FLOW / "logs/ihp-sg13g2/front_end/base"
-REPORTS = FLOW / "reports/ihp-sg13g2/front_end/base"
-SDC = Path("synth/flow/constraint.sdc")
+RESULTS = FLOW / "results/ihp-sg13g2"
+LOGS = FLOW / "logs/ihp-sg13g2"
+REPORTS = FLOW / "reports/ihp-sg13g2"
+CONSTRAINTS = Path("synth/flow")
 SCRIPT = Path("synth/flow/figures.tcl")
 
 LIBERTY = {
@@ -164,8 +165,20 @@ def worst_leakage(values):
     return max(values)
 
 
+def summed_leakage(blocks):
+    """Leakage in W of all blocks together at each corner, from {block: {corner: W}}."""
+    corners = {corner for found in blocks.values() for corner in found}
+    if any(set(found) != corners for found in blocks.values()):
+        raise FigureError("the blocks' leakage is not given at the same corners")
+    return {corner: sum(found[corner] for found in blocks.values()) for corner in sorted(corners)}
+
+
 def longest_requirement(values):
     return max(values)
+
+
+def has_subcircuit(text, name):
+    return any(line.split()[:2] == [".subckt", name] for line in text.lower().splitlines())
 
 
 def subcircuit_instances(text, name="front_end"):
@@ -194,7 +207,7 @@ def subcircuit_instances(text, name="front_end"):
     return sorted(instances)
 
 
-def compare_netlists(simulated, routed):
+def compare_netlists(simulated, routed, name="front_end"):
     """Refuse a simulated netlist whose cells differ from the routed one's."""
     extra = sorted(set(simulated) - set(routed))
     missing = sorted(set(routed) - set(simulated))
@@ -202,7 +215,7 @@ def compare_netlists(simulated, routed):
         lines = [f"{len(simulated)} cells simulated, {len(routed)} in the routed netlist"]
         lines += [f"only simulated: {' '.join(words)}" for words in extra[:5]]
         lines += [f"only routed: {' '.join(words)}" for words in missing[:5]]
-        raise FigureError("the simulated front end is not the routed one: " + "; ".join(lines))
+        raise FigureError(f"the simulated {name} is not the routed one: " + "; ".join(lines))
 
 
 def required(path):
@@ -211,25 +224,65 @@ def required(path):
     return path
 
 
-def time_corner(corner, liberty, folder):
-    report = folder / f"timing_{corner}.rpt"
+def time_corner(block, corner, liberty, folder):
+    report = folder / f"timing_{block}_{corner}.rpt"
+    results = RESULTS / block / "base"
     environment = dict(
         os.environ,
         FIGURES_CORNER=corner,
         FIGURES_LIBERTY=str(liberty),
-        FIGURES_ODB=str(required(RESULTS / "6_final.odb")),
-        FIGURES_SDC=str(required(SDC)),
-        FIGURES_SPEF=str(required(RESULTS / "6_final.spef")),
+        FIGURES_ODB=str(required(results / "6_final.odb")),
+        FIGURES_SDC=str(required(CONSTRAINTS / block / "constraint.sdc")),
+        FIGURES_SPEF=str(required(results / "6_final.spef")),
     )
-    print(f"flow_figures: timing the {corner} corner with {liberty.name}", flush=True)
+    print(f"flow_figures: timing {block} at the {corner} corner with {liberty.name}", flush=True)
     result = subprocess.run(
         ["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(SCRIPT)],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300,
     )
     report.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise FigureError(f"openroad stopped with {result.returncode} at the {corner} corner, see {report}")
+        raise FigureError(f"openroad stopped with {result.returncode} on {block} at the {corner} corner, see {report}")
     return read_timing(result.stdout)
+
+
+def match_netlist(block, netlist, cells, folder):
+    """Compare the simulated views of a block with its routed netlist; return its cell count.
+
+    The SPICE view is the subcircuit in the given netlist where it holds one, and
+    build/BLOCK.spice otherwise. build/BLOCK.v, which d_cosim runs, must be the routed
+    netlist itself.
+    """
+    routed_verilog = required(RESULTS / block / "base/6_final.v")
+    converted = folder / f"routed_{block}.spice"
+    try:
+        gate_to_spice.convert(routed_verilog, converted, required(cells / "spice/sg13g2_stdcell.spice"))
+    except gate_to_spice.NetlistError as error:
+        raise FigureError(f"cannot convert the routed {block}: {error}") from None
+    routed = subcircuit_instances(converted.read_text(), block)
+
+    text = netlist.read_text()
+    simulated = netlist if has_subcircuit(text, block) else required(Path("build") / f"{block}.spice")
+    print(f"flow_figures: comparing {simulated} with {routed_verilog}", flush=True)
+    compare_netlists(subcircuit_instances(simulated.read_text(), block), routed, block)
+    if required(Path("build") / f"{block}.v").read_text() != routed_verilog.read_text():
+        raise FigureError(f"build/{block}.v is not the routed {block}; run make build")
+    print(f"flow_figures: the simulated {block} matches the routed one ({len(routed)} cells)")
+    return len(routed)
+
+
+def route_violations(block):
+    """Violations left by the detailed router on a block, agreed by its log and its report."""
+    log = LOGS / block / "base/5_2_route.log"
+    print(f"flow_figures: reading the detailed route of {log}", flush=True)
+    logged = read_route_log(required(log).read_text())
+    report = REPORTS / block / "base/5_route_drc.rpt"
+    if not report.is_file():
+        raise FigureError(f"missing {report}")
+    listed = count_route_report(report.read_text())
+    if listed != logged:
+        raise FigureError(f"the router log of {block} gives {logged} violations and its report lists {listed}")
+    return logged
 
 
 def main():
@@ -245,54 +298,51 @@ def main():
     cells = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="flow_figures_"))
 
-    # Match the simulated netlist to the routed one
+    # Match the simulated netlists to the routed ones
     if not arguments.netlist:
         raise FigureError("no netlist given and SIGNOFF_NETLIST is not set")
     netlist = required(Path(arguments.netlist))
-    converted = folder / "routed_front_end.spice"
-    print(f"flow_figures: comparing {netlist} with {RESULTS / '6_final.v'}", flush=True)
-    try:
-        gate_to_spice.convert(required(RESULTS / "6_final.v"), converted,
-                              required(cells / "spice/sg13g2_stdcell.spice"))
-    except gate_to_spice.NetlistError as error:
-        raise FigureError(f"cannot convert the routed netlist: {error}") from None
-    routed = subcircuit_instances(converted.read_text())
-    compare_netlists(subcircuit_instances(netlist.read_text()), routed)
-    print(f"flow_figures: the simulated front end matches the routed one ({len(routed)} cells)")
+    if not has_subcircuit(netlist.read_text(), "front_end"):
+        raise FigureError(f"{netlist} holds no front_end")
+    for block in BLOCKS:
+        print(f"{block}_cells = {match_netlist(block, netlist, cells, folder)}")
 
-    # Time each corner alone
-    figures = {}
-    for corner, name in LIBERTY.items():
-        figures[corner] = time_corner(corner, required(cells / "lib" / name), folder)
-        print(f"setup_slack_{corner}_ns = {figures[corner]['setup_ns']:.4f}")
-        print(f"hold_slack_{corner}_ns = {figures[corner]['hold_ns']:.4f}")
-        print(f"leakage_{corner}_uw = {figures[corner]['leakage_w'] * 1e6:.6f}")
-        for port, times in figures[corner]["pins"].items():
-            for name, value in times.items():
-                print(f"{port}_{name}_{corner}_ns = {value:.4f}")
+    # Time each block at each corner alone
+    figures = {block: {} for block in BLOCKS}
+    for block in BLOCKS:
+        for corner, name in LIBERTY.items():
+            found = figures[block][corner] = time_corner(block, corner, required(cells / "lib" / name), folder)
+            print(f"{block}_setup_slack_{corner}_ns = {found['setup_ns']:.4f}")
+            print(f"{block}_hold_slack_{corner}_ns = {found['hold_ns']:.4f}")
+            print(f"{block}_leakage_{corner}_uw = {found['leakage_w'] * 1e6:.6f}")
+            for port, times in found["pins"].items():
+                for kind, value in times.items():
+                    print(f"{block}_{port}_{kind}_{corner}_ns = {value:.4f}")
 
-    # Read the router's result
-    print(f"flow_figures: reading the detailed route of {LOGS / '5_2_route.log'}", flush=True)
-    logged = read_route_log(required(LOGS / "5_2_route.log").read_text())
-    report = REPORTS / "5_route_drc.rpt"
-    if not report.is_file():
-        raise FigureError(f"missing {report}")
-    listed = count_route_report(report.read_text())
-    if listed != logged:
-        raise FigureError(f"the router log gives {logged} violations and its report lists {listed}")
+    # Read the router's results
+    violations = {block: route_violations(block) for block in BLOCKS}
+    for block in BLOCKS:
+        print(f"{block}_route_violations = {violations[block]}")
 
-    print(f"setup_slack_ns = {worst_slack(f['setup_ns'] for f in figures.values()):.4f}")
-    print(f"hold_slack_ns = {worst_slack(f['hold_ns'] for f in figures.values()):.4f}")
-    print(f"route_violations = {logged}")
-    print(f"leakage_uw = {worst_leakage(f['leakage_w'] for f in figures.values()) * 1e6:.6f}")
+    # Worst slack over both blocks and corners, summed violations and leakage
+    timed = [found for corners in figures.values() for found in corners.values()]
+    leakage = summed_leakage({block: {corner: found["leakage_w"] for corner, found in corners.items()}
+                              for block, corners in figures.items()})
+    for corner, value in leakage.items():
+        print(f"leakage_{corner}_uw = {value * 1e6:.6f}")
+    print(f"setup_slack_ns = {worst_slack(found['setup_ns'] for found in timed):.4f}")
+    print(f"hold_slack_ns = {worst_slack(found['hold_ns'] for found in timed):.4f}")
+    print(f"route_violations = {sum(violations.values())}")
+    print(f"leakage_uw = {worst_leakage(leakage.values()) * 1e6:.6f}")
 
-    # Pin requirements, the longer of both corners
-    timed = {(port, name) for found in figures.values() for port, times in found["pins"].items() for name in times}
-    for port, name in sorted(timed):
-        values = [found["pins"].get(port, {}).get(name) for found in figures.values()]
-        if None in values:
-            raise FigureError(f"the {name} of {port} is not timed at every corner")
-        print(f"{port}_{name}_ns = {longest_requirement(values):.4f}")
+    # Pin requirements of each block, the longer of both corners
+    for block, corners in figures.items():
+        names = {(port, kind) for found in corners.values() for port, times in found["pins"].items() for kind in times}
+        for port, kind in sorted(names):
+            values = [found["pins"].get(port, {}).get(kind) for found in corners.values()]
+            if None in values:
+                raise FigureError(f"the {kind} of {block} {port} is not timed at every corner")
+            print(f"{block}_{port}_{kind}_ns = {longest_requirement(values):.4f}")
 
 
 if __name__ == "__main__":

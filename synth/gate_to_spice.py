@@ -5,26 +5,48 @@ import argparse
 import os
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
-MODULE = "front_end"
 SUPPLY = {"VDD": "vddd", "VSS": "vssd"}
 
-PORTS = (
-    ["vddd", "vssd", "clk", "rst_n", "pd"]
-    + [f"code{i}" for i in range(10)]
-    + [f"t{k}" for k in range(15)]
-    + [f"b{j}" for j in range(4)]
-    + [f"s{j}" for j in range(2)]
-    + ["sleep", "hold"]
-)
 
-# SPICE name of each Verilog port bit
-PORT_BITS = {"clk": "clk", "rst_n": "rst_n", "pd": "pd", "sleep": "sleep", "hold": "hold"}
-PORT_BITS.update({f"code[{i}]": f"code{i}" for i in range(10)})
-PORT_BITS.update({f"seg[{k}]": f"t{k}" for k in range(15)})
-PORT_BITS.update({f"bin[{j}]": f"b{j}" for j in range(4)})
-PORT_BITS.update({f"sub[{j}]": f"s{j}" for j in range(2)})
+def bus(name, width, spice=None):
+    """(Verilog bit, SPICE name) of every bit of a bus, bit 0 first."""
+    return [(f"{name}[{i}]", f"{spice or name}{i}") for i in range(width)]
+
+
+def single(*names):
+    return [(name, name) for name in names]
+
+
+# Inputs and outputs of each block, in the order of its SPICE ports after the supplies
+Module = namedtuple("Module", "name inputs outputs")
+MODULES = {
+    "front_end": Module(
+        "front_end",
+        single("clk", "rst_n", "pd") + bus("code", 10) + single("cal_busy"),
+        bus("seg", 15, "t") + bus("bin", 4, "b") + bus("sub", 2, "s") + single("sleep", "hold", "ready"),
+    ),
+    "cal_engine": Module(
+        "cal_engine",
+        single("clk", "rst_n", "pd", "ready", "cal") + bus("trim_sel", 5) + bus("trim_wdata", 6)
+        + single("trim_we", "cmp_out"),
+        single("cal_busy", "cal_valid") + bus("trim_rdata", 6) + bus("trim", 102) + bus("park", 18)
+        + bus("cal_switch", 20) + single("chop", "cmp_en"),
+    ),
+}
+
+
+def ports(module):
+    """SPICE port names of a block, supplies first."""
+    return list(SUPPLY.values()) + [spice for _, spice in module.inputs + module.outputs]
+
+
+def port_bits(module):
+    """SPICE name of each Verilog port bit."""
+    return dict(module.inputs + module.outputs)
+
 
 TOKEN = re.compile(
     r"\s*(?:(\\\S+)|([A-Za-z_][A-Za-z0-9_$]*)|(\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+)|(\S))"
@@ -146,8 +168,9 @@ def parse_module(text):
         parser.take()
     parser.take("id", "module")
     name = parser.take("id")[1]
-    if name != MODULE:
-        fail(f"module is '{name}', expected '{MODULE}'")
+    if name not in MODULES:
+        fail(f"module is '{name}', expected one of {', '.join(MODULES)}")
+    module = MODULES[name]
     parser.skip_to(";")
 
     directions = {}
@@ -199,8 +222,8 @@ def parse_module(text):
             parser.take("sym", ";")
             instances.append((cell, instance, pins))
         else:
-            fail(f"unexpected '{word}' in module {MODULE}")
-    return directions, aliases, instances
+            fail(f"unexpected '{word}' in module {name}")
+    return module, directions, aliases, instances
 
 
 def spice_name(net):
@@ -210,8 +233,10 @@ def spice_name(net):
     return name
 
 
-def node_names(directions, aliases, instances):
+def node_names(module, directions, aliases, instances):
     """Resolve assigns and give every net bit one SPICE-safe node name."""
+    bits = port_bits(module)
+    reserved = {name.lower() for name in ports(module)}
     parent = {}
 
     def root(net):
@@ -233,11 +258,11 @@ def node_names(directions, aliases, instances):
     names = {}
     taken = {}
     for members in groups.values():
-        ports = sorted(PORT_BITS[m] for m in members if m in PORT_BITS)
-        if len(ports) > 1:
-            fail(f"ports {', '.join(ports)} are shorted by an assign")
-        name = ports[0] if ports else spice_name(sorted(members)[0])
-        if not ports and name.lower() in {p.lower() for p in PORTS}:
+        found = sorted(bits[m] for m in members if m in bits)
+        if len(found) > 1:
+            fail(f"ports {', '.join(found)} are shorted by an assign")
+        name = found[0] if found else spice_name(sorted(members)[0])
+        if not found and name.lower() in reserved:
             name = "n_" + name
         key = name.lower()
         if key in taken:
@@ -248,12 +273,12 @@ def node_names(directions, aliases, instances):
     return names
 
 
-def check_ports(directions):
-    outputs = {bit for bit in PORT_BITS if bit.startswith(("seg[", "bin[", "sub[")) or bit in ("sleep", "hold")}
-    expected = {bit: "output" if bit in outputs else "input" for bit in PORT_BITS}
+def check_ports(module, directions):
+    expected = {bit: "input" for bit, _ in module.inputs}
+    expected.update({bit: "output" for bit, _ in module.outputs})
     for bit, direction in expected.items():
         if directions.get(bit) != direction:
-            fail(f"port bit {bit} should be an {direction} of {MODULE}")
+            fail(f"port bit {bit} should be an {direction} of {module.name}")
     extra = sorted(set(directions) - set(expected))
     if extra:
         fail(f"unexpected port bits: {', '.join(extra)}")
@@ -262,15 +287,15 @@ def check_ports(directions):
 def convert(verilog_path, spice_path, kit_path):
     Path(spice_path).unlink(missing_ok=True)
     kit = read_kit_cells(kit_path)
-    directions, aliases, instances = parse_module(Path(verilog_path).read_text())
-    check_ports(directions)
+    module, directions, aliases, instances = parse_module(Path(verilog_path).read_text())
+    check_ports(module, directions)
     if not instances:
         fail("no cell instances found")
-    names = node_names(directions, aliases, instances)
+    names = node_names(module, directions, aliases, instances)
 
     lines = [
-        f"* {MODULE} gate netlist, generated by synth/gate_to_spice.py from {verilog_path}",
-        ".subckt " + " ".join([MODULE] + PORTS),
+        f"* {module.name} gate netlist, generated by synth/gate_to_spice.py from {verilog_path}",
+        ".subckt " + " ".join([module.name] + ports(module)),
     ]
     used = set()
     for cell, instance, pins in instances:
@@ -296,7 +321,7 @@ def convert(verilog_path, spice_path, kit_path):
             fail(f"instance name {label} is not unique")
         used.add(label.lower())
         lines.append(" ".join([label] + nodes + [cell]))
-    lines.append(f".ends {MODULE}")
+    lines.append(f".ends {module.name}")
     Path(spice_path).write_text("\n".join(lines) + "\n")
     return len(instances)
 

@@ -127,6 +127,15 @@ def test_session_fails_on_an_ngspice_error(tmp_path):
             run.command("alter r9 1k")
 
 
+def test_session_keeps_a_tolerated_error_and_fails_on_another(tmp_path):
+    with start_session(tmp_path) as run:
+        run.tolerated = decks.re.compile(r"^Error: tolerated \d+")
+        run.command("echo Error: tolerated 7")
+        assert run.kept == ["Error: tolerated 7"]
+        with pytest.raises(ValueError, match="Error: something else"):
+            run.command("echo Error: something else")
+
+
 def test_session_fails_on_a_bad_deck(tmp_path):
     with pytest.raises(ValueError, match="unknown subckt"):
         start_session(tmp_path, DIVIDER.replace(".end", "x1 mid 0 nothing\n.end"))

@@ -1,4 +1,4 @@
-"""Tests of the routed front end's timing, routing and leakage figures."""
+"""Tests of the routed logic blocks' timing, routing and leakage figures."""
 
 import os
 import subprocess
@@ -119,6 +119,19 @@ def test_timing_report_with_two_corners_refused(cases):
         flow_figures.read_timing(text + text)
 
 
+def test_leakage_summed_per_corner_in_both_orders():
+    blocks = {"front_end": {"slow": 1.0e-7, "fast": 2.0e-7}, "cal_engine": {"slow": 3.0e-7, "fast": 0.5e-7}}
+    for order in (blocks, dict(reversed(blocks.items()))):
+        summed = flow_figures.summed_leakage(order)
+        assert summed == {"fast": pytest.approx(2.5e-7), "slow": pytest.approx(4.0e-7)}
+        assert flow_figures.worst_leakage(summed.values()) == pytest.approx(4.0e-7)
+
+
+def test_leakage_at_other_corners_refused():
+    with pytest.raises(FigureError, match="same corners"):
+        flow_figures.summed_leakage({"front_end": {"slow": 1e-7, "fast": 2e-7}, "cal_engine": {"slow": 3e-7}})
+
+
 def test_worst_picks_in_both_orders():
     assert flow_figures.worst_slack([2.0, 0.5]) == 0.5
     assert flow_figures.worst_slack([0.5, 2.0]) == 0.5
@@ -211,35 +224,60 @@ def test_unreadable_netlist_refused(text):
 # Whole bench on the built flow
 
 def routed_build():
-    if not (ROOT / flow_figures.RESULTS / "6_final.odb").is_file():
-        pytest.fail("the flow's results are missing, run make build first")
+    for block in flow_figures.BLOCKS:
+        if not (ROOT / flow_figures.RESULTS / block / "base/6_final.odb").is_file():
+            pytest.fail(f"the flow's results of {block} are missing, run make build first")
     return ROOT / "build" / "front_end.spice"
+
+
+PINS = {
+    "front_end": {"code": ("setup", "hold"), "cal_busy": ("setup", "hold"),
+                  "pd": ("recovery", "removal"), "rst_n": ("recovery", "removal")},
+    "cal_engine": {"ready": ("setup", "hold"), "cal": ("setup", "hold"), "trim_sel": ("setup", "hold"),
+                   "trim_wdata": ("setup", "hold"), "trim_we": ("setup", "hold"), "cmp_out": ("setup", "hold"),
+                   "pd": ("recovery", "removal"), "rst_n": ("recovery", "removal")},
+}
 
 
 def test_bench_on_the_build(tmp_path):
     netlist = routed_build()
-    result = run_script("synth/flow_figures.py", tmp_path, "--netlist", netlist)
+    result = run_script("synth/flow_figures.py", tmp_path, "--netlist", netlist, timeout=300)
     assert result.returncode == 0
     figures = result.figures
+    blocks, corners = flow_figures.BLOCKS, flow_figures.LIBERTY
     for name in ("setup_slack_ns", "hold_slack_ns", "route_violations", "leakage_uw"):
         assert name in figures
-    assert figures["setup_slack_ns"] == min(figures["setup_slack_slow_ns"], figures["setup_slack_fast_ns"])
-    assert figures["hold_slack_ns"] == min(figures["hold_slack_slow_ns"], figures["hold_slack_fast_ns"])
-    assert figures["leakage_uw"] == max(figures["leakage_slow_uw"], figures["leakage_fast_uw"])
-    for port, names in (("code", ("setup", "hold")), ("pd", ("recovery", "removal")),
-                        ("rst_n", ("recovery", "removal"))):
-        for name in names:
-            assert figures[f"{port}_{name}_ns"] == max(figures[f"{port}_{name}_slow_ns"],
-                                                      figures[f"{port}_{name}_fast_ns"])
-    assert 0 < figures["code_setup_slow_ns"] < 20
-    assert (tmp_path / "timing_slow.rpt").is_file() and (tmp_path / "timing_fast.rpt").is_file()
 
-    # Every bit of the 10-bit code timed at both corners
-    for corner in ("slow", "fast"):
-        report = (tmp_path / f"timing_{corner}.rpt").read_text()
+    # Worst slack over both blocks and corners, sums over the blocks
+    for kind in ("setup", "hold"):
+        assert figures[f"{kind}_slack_ns"] == min(figures[f"{block}_{kind}_slack_{corner}_ns"]
+                                                  for block in blocks for corner in corners)
+    assert figures["route_violations"] == sum(figures[f"{block}_route_violations"] for block in blocks)
+    for corner in corners:
+        assert figures[f"leakage_{corner}_uw"] == pytest.approx(
+            sum(figures[f"{block}_leakage_{corner}_uw"] for block in blocks), abs=2e-6)
+    assert figures["leakage_uw"] == max(figures[f"leakage_{corner}_uw"] for corner in corners)
+    assert figures["cal_engine_leakage_slow_uw"] > 0 and figures["front_end_leakage_slow_uw"] > 0
+
+    # Pin requirements of each block, the longer of both corners
+    for block, ports in PINS.items():
+        for port, names in ports.items():
+            for name in names:
+                assert figures[f"{block}_{port}_{name}_ns"] == max(figures[f"{block}_{port}_{name}_{corner}_ns"]
+                                                                   for corner in corners)
+    assert 0 < figures["front_end_code_setup_slow_ns"] < 20
+    assert figures["front_end_cells"] > 100 and figures["cal_engine_cells"] > 500
+
+    # Every bit of the 10-bit code and of the trim port timed at both corners
+    for corner in corners:
+        report = (tmp_path / f"timing_front_end_{corner}.rpt").read_text()
         for bit in range(10):
             for delay in ("max", "min"):
                 assert f"pin code[{bit}] {delay} " in report, f"code[{bit}] {delay} not timed at {corner}"
+        report = (tmp_path / f"timing_cal_engine_{corner}.rpt").read_text()
+        for bit in range(6):
+            for delay in ("max", "min"):
+                assert f"pin trim_wdata[{bit}] {delay} " in report, f"trim_wdata[{bit}] {delay} not timed at {corner}"
 
 
 def test_bench_refuses_another_netlist(tmp_path):
@@ -251,8 +289,47 @@ def test_bench_refuses_another_netlist(tmp_path):
     other.write_text("\n".join(lines) + "\n")
     result = run_script("synth/flow_figures.py", tmp_path, "--netlist", other)
     assert result.returncode != 0
-    assert "not the routed one" in result.stderr
+    assert "front_end is not the routed one" in result.stderr
     assert not result.figures
+
+
+def test_bench_refuses_another_engine_in_the_netlist(tmp_path):
+    engine = (ROOT / "build" / "cal_engine.spice").read_text().splitlines()
+    index = next(i for i, line in enumerate(engine) if line.startswith("x") and line.endswith(" sg13g2_buf_1"))
+    engine[index] = engine[index][: -len("sg13g2_buf_1")] + "sg13g2_buf_2"
+    both = tmp_path / "logic.spice"
+    both.write_text(routed_build().read_text() + "\n".join(engine) + "\n")
+    result = run_script("synth/flow_figures.py", tmp_path, "--netlist", both)
+    assert result.returncode != 0
+    assert "cal_engine is not the routed one" in result.stderr
+
+
+def test_bench_refuses_a_netlist_without_the_front_end(tmp_path):
+    routed_build()
+    result = run_script("synth/flow_figures.py", tmp_path, "--netlist", ROOT / "build" / "cal_engine.spice")
+    assert result.returncode != 0
+    assert "holds no front_end" in result.stderr
+
+
+def test_stale_gate_view_refused(tmp_path, monkeypatch):
+    routed_build()
+    routed = ROOT / flow_figures.RESULTS / "cal_engine/base/6_final.v"
+    (tmp_path / flow_figures.RESULTS / "cal_engine/base").mkdir(parents=True)
+    (tmp_path / flow_figures.RESULTS / "cal_engine/base/6_final.v").write_text(routed.read_text())
+    (tmp_path / "build/cal_engine.spice").write_text((ROOT / "build/cal_engine.spice").read_text())
+    stale = routed.read_text().replace("sg13g2_buf_1 ", "sg13g2_buf_2 ", 1)
+    assert stale != routed.read_text()
+    (tmp_path / "build/cal_engine.v").write_text(stale)
+    monkeypatch.chdir(tmp_path)
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+    with pytest.raises(FigureError, match="build/cal_engine.v is not the routed"):
+        flow_figures.match_netlist("cal_engine", ROOT / "build/front_end.spice", cells, tmp_path)
+
+
+def test_subcircuit_found_by_name():
+    assert flow_figures.has_subcircuit(NETLIST, "front_end")
+    assert flow_figures.has_subcircuit(NETLIST.upper(), "front_end")
+    assert not flow_figures.has_subcircuit(NETLIST, "cal_engine")
 
 
 def test_bench_without_netlist_fails(tmp_path):

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import gradient  # noqa: E402
 from dash_steer import decks  # noqa: E402
+from dash_steer.linearity import EDGE_S, HOLD_S  # noqa: E402
 import placement  # noqa: E402
 
 # Extracted-style array: renamed devices, one with drain and source swapped, a
@@ -271,7 +272,7 @@ def test_staircase_deck(tmp_path):
     deck = gradient.staircase_deck("y", "/h.spice", "/n.spice", tmp_path, "/core.spice", "/sweep.inc").splitlines()
     assert deck[0] == "* gradient staircase y"
     assert deck[1:5] == [".include /h.spice", ".include /n.spice", ".include /core.spice", ".include /sweep.inc"]
-    assert "tran 1n 5.12e-05 0 40n" in deck
+    assert f"tran 1n {256 * HOLD_S:.6g} 0 50n" in deck
     assert f"wrdata {tmp_path}/y.txt i(vsense_p) i(vsense_n) v(code)" in deck
     assert (ROOT / "benches" / "linearity.sp").read_text().count(gradient.STAIRCASE_OPTIONS) == 1
 
@@ -323,8 +324,8 @@ def write_staircase(path, bow, stop=None):
     rows = ["0 0 2.56e-3 0"]
     for code in range(256):
         current = 1e-5 * (code + bow * 4 * code * (255 - code) / 255**2)
-        start = code * 200e-9
-        for time in (start + 1e-10, start + 1e-7, start + 2e-7):
+        start = code * HOLD_S
+        for time in (start + EDGE_S, start + HOLD_S / 2, start + HOLD_S):
             if stop is None or time <= stop:
                 rows.append(f"{time:.12e} {current:.12e} {2.56e-3 - current:.12e} {code}")
     path.write_text(" time i(vsense_p) i(vsense_n) v(code)\n" + "\n".join(rows) + "\n")
@@ -368,7 +369,7 @@ def bench(monkeypatch, tmp_path):
             damage = results["damage"].get(which)
             if which in ("x", "y"):
                 write_staircase(run_folder / f"{which}.txt", results["bow"].get(which, 0.0),
-                                stop=30e-6 if damage == "short" else None)
+                                stop=150 * HOLD_S if damage == "short" else None)
             elif damage != "short":
                 write_groups(run_folder / f"{which}.txt", results["high"].get(which, {}))
             faults[deck] = [f"{deck.name}: Note: Transient op started"] if damage == "fallback" else []

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from dash_steer import decks  # noqa: E402
+from dash_steer.linearity import HOLD_S  # noqa: E402
 import model as bench  # noqa: E402
 
 # Extracted-style array with drain and source swapped on one unit and a dummy
@@ -111,7 +112,7 @@ def test_model_deck_sweeps_only_when_asked(tmp_path):
     units = bench.unit_instances(text, counts)
     seeded = bench.model_deck(tmp_path / "h", tmp_path / "n", units, 3.3, True)
     plain = bench.model_deck(tmp_path / "h", tmp_path / "n", units, 3.3, False)
-    assert "tran 1n 5.12e-05" in seeded and "tran" not in plain
+    assert f"tran 1n {256 * HOLD_S:.6g}" in seeded and "tran" not in plain
     assert seeded.count("\nop\n") == 2
     assert "alter vload dc = 3.400000" in plain
 

@@ -1,4 +1,4 @@
-# Corner timing of the routed front end
+# Corner timing of a routed logic block
 foreach name {FIGURES_CORNER FIGURES_LIBERTY FIGURES_ODB FIGURES_SDC FIGURES_SPEF} {
   if {![info exists ::env($name)]} {
     error "$name is not set"
@@ -30,11 +30,17 @@ check_setup -unconstrained_endpoints -multiple_clock -no_clock -loops -generated
 # Pin requirements against clk
 # Every input is set to change at the clk edge itself, so each worst slack gives the
 # pin's own requirement. pd and rst_n lose their release bound and hold exception here,
-# after the slacks above, so that their recovery and removal are timed as well.
+# after the slacks above, so that their recovery and removal are timed as well. The
+# comparator decision of the calibration engine loses its bound in the same way.
 puts "figures: pins"
 puts "clock period [format %.4f [get_property [get_clocks clk] period]]"
 unset_path_exceptions -from [get_ports {pd rst_n}] -to [all_registers -async_pins]
 unset_path_exceptions -hold -from [get_ports {pd rst_n}]
+set decision [get_ports -quiet cmp_out]
+if {[llength $decision] > 0} {
+  unset_path_exceptions -from $decision
+  unset_path_exceptions -hold -from $decision
+}
 set_input_delay 0 -clock clk [all_inputs -no_clocks]
 set async_pins {}
 foreach pin [all_registers -async_pins] {

@@ -11,29 +11,32 @@ module front_end_reset_tb;
   logic        rst_n = 1'bx;
   logic        pd = 1'bx;
   logic [9:0]  code = 10'hxxx;
+  logic        cal_busy = 1'bx;
   logic [14:0] seg;
   logic [3:0]  bin;
   logic [1:0]  sub;
   logic        sleep;
   logic        hold;
+  logic        ready;
 
   front_end dut (.*);
 
-  wire [22:0] outputs = {seg, bin, sub, sleep, hold};
+  wire [23:0] outputs = {seg, bin, sub, sleep, hold, ready};
 
-  string names[23];
-  bit    unknown[23];
+  string names[24];
+  bit    unknown[24];
   bit    armed = 1'b0;
   int    samples = 0;
   int    seed = Seed;
   int    total;
 
   initial begin
-    names[0] = "hold";
-    names[1] = "sleep";
-    for (int j = 0; j < 2; j++) names[2 + j] = $sformatf("sub[%0d]", j);
-    for (int j = 0; j < 4; j++) names[4 + j] = $sformatf("bin[%0d]", j);
-    for (int k = 0; k < 15; k++) names[8 + k] = $sformatf("seg[%0d]", k);
+    names[0] = "ready";
+    names[1] = "hold";
+    names[2] = "sleep";
+    for (int j = 0; j < 2; j++) names[3 + j] = $sformatf("sub[%0d]", j);
+    for (int j = 0; j < 4; j++) names[5 + j] = $sformatf("bin[%0d]", j);
+    for (int k = 0; k < 15; k++) names[9 + k] = $sformatf("seg[%0d]", k);
   end
 
   // Note each output bit that is ever x or z
@@ -41,7 +44,7 @@ module front_end_reset_tb;
   // concatenation of nets.
   task automatic sample();
     samples++;
-    for (int i = 0; i < 23; i++)
+    for (int i = 0; i < 24; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         if (!unknown[i])
           $display("  %s unknown (%b) at %0.1f ns", names[i], outputs[i], $realtime);
@@ -63,11 +66,12 @@ module front_end_reset_tb;
 
   initial begin
     // Assert the first reset with every other input unknown
-    $display("front_end_reset_tb: first reset with pd, clk and code unknown");
+    $display("front_end_reset_tb: first reset with pd, clk, code and cal_busy unknown");
     // The watch starts 1 ns after the fall of rst_n, once the clear has acted.
     #5 rst_n = 1'b0;
     #1 armed = 1'b1;
     #19 pd = 1'b0;
+    cal_busy = 1'b0;
     clk = 1'b0;
     clock_on = 1'b1;
     repeat (4) @(posedge clk);
@@ -104,6 +108,16 @@ module front_end_reset_tb;
     repeat (5) @(posedge clk);
     @(negedge clk) code = 10'h1ff;
     repeat (FirstLive + 5) drive($random(seed));
+
+    // Hold cal_busy high with the code unknown
+    $display("front_end_reset_tb: cal_busy high with the code unknown");
+    @(negedge clk) cal_busy = 1'b1;
+    @(negedge clk) code = 10'hxxx;
+    repeat (20) @(negedge clk);
+    code = 10'h2aa;
+    @(negedge clk) cal_busy = 1'b0;
+    repeat (20) drive($random(seed));
+
     @(negedge clk) pd = 1'b1;
     repeat (2) @(negedge clk);
     rst_n = 1'b0;
@@ -119,7 +133,7 @@ module front_end_reset_tb;
     armed = 1'b0;
     clock_on = 1'b0;
     total = 0;
-    for (int i = 0; i < 23; i++) total += unknown[i];
+    for (int i = 0; i < 24; i++) total += unknown[i];
     $display("front_end_reset_tb: %0d samples since the first reset", samples);
     $display("%0d unknown outputs", total);
     $finish(0);

@@ -15,18 +15,20 @@ module front_end_tb;
   logic        rst_n = 1'b1;
   logic        pd = 1'b0;
   logic [9:0]  code = 10'hxxx;
+  logic        cal_busy = 1'b0;
   logic [14:0] seg;
   logic [3:0]  bin;
   logic [1:0]  sub;
   logic        sleep;
   logic        hold;
+  logic        ready;
 
   front_end dut (.*);
 
   // Join the outputs on one wire
   // Icarus 13 returns 1 from $isunknown on a concatenation of nets, even when
   // every bit is known, so the check reads this wire instead.
-  wire [22:0] outputs = {seg, bin, sub, sleep, hold};
+  wire [23:0] outputs = {seg, bin, sub, sleep, hold, ready};
 
   int passed = 0;
   int failed = 0;
@@ -40,10 +42,11 @@ module front_end_tb;
   always #10 clk = clock_on ? ~clk : 1'b0;
 
   // Reference model
-  // Counts rising edges since pd and rst_n were last released and keeps the
-  // codes of the last two edges.
+  // Counts rising edges since pd and rst_n were last released, keeps the codes of
+  // the last two edges and the cal_busy of the last edge.
   int         edges = 0;
   logic [9:0] sampled, older;
+  logic       dumped = 1'b0;
   wire        clear = pd || !rst_n;
 
   always @(posedge clk or posedge clear)
@@ -52,6 +55,7 @@ module front_end_tb;
       if (edges < 1000) edges <= edges + 1;
       older   <= sampled;
       sampled <= code;
+      dumped  <= cal_busy;
     end
 
   function automatic logic [20:0] decode(input logic [9:0] value);
@@ -60,7 +64,17 @@ module front_end_tb;
   endfunction
 
   function automatic logic [20:0] model_lines();
-    return edges >= FirstLive ? decode(older) : '0;
+    return edges >= FirstLive && !dumped ? decode(older) : '0;
+  endfunction
+
+  // The code reaches the lines one edge after ready rises
+  function automatic logic model_ready();
+    return edges >= FirstLive - 1;
+  endfunction
+
+  // Lines that carry the code at this sample
+  function automatic bit live();
+    return edges >= FirstLive && !dumped;
   endfunction
 
   // Result bookkeeping
@@ -70,23 +84,25 @@ module front_end_tb;
       failed++;
       case_failed++;
       if (failed <= 25)
-        $display("  FAIL at %0.1f ns, %s: sleep %b, hold %b, seg %b, bin %b, sub %b", $realtime, what,
-                 sleep, hold, seg, bin, sub);
+        $display("  FAIL at %0.1f ns, %s: sleep %b, hold %b, ready %b, seg %b, bin %b, sub %b", $realtime,
+                 what, sleep, hold, ready, seg, bin, sub);
     end
   endtask
 
   task automatic check_model(input string what);
-    record(sleep === (edges < WakeEdges) && hold === (edges < ChargeEdges)
-           && outputs[22:2] === model_lines(),
-           $sformatf("%s (model: edge %0d, sleep %b, hold %b, lines %b)", what, edges,
-                     edges < WakeEdges, edges < ChargeEdges, model_lines()));
+    record(sleep === (edges < WakeEdges) && hold === (edges < ChargeEdges) && ready === model_ready()
+           && outputs[23:3] === model_lines(),
+           $sformatf("%s (model: edge %0d, cal_busy %b, sleep %b, hold %b, ready %b, lines %b)", what, edges,
+                     dumped, edges < WakeEdges, edges < ChargeEdges, model_ready(), model_lines()));
   endtask
 
   task automatic check_state(input string what, input logic sleep_expected,
-                             input logic hold_expected, input logic [20:0] lines_expected);
-    record(sleep === sleep_expected && hold === hold_expected && outputs[22:2] === lines_expected,
-           $sformatf("%s (expected sleep %b, hold %b, lines %b)", what, sleep_expected,
-                     hold_expected, lines_expected));
+                             input logic hold_expected, input logic [20:0] lines_expected,
+                             input logic ready_expected = 1'b0);
+    record(sleep === sleep_expected && hold === hold_expected && ready === ready_expected
+           && outputs[23:3] === lines_expected,
+           $sformatf("%s (expected sleep %b, hold %b, ready %b, lines %b)", what, sleep_expected,
+                     hold_expected, ready_expected, lines_expected));
   endtask
 
   // Compare with the model on both clock edges
@@ -104,7 +120,7 @@ module front_end_tb;
   // Codes 0, 508, 512 and 1020 are the 8-bit codes 0, 127, 128 and 255.
   always @(posedge clk) begin
     #2;
-    if (watch_unknown && edges >= FirstLive)
+    if (watch_unknown && live())
       case (older)
         10'd0:    record(seg === 15'h0000 && bin === 4'h0 && sub === 2'h0, "code 0 on the lines");
         10'd3:    record(seg === 15'h0000 && bin === 4'h0 && sub === 2'h3, "code 3 on the lines");
@@ -129,7 +145,7 @@ module front_end_tb;
 
   always @(posedge clk) begin
     #2;
-    if (watch_unknown && edges >= FirstLive)
+    if (watch_unknown && live())
       record(!$isunknown(outputs) && (seg & (seg + 15'd1)) == 15'h0
              && weight(seg, bin, sub) == int'(older),
              $sformatf("code %0d weighed on the lines as %0d", older, weight(seg, bin, sub)));
@@ -139,9 +155,9 @@ module front_end_tb;
   logic [20:0] seen_high = '0, seen_low = '0;
   always @(posedge clk) begin
     #2;
-    if (watch_unknown && edges >= FirstLive) begin
-      seen_high |= outputs[22:2];
-      seen_low  |= ~outputs[22:2];
+    if (watch_unknown && live()) begin
+      seen_high |= outputs[23:3];
+      seen_low  |= ~outputs[23:3];
     end
   end
 
@@ -149,8 +165,8 @@ module front_end_tb;
   always @(outputs)
     if (watch_unknown && $isunknown(outputs)) begin
       unknown_events++;
-      $display("  unknown output at %0.1f ns: sleep %b, hold %b, seg %b, bin %b, sub %b", $realtime,
-               sleep, hold, seg, bin, sub);
+      $display("  unknown output at %0.1f ns: sleep %b, hold %b, ready %b, seg %b, bin %b, sub %b",
+               $realtime, sleep, hold, ready, seg, bin, sub);
     end
 
   // Follow a release edge by edge
@@ -161,7 +177,7 @@ module front_end_tb;
       @(posedge clk);
       #2;
       check_state($sformatf("%s, edge %0d after release", label, count), count < WakeEdges,
-                  count < ChargeEdges, count < FirstLive ? 21'h0 : 21'h1fffff);
+                  count < ChargeEdges, count < FirstLive ? 21'h0 : 21'h1fffff, count >= FirstLive - 1);
     end
   endtask
 
@@ -246,7 +262,7 @@ module front_end_tb;
     start_case("case 3, pd asserted as the clock stops");
     code = 10'h3ff;
     repeat (3) @(negedge clk);
-    check_state("awake before pd", 1'b0, 1'b0, 21'h1fffff);
+    check_state("awake before pd", 1'b0, 1'b0, 21'h1fffff, 1'b1);
     clock_on = 1'b0;
     pd = 1'b1;
     #1 check_state("1 ns after pd rises, clock stopped", 1'b1, 1'b1, '0);
@@ -351,10 +367,51 @@ module front_end_tb;
     repeat (3) @(negedge clk);
     end_case("case 9");
 
-    // Case 10: no unknown output since the reset release
-    start_case("case 10, no x or z on any output after the reset release");
-    record(unknown_events == 0, $sformatf("%0d unknown output events", unknown_events));
+    // Case 10: cal_busy from the calibration engine
+    // cal_busy changes 1 ns after a falling edge, so that the lines are seen to keep
+    // the code until the next rising edge.
+    start_case("case 10, every line on the dump side from the edge after cal_busy rises");
+    code = 10'h3ff;
+    repeat (3) @(negedge clk);
+    #1 cal_busy = 1'b1;
+    #2 check_state("cal_busy raised, before the next edge", 1'b0, 1'b0, 21'h1fffff, 1'b1);
+    @(posedge clk);
+    #2 check_state("first edge with cal_busy high", 1'b0, 1'b0, '0, 1'b1);
+    repeat (40) drive($random(seed));
+    @(negedge clk) code = 10'h3ff;
+    repeat (3) @(negedge clk);
+    #1 cal_busy = 1'b0;
+    #2 check_state("cal_busy lowered, before the next edge", 1'b0, 1'b0, '0, 1'b1);
+    @(posedge clk);
+    #2 check_state("first edge with cal_busy low", 1'b0, 1'b0, 21'h1fffff, 1'b1);
+
+    // Toggle cal_busy at random under random codes
+    for (int count = 0; count < 400; count++) begin
+      @(negedge clk);
+      code = $random(seed);
+      if ({$random(seed)} % 4 == 0) cal_busy = ~cal_busy;
+    end
+
+    // Hold cal_busy through a pd pulse and the wake-up
+    @(negedge clk) cal_busy = 1'b1;
+    code = 10'h3ff;
+    #3 pd = 1'b1;
+    #10 pd = 1'b0;
+    for (int count = 1; count <= FirstLive + 5; count++) begin
+      @(posedge clk);
+      #2 check_state($sformatf("cal_busy high, edge %0d after pd", count), count < WakeEdges,
+                     count < ChargeEdges, '0, count >= FirstLive - 1);
+    end
+    @(negedge clk) cal_busy = 1'b0;
+    @(posedge clk);
+    #2 check_state("cal_busy lowered after the wake-up", 1'b0, 1'b0, 21'h1fffff, 1'b1);
+    repeat (3) @(negedge clk);
     end_case("case 10");
+
+    // Case 11: no unknown output since the reset release
+    start_case("case 11, no x or z on any output after the reset release");
+    record(unknown_events == 0, $sformatf("%0d unknown output events", unknown_events));
+    end_case("case 11");
 
     watch_unknown = 1'b0;
     clock_on = 1'b0;

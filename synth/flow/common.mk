@@ -1,12 +1,7 @@
-# Front-end flow settings
+# Flow settings shared by the logic blocks
 
-export DESIGN_NAME = front_end
-export DESIGN_NICKNAME = front_end
 export PLATFORM = ihp-sg13g2
-
-export VERILOG_FILES = rtl/front_end.sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE = synth/flow/constraint.sdc
 
 # Kit Liberty at both corners
 # The flow repairs at every corner listed, so slow and fast are both given. The kit's

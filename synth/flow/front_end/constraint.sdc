@@ -8,9 +8,9 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.025 [all_outputs]
 
-# Sample input
-set_input_delay -max 4.0 -clock clk [get_ports {code[*]}]
-set_input_delay -min 0.0 -clock clk [get_ports {code[*]}]
+# Sample input and the calibration engine's busy flag
+set_input_delay -max 4.0 -clock clk [get_ports {code[*] cal_busy}]
+set_input_delay -min 0.0 -clock clk [get_ports {code[*] cal_busy}]
 
 # Steering lines
 # The lines must be settled within 3 ns of the clock edge at the pin to leave the

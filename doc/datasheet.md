@@ -1,11 +1,11 @@
 # dash-steer datasheet
 
-dash-steer is an 8-bit current-steering DAC hard macro for IHP SG13G2. It sets the modulation current of a VCSEL driver: you give it an 8-bit code on a 50 MHz clock, and it sinks the code times 10 uA from `ioutp` and the rest of a constant 2.57 mA from `ioutn`. It is untrimmed. The macro also carries the analog cells of a 10-bit mode with a foreground current calibration, described under 10-bit mode; its calibration logic is not part of this release. Its linearity comes from a 16 x 16 array of sg13_hv unit sinks placed in two-dimensional common-centroid order, and a power-down input parks the bias without a clock. After power-down the output is back within 0.5 LSB in under 1 us.
+dash-steer is an 8-bit current-steering DAC hard macro for IHP SG13G2. It sets the modulation current of a VCSEL driver: you give it an 8-bit code on a 50 MHz clock, and it sinks the code times 10 uA from `ioutp` and the rest of a constant 2.57 mA from `ioutn`. In 8-bit use it is untrimmed. The macro also has a 10-bit mode with a foreground current calibration, which it runs when you raise `cal`, described under Calibration and 10-bit mode. Its linearity comes from a 16 x 16 array of sg13_hv unit sinks placed in two-dimensional common-centroid order, and a power-down input parks the bias without a clock. After power-down the output is back within 0.5 LSB in under 1 us.
 
 | Item | Value |
 |---|---|
 | Resolution | 8 bits, 255 steps of 10 uA |
-| 10-bit mode | 1023 steps of 2.5 uA with the cells of a foreground calibration, whose logic is not part of this release |
+| 10-bit mode | 1023 steps of 2.5 uA after a foreground calibration of 3942 clock cycles, 78.84 us at 50 MHz |
 | Full scale | 2.55 mA into `ioutp` |
 | Architecture | 15 thermometer segments of 16 units and a 4-bit binary section, cascoded NMOS sinks, sg13_hv switch pairs with 3.3 V drivers |
 | Sample rate | 50 MS/s |
@@ -19,9 +19,16 @@ dash-steer is an 8-bit current-steering DAC hard macro for IHP SG13G2. It sets t
 | Pin | Direction | Domain | Range and function |
 |---|---|---|---|
 | `code[9:0]` | input | `vddd` | sample code, registered on the rising edge of `clk` within the setup and hold times under Input timing; for 8-bit use put the code on `code[9:2]` and hold `code[1:0]` low |
-| `clk` | input | `vddd` | 50 MHz sample clock; it must run while the macro wakes |
-| `rst_n` | input | `vddd` | asynchronous reset, active low; parks the bias and steers every unit to `ioutn` |
-| `pd` | input | `vddd` | power-down, active high; acts at once without a clock, and a pulse of 10 ns is enough |
+| `clk` | input | `vddd` | 50 MHz sample clock; it must run while the macro wakes, during a calibration and for a trim write |
+| `rst_n` | input | `vddd` | asynchronous reset, active low; parks the bias, steers every unit to `ioutn`, stops a calibration and sets every trim to 32 |
+| `pd` | input | `vddd` | power-down, active high; acts at once without a clock, and a pulse of 10 ns is enough; stops a calibration and keeps the trims |
+| `cal` | input | `vddd` | a rising edge starts a calibration while the macro is awake and idle |
+| `trim_sel[4:0]` | input | `vddd` | group of the trim port and first group of a calibration: 0 is `b2`, 1 is `b3`, 2 to 16 are `t0` to `t14` |
+| `trim_wdata[5:0]` | input | `vddd` | trim code to write, 0 to 63 |
+| `trim_we` | input | `vddd` | writes `trim_wdata` to the selected group on a rising edge of `clk`; refused while `cal_busy` is high |
+| `cal_busy` | output | `vddd` | high while a calibration runs; `ioutp` then carries no code |
+| `cal_valid` | output | `vddd` | high once a calibration has completed; low after `rst_n` and from the start of a calibration until it completes |
+| `trim_rdata[5:0]` | output | `vddd` | stored trim of the selected group, 0 for a selection above 16 |
 | `iref` | input | `vdda` | 50 uA reference sunk by the macro, pin at 0.83 to 0.99 V over the corners; no current flows in power-down |
 | `ioutp` | output | `vdda` | steered current, 0 to 2.55 mA; pin voltage 1.75 V to `vdda` |
 | `ioutn` | output | `vdda` | complementary current, 2.57 mA less the `ioutp` current; pin voltage 1.75 V to `vdda` |
@@ -47,13 +54,89 @@ A code sampled on a rising edge of `clk` reaches the steering lines on the next 
 
 When `pd` rises or `rst_n` falls, an asleep flag is set without a clock. It parks the unit gates (`vbias`) and the replica at `vssa` and the cascode gates (`vcas`) at `vdda`, opens the `iref` path and steers every unit to `ioutn`. You may stop the clock and remove the reference at the same instant. When `pd` falls, the flag is cleared through two clocked stages, and a count of 32 clock edges then holds every unit on the dump side while the bias settles. Because `vcas` starts high, the replica conducts from the first moment and `vbias` rises without overshoot, so the two outputs together never carry more than 2.3 % above their settled current at the three corners below. The crossings of the ranges gave at most 1.7 % before the 10-bit cells (`make crossings`, extracted array, listed in the design notes) and were not run again since. For the first 16 edges of the count, four switched copies of the `vcas` branch charge the 10 pF that decouples `vcas` from the code steps, and they are released 320 ns before the lines so that the bias has settled again when the lines carry the code. The output is within 0.5 LSB of its full-scale level 0.69 us after `pd` falls at every corner. This time is set by the count, because the bias settles before the lines are released. The same sequence follows the release of `rst_n`.
 
+### Calibration
+
+In 10-bit mode you calibrate the macro once it is awake. A calibration compares each of the groups `b2`, `b3` and `t0` to `t14` with its reference (10-bit mode, below) and leaves each group's trim at the code that matches them. To calibrate:
+
+1. Release `rst_n` and `pd` with `clk` running, and wait until the wake-up count has released the lines, 34 clock edges after the release.
+2. Set `trim_sel` to 0, raise `cal` and hold it high for at least two clock periods. Hold `trim_sel` until `cal_busy` rises.
+3. `cal_busy` rises on the third rising edge of `clk` after `cal` rises. While it is high, every unit is on `ioutn` or on a calibration bus and `ioutp` carries no code. Keep `clk` running at 50 MHz, because the comparator's warm-up and decision times are counted in clock cycles.
+4. Wait for `cal_busy` to fall, 3942 clock periods after it rose (78.84 us at 50 MHz), and check that `cal_valid` is high. The code on `code[9:0]` reaches the lines again one clock edge after `cal_busy` falls.
+5. Read the 17 trims through the trim port and store them. After a reset, which sets every trim to 32, you can write them back once `rst_n` is high again instead of calibrating again.
+6. Lower `cal` before the next calibration, since only a rising edge starts one.
+
+A rise of `cal` while `pd` is high, before the wake-up count has ended or while a calibration runs is ignored and is not remembered, so raise `cal` again once the macro is awake and idle. You can also start from a later group by setting `trim_sel` to it (1 for `b3`, 2 to 16 for `t0` to `t14`), and the groups before it keep their trims. Every segment is compared with `b3` and `b2`, so start at a segment only when `b2` and `b3` hold their calibrated trims. A `trim_sel` above 16 runs the whole sequence, as 0 does.
+
+If `pd` rises or `rst_n` falls during a calibration, the calibration stops at once without a clock. `cal_busy` falls, the comparator is disabled, every pair is released and every calibration switch opens, and `cal_valid` stays low. The groups finished before the stop keep their new trims, and the group under search keeps its last trial code, which is not a calibrated value. After an interrupted calibration, write your stored trims back through the trim port or calibrate again. Outside a calibration `pd` keeps every trim and `cal_valid`, so the macro wakes with its calibration in force, and `rst_n` sets every trim to 32 and clears `cal_valid`.
+
+The calibration enables the comparator 32 clock cycles (0.64 us at 50 MHz) before it connects the first group, and then takes 230 cycles for each group. The table and the diagram count the edges of one group from edge 0, the 32nd rising edge after `cal_busy` rises for the first group. Edge 230 of one group is edge 0 of the next.
+
+| Phase | Edges of the group | What happens |
+|---|---|---|
+| connect | 0 to 2 | calibration switches on at edge 1 |
+| settle | 2 to 18 | trim at code 32, the first trial, and `chop` low from edge 2, pairs parked at edge 3 |
+| first search | 18 to 114 | six decisions of 16 cycles, MSB first, on edges 34 to 114 |
+| settle | 114 to 130 | trim back at code 32 and `chop` high from edge 114 |
+| second search | 130 to 226 | six decisions on edges 146 to 226 |
+| release | 226 to 228 | final trim and `chop` low at edge 226, pairs released at edge 227 |
+| next | 228 to 230 | calibration switches off at edge 229 |
+
+The diagram is not to scale. The decision row gives the trial bit settled on each edge, and edges 162 to 210 of the second search are left out. `cal lines` are the calibration switches of the group and its references, and `park lines` the parks of their switch pairs.
+
+```
+clk edge    0   1   2   3   18  34  50  66  82  98  114 130 146 ... 226 227 228 229 230
+            |   |   |   |   |   |   |   |   |   |   |   |   |       |   |   |   |   |
+            ____________________________________________________________________________
+cal_busy
+            ____________________________________________________________________________
+cmp_en
+                 _______________________________________________________________
+cal lines   ____|                                                               |_______
+                         _______________________________________________
+park lines  ____________|                                               |_______________
+                                                     _______________
+chop        ________________________________________|               |___________________
+trim lines  old ====X= 32 ======X===X===X===X===X===X= 32 ==X=======X= final =========
+decision                        5   4   3   2   1   0       5       0
+```
+
+The group under search carries each trial code on its own trim lines. The comparator's output passes two flip-flops and each decision is taken on the last edge of its 16 cycles, so the comparator has 14 cycles (280 ns at 50 MHz) after a trial code changes and 30 cycles after a chopper change. A trial bit is kept while the group is not larger than its reference, and the final trim is the rounded mean of the codes of both chopper positions, (code0 + code1 + 1) >> 1, so the comparator's offset cancels. After the last group `cal_busy` falls and `cal_valid` rises on the same edge. A calibration started at `t0` takes 32 + 15 x 230 = 3482 clock periods (69.64 us at 50 MHz). These cycle counts follow from the logic and are checked by its testbench on the routed netlist.
+
+### Trim port
+
+The trim port lets you store the trims of a calibration and restore them without calibrating again.
+
+| Pin | Use |
+|---|---|
+| `trim_sel[4:0]` | selects the group: 0 is `b2`, 1 is `b3`, 2 to 16 are `t0` to `t14`, and 17 to 31 select none |
+| `trim_wdata[5:0]` | code to write, 0 to 63, with 32 the group's own current |
+| `trim_we` | high at a rising edge of `clk` to write |
+| `trim_rdata[5:0]` | stored code of the selected group, 0 for 17 to 31 |
+| `cal_busy` | while it is high, every write is refused |
+
+To write a trim, set `trim_sel` and `trim_wdata` and hold `trim_we` high across one rising edge of `clk`. The trim takes the new code at that edge. `trim_rdata` follows `trim_sel` without a clock, so to read a trim you set `trim_sel` and read `trim_rdata` one clock period later. A write at an edge where `cal_busy` is high is refused and the trim keeps its value, so read the code back through `trim_rdata` to confirm a write. While a calibration runs, `trim_rdata` of the group under search shows its trial codes. Writes are accepted in power-down while `clk` runs and while the macro wakes, so you can restore the trims before the lines are released. In the waveform below `t2` holds code 38, edge 2 writes code 45, and edge 4 refuses a write of code 20.
+
+```
+clk edge             1       2       3               4       5
+                     |       |       |               |       |
+                      ___     ___     ___             ___     ___     ___
+clk          ________|   |___|   |___|      ..   ____|   |___|   |___|
+trim_sel     ====X= 4 (t2) ==============   ..   ========================
+trim_wdata   ============X 45 ===X=======   ..   X 20 ===X===============
+                          _______                 _______
+trim_we      ____________|       |_______   ..   |       |_______________
+                                       __        ________________________
+cal_busy     _________________________|     ..
+trim_rdata   =====X= 38 ======X= 45 =====   ..   ===== 45 ===============
+```
+
 ## Connecting `vssa`
 
 The unit array returns its 2.56 mA through two `vssa` pins of 3 um Metal2, 60.8 um long, along the top and the bottom of its guard ring. You must join the macro's `vssa` to both pins along their whole length, with Metal2 at least 3 um wide or a wider bus stacked onto them through vias along the full length, and take the source of the bias replica from the same point. Each pin alone carries twice the array current at the Metal2 limit of 2 mA/um (SG13G2 Process Specification, section Maximum Current Densities). The source rises in the table below are solved with only these two pins held at 0 V. In solves of the layout script with other pin sets, run while the pins were chosen and not kept, a join at one side only gave a mean rise of 0.41 mV at 27 C (0.54 mV at 105 C), and a single 1 um tap 0.68 mV (0.89 mV at 105 C), against a budget of 0.75 mV.
 
 ## Characteristics
 
-The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit ff74c95, which ended SIGNOFF OPEN with only the `calibration` row failing, since the calibration logic is not built yet. Every figure in this table is taken with `code[1:0]` low and every trim at code 32. The source column tells you what each figure was computed from:
+The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit ff74c95, which ended SIGNOFF OPEN with only the `calibration` row failing, since the calibration logic was not built at that commit. Every figure in this table is taken with `code[1:0]` low and every trim at code 32. The source column tells you what each figure was computed from:
 
 - *extracted*: ngspice at transistor level, with the unit array extracted from its layout with its capacitance, the other analog blocks as schematics with estimated wire loads, and the logic (where it acts) as the routed gate netlist on the kit's cells, at transistor level in the wake-up and glitch rows and the function row at typical, and in Icarus through `d_cosim` with a kit buffer at transistor level on every line in the power, power-down, stress and function rows at slow and fast;
 - *model*: the static-error model, fitted to an operating point of the same extracted netlist at the same corner;
@@ -128,7 +211,7 @@ The same pins carry a 10-bit code. One LSB10 is 2.5 uA and code 1023 sinks 2.557
 
 The 10-bit linearity rests on a foreground calibration of the binary groups `b2` and `b3` and of every segment. Each of these groups has a 6-bit trim of 0.25 uA steps: an 8 uA bleed from `vdda` comes off the group, and code 32 of the trim adds it back, so the range runs about 8 uA either way. A calibration compares each group with the sum of the groups below it and the third sub-LSB cell, one LSB10 larger than that sum, in a current comparator whose chopper exchanges its inputs. Every group is searched in both positions of the chopper, 6 successive-approximation steps each, and the trim is the rounded mean of both codes, so the comparator's offset cancels.
 
-In this release the trims stand at code 32 and no calibration runs on the macro: the calibration logic, which will run the sequence and hold the trims, is still to come. Without calibration you get the untrimmed 10-bit figures in the last table below. The calibrated figures come from the linearity bench, which runs the calibration's search on each mismatch draw from transistor operating points, with a 2 uA comparator offset in both chopper positions, and applies the trims it finds through the core's trim lines in the same ngspice run. The 10-bit DNL and INL are the group currents of the trimmed operating points summed code by code with the load closed. On two samples at typical a staircase of all 1,024 codes with the same trims agreed with the sums within 0.027 LSB10.
+The macro runs this sequence when you raise `cal` (Calibration, under Operation). The calibrated figures in the table below come from the linearity bench, which runs the same search on each mismatch draw from transistor operating points (the static search), with a 2 uA comparator offset in both chopper positions, and applies the trims it finds through the core's trim lines in the same ngspice run. The 10-bit DNL and INL are the group currents of the trimmed operating points summed code by code with the load closed. On two samples at typical a staircase of all 1,024 codes with the same trims agreed with the sums within 0.027 LSB10. The calibration bench holds the macro's own search to the static search. On two mismatch samples at every corner it writes the static search's trims of `b2` and `b3` through the trim port, calibrates `t0` on transistors, and compares the code found with the static search's, which the `calibration` row allows to differ by one step. Without calibration, with every trim at code 32 after `rst_n`, you get the untrimmed 10-bit figures in the last table below.
 
 | Parameter | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
@@ -149,7 +232,7 @@ In this release the trims stand at code 32 and no calibration runs on the macro:
 
 *Extracted, summed* figures are the group currents of operating points of the extracted netlist summed code by code with the load closed. *Schematic* figures come from the comparator alone on its schematic between bench sinks.
 
-The comparator's offset before chopping is the largest trip of 4 fixed-seed samples at each corner, with 40 and 160 uA on each bus. Its noise is an estimate from `.noise` over the bandwidth of its decision node, since ngspice's devices are silent in transient. You must leave the comparator enabled for 0.5 us before its first decision, because the bus levels take about 0.34 us to settle after `cmp_en` rises.
+The comparator's offset before chopping is the largest trip of 4 fixed-seed samples at each corner, with 40 and 160 uA on each bus. Its noise is an estimate from `.noise` over the bandwidth of its decision node, since ngspice's devices are silent in transient. The comparator needs 0.5 us after `cmp_en` rises before its first decision, because the bus levels take about 0.34 us to settle, and the calibration gives it 32 clock cycles, 0.64 us at 50 MHz.
 
 | Untrimmed 10-bit figure, for the record | Typical | Slow | Fast | Source |
 |---|---|---|---|---|
@@ -158,7 +241,7 @@ The comparator's offset before chopping is the largest trip of 4 fixed-seed samp
 
 ## Input timing
 
-Each input is timed against the rising edge of `clk` at its pin by the `flow` bench (`synth/flow_figures.py`), with OpenSTA on the routed front end and its extracted parasitics, at the flow's slow and fast corners with the 5 % derate. Every input is driven by an sg13g2_buf_4 cell, as in the flow's constraints. The figures below come from the flow bench of the CI run named under Characteristics, on the routed netlist of 150 cells. A negative hold or removal time means that the input may already change that long before the edge.
+Each input is timed against the rising edge of `clk` at its pin by the `flow` bench (`synth/flow_figures.py`), with OpenSTA on the routed front end and its extracted parasitics, at the flow's slow and fast corners with the 5 % derate. Every input is driven by an sg13g2_buf_4 cell, as in the flow's constraints. The figures below come from the flow bench of the CI run named under Characteristics, on the routed netlist of 150 cells. A negative hold or removal time means that the input may already change that long before the edge. The setup and hold times of `cal`, `trim_sel`, `trim_wdata` and `trim_we` come from the same flow bench on the routed calibration engine.
 
 | Pin | Requirement | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) |
 |---|---|---|---|
@@ -211,4 +294,4 @@ The unit array as drawn by `layout/unit_array.py`, with the p+ guard ring, the d
 
 ## Limits of this data
 
-Only the unit array is drawn. The bias, with its 10 pF `vcas` capacitor, the cascode row, switch pairs, drivers and every block of the 10-bit mode are simulated as schematics with estimated wire loads, so the glitch, wake-up, function and power figures will move once they are drawn and extracted. Only capacitance is extracted, and the array's `vssa` resistance enters through the project's own mesh solve. The SFDR is a static figure from the model and leaves out settling and glitch energy. Noise is not characterised, except the comparator's estimate from `.noise`. The 10-bit linearity assumes the calibration that the static search models; no calibration has run on the macro, and the drift of a calibration over temperature has not been run.
+Only the unit array is drawn. The bias, with its 10 pF `vcas` capacitor, the cascode row, switch pairs, drivers and every block of the 10-bit mode are simulated as schematics with estimated wire loads, so the glitch, wake-up, function and power figures will move once they are drawn and extracted. Only capacitance is extracted, and the array's `vssa` resistance enters through the project's own mesh solve. The SFDR is a static figure from the model and leaves out settling and glitch energy. Noise is not characterised, except the comparator's estimate from `.noise`. The 10-bit linearity figures use the trims of the static search. The macro's own search runs on transistors only for `t0`, in the calibration bench, and the whole sequence is checked against the static search's codes only in Icarus, on stored draws of the group currents. The drift of a calibration over temperature has not been run, so no temperature window is given for a calibration yet.
