@@ -4,6 +4,7 @@
 .include supplies.inc
 .include next_stage.inc
 .include engine_nodeset.inc
+.include rest_nodeset.inc
 .include trim_port_rest.inc
 
 * Reset ends before the first rise of clk, so the wake-up count releases the lines

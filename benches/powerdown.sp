@@ -4,6 +4,7 @@
 .include supplies.inc
 .include next_stage.inc
 .include logic_nodeset.inc
+.include rest_nodeset.inc
 .include trim_writes.inc
 .param release=1020n entry=1900n write=1100n
 

@@ -391,6 +391,8 @@ Cause: not traced in full. ``d_cosim`` holds every output at 0 in the operating 
 
 Fix: in the ``d_cosim`` views a source in series with the output cell of each trim line that reset sets high (bit 5) gives the operating point code 32, the reset state, and drops to 0 V 1 ps into the run, long before ``rst_n`` ends. Nodesets (``benches/logic_nodeset.inc``, and ``benches/engine_nodeset.inc`` where the front end is at transistor level) start every line of the logic, the input of its output cell and the cell's inner node where the operating point puts them. With both, the power-down runs at every corner with both supplies, the power run and the function runs at slow and fast came through. The calibration bench's operating points failed at the slow corner with these nodesets, and on one draw at typical without them and with them, where the nodesets of the level shifters' latches (``benches/rest_nodeset.inc``) brought it through. The bench therefore tries its deck without nodesets first and, where an operating point fails, a copy with the level shifters' nodesets and then one with those and the lines'. Nodesets draw no mismatch, and the bench checks that both of its runs share the draw.
 
+In the clean-clone CI run of commit 79b9755 every row passed, but the glitch run at fast and the power-down run of the ``vcas`` fault at typical still fell back to a transient operating point, so the glitch figure at fast was not given and the fault, caught at slow and fast, did not count. The glitch and power-down decks now also start the level shifters' latches at rest (``benches/rest_nodeset.inc``). Separate runs of both decks at every corner, and of the faulted power-down deck at every corner, then reached their operating points directly, with the figures of the CI run where both gave one.
+
 Trim bit 5 drove the calibration switches
 -----------------------------------------
 
@@ -435,3 +437,13 @@ The staircases of the linearity, model and gradient benches held each code for 2
 Cause: the hold had been set for the bias to recover within 0.001 LSB after a code step, about 150 ns, which is more than the figures need, since only the end of each step is read and the bench fails a code still moving there.
 
 Fix: each code is held for 100 ns, with a largest time step of 50 ns. A code then drifts by at most 0.0004 LSB over the last 40 ns of its step, and on two samples at typical the INL and DNL came within 0.0001 LSB of the 200 ns runs, in about four fifths of the run time.
+
+The chopper fault lost its operating points
+-------------------------------------------
+
+The chopper fault was first planted in the comparator, with the cross pair of the chopper wired like the straight pair. In the clean-clone CI run of commit 79b9755 four of its six calibration runs ended 15 to 18 steps from the static search, but two stopped in their operating points, and a run without a value does not count as a catch, so the fault was not caught.
+
+Cause: the patched chopper changes the circuit that the operating points start from, and the fallback decks of the calibration bench were found on the unpatched one.
+
+Fix: the fault now leaves ``chop`` low in the engine for the second search of each group, so the comparator's offset enters the trim in full. The analog runs then start from the circuit of the unpatched macro, and the rerun routes the engine again from the patched source.
+

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14, a read of the plan for the drawn array added cases 15 to 18, a read of the plan for the model, the logic and the glitch bench added cases 19 to 22, a review of the landed netlists and CI waveforms added cases 23 to 27, a review of the repaired macro's run time and of the plan for the 10-bit mode added cases 28 to 30, and the reads of the plan for the 10-bit mode with its calibration added cases 31 to 37. Cases 38 to 44 are faults met while the calibration engine was built and joined to the macro. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
+The plan was reviewed before design work by reads that had only the requirements and the plan, each working concrete failing cases by hand from the kit's model cards. A second read of the plan and the specification added cases 12 to 14, a read of the plan for the drawn array added cases 15 to 18, a read of the plan for the model, the logic and the glitch bench added cases 19 to 22, a review of the landed netlists and CI waveforms added cases 23 to 27, a review of the repaired macro's run time and of the plan for the 10-bit mode added cases 28 to 30, and the reads of the plan for the 10-bit mode with its calibration added cases 31 to 37. Cases 38 to 46 are faults met while the calibration engine was built and joined to the macro. Every case below held for the plan as it then stood, and each row names the fix and the test or run that covers it. A row marked *open* is not covered yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,13 @@ The plan was reviewed before design work by reads that had only the requirements
      - minor
      - A start needs an awake flip-flop that ``pd`` and ``rst_n`` clear and the first clock edge after their release sets.
      - ``logic_bench`` row (case 4 of the engine's testbench, on the RTL and the routed netlist), and the case ``pd start`` of ``tests/test_logic.py``, which removes the gate and must fail the bench
+   * - 45
+     - In the clean-clone CI run of commit 79b9755 the glitch run at fast and the power-down run of the ``vcas`` fault at typical fell back to a transient operating point, so the glitch at fast had no figure and the fault did not count as caught.
+     - moderate
+     - The glitch and power-down decks also start the level shifters' latches at rest (``benches/rest_nodeset.inc``).
+     - separate runs of both decks at every corner and of the faulted power-down deck at every corner, which reached their operating points directly
+   * - 46
+     - The chopper fault, first planted in the comparator, changed the circuit that the calibration bench's operating points start from, and two of its six runs stopped there, so it did not count as caught.
+     - moderate
+     - The fault leaves ``chop`` low in the engine for the second search, and the rerun routes the engine again, so the analog runs start from the unpatched circuit.
+     - the fault entry of ``tests/faults/chopper_positions_alike.patch`` against the ``calibration`` row

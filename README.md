@@ -201,7 +201,7 @@ The engine never acts at transistor level in a bench, because its 12,552 MOS dev
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside the last CI run (`.ci/run` on a clean clone of commit ff74c95 with an empty HOME). The macro's configuration ended SIGNOFF OPEN with only the `calibration` row failing, which `signoff/pending` listed because the calibration logic was not built at that commit, and the drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The other analog blocks are schematic netlists. The logic acts as the routed gate netlist of the stock flow, at transistor level in the wake-up and glitch benches and in the function bench at typical, and in Icarus through `d_cosim` with a kit buffer at transistor level on every line in the function bench at slow and fast and in the power, power-down and stress benches. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
+Every figure below comes from the `signoff run` of each configuration inside the last clean-clone CI run (`.ci/run` on a clean clone of commit 79b9755 with an empty HOME), unless a row says otherwise. Every row of the macro's configuration passed in that run, the `calibration` row at every corner among them, but its verdict was SIGNOFF FAIL: the glitch run at fast and the power-down run of the `vcas` fault at typical fell back to a transient operating point, and two of the six runs of the chopper fault, then planted in the comparator, stopped in their operating points, so neither fault counted as caught (design notes). The next commit starts the level shifters' latches at rest in the glitch and power-down decks and plants the chopper fault in the engine. Separate runs of that commit gave the glitch at fast and the faults' figures quoted below, and no clean-clone CI run of it was made in this work. The drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The other analog blocks are schematic netlists. The logic acts as the routed gate netlists of the stock flow: the front end at transistor level in the wake-up and glitch benches and in the function bench at typical, and through `d_cosim` in the others, and the calibration engine through `d_cosim` in every transient bench, each with a kit buffer at transistor level on every line that reaches the core. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
 
 Every 8-bit row is judged with `code[1:0]` low and every trim at code 32, as the macro runs without calibration.
 
@@ -221,11 +221,11 @@ Every 8-bit row is judged with `code[1:0]` low and every trim at code 32, as the
 | `bias_loop`, phase margin | at least 60 deg | 88.3 | 88.4 | 88.2 |
 | `model_agreement`, worst of 3 samples | at most 0.15 LSB | 0.0021 | | |
 | `sfdr` (stretch, model) | at least 55 dBc | 59.3 | 58.5 | 60.3 |
-| `glitch` (stretch) | at most 5 pV s | 5.05 | 5.75 | 4.89 |
+| `glitch` (stretch) | at most 5 pV s | 4.44 | 4.89 | 4.44 (separate run, see above) |
 | `logic_bench`, `logic_reset` (Icarus) | 0 | 0, 0 | | |
-| `logic_setup_slack`, `logic_hold_slack` (flow, worst of its slow and fast corners) | at least 0 ns | 1.80, 0.113 | | |
+| `logic_setup_slack`, `logic_hold_slack` (flow, worst of both blocks at its slow and fast corners) | at least 0 ns | 1.876, 0.119 | | |
 | `logic_route` | 0 | 0 | | |
-| `logic_leakage` (reported, flow's slow corner) | none | 0.167 uW | | |
+| `logic_leakage` (reported, flow's slow corner, both blocks) | none | 1.304 uW | | |
 | `function_settled` (the project's own row) | at most 0.1 LSB | 0.058 | 0.067 | 0.054 |
 | `wakeup_output_sum` (the project's own row) | at most 5 % | 2.10 | 2.25 | 1.65 |
 | `wakeup_output_low` (the project's own row) | at least 1.75 V | 2.250 | 1.856 | 2.642 |
@@ -249,7 +249,11 @@ The 10-bit rows of the same run:
 | `full_scale10`, code 1023 | 2.4735 to 2.6265 mA | 2.5604 | 2.5590 | 2.5640 |
 | `wakeup10`, to within 0.5 LSB10 | at most 1 us | 0.695 | 0.694 | 0.698 |
 | `function10_typical`, `function10` | at most 1 LSB10 | 0.232 | 0.267 | 0.216 |
-| `calibration` | at most 1 step | open, calibration logic not built yet | | |
+| `calibration`, engine on transistors against the static search, worst of 2 samples | at most 1 step | 1 | 1 | 0 |
+| `calibration_time` (the project's own row, whole sequence at 50 MHz, 2 samples) | at most 200 us | 78.84 | | |
+| `calibration_lv_stress` (the project's own row, reset and a calibration of `t0`, 2 samples) | at most 1.32 V | | | 1.320 |
+| `trims_kept_wakeup`, `trims_kept_powerdown` (the project's own rows, trim lines off their written codes) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| `comparator_off_wakeup`, `comparator_off_powerdown` (the project's own rows, comparator sinks outside a calibration) | at most 0.01 uA | 0.0000011 | 0.0000000001 | 0.0015 |
 | `agreement10` (the project's own row, samples 1 and 2) | at most 0.05 LSB10 | 0.027 | | |
 | `trim_range` (the project's own row, searches at an end of the range, 8 samples) | 0 | 0 | 0 | 0 |
 | `trim_nominal` (the project's own row, trim at code 32 against its bleed) | at most 0.05 LSB10 | 0.012 | 0.015 | 0.0024 |
@@ -263,9 +267,9 @@ The 10-bit rows of the same run:
 
 Without calibration, with every trim at code 32, the same operating points gave a 10-bit DNL of up to 0.82, 0.97 and 0.68 LSB10 and an INL of up to 1.19, 1.33 and 1.05 LSB10 at typical, slow and fast, printed by the linearity bench for the record. The searches found trims of 33 to 43, about 1.5 uA above nominal at the slow corner, because the sub-LSB cells come out a few percent larger than their ratio (narrow devices), so every reference is a little larger than its group. No search ended at either end of its range. The `lv_stress` figure is the logic supply itself, on the gates held at `vddd`. The largest current through the 24 calibration switches was below 1e-24 uA in the wake-up and power-down runs at every corner, where the calibration switches are off, and the comparator's own current with `cmp_en` low is the `comparator_idle` row.
 
-The power rose from 0.731 mW to 1.214 mW with the 10-bit cells, most of it the 17 bleeds of 8 uA from `vdda` and their reference (0.48 mW at 3.3 V). The glitch impulse, a stretch row, rose from 3.88, 4.41 and 3.90 pV s to 5.05, 5.75 and 4.89 pV s (design notes). The other 8-bit figures agree with the CI run of commit 1bc53ff within a few percent, and the linearity figures differ because the core's netlist order changed, so every seeded sample is a new draw.
+The power stayed at 1.214 mW with the calibration engine, since the row leaves out the logic's own power. The glitch impulse, a stretch row, is 4.44, 4.89 and 4.44 pV s, against 5.05, 5.75 and 4.89 pV s in the run of ff74c95: the front end was routed again with its new `cal_busy` input and `ready` output, and its lines switch with a different skew. The engine's checks in the wake-up and power-down runs found every trim line on the codes written through the trim port at every corner, the calibration switches at most 1e-24 uA, and the comparator's sinks at most 0.0015 uA (at fast), against its own `comparator_idle` row of 0.0027 uA.
 
-The four planted faults of this configuration were caught in the same run: the closed `vcas` stack switch by `powerdown_current` (85.1 to 106.1 uA), the narrow segment cascode by `model_yield` (0 % at every corner), the short wake-up count by `logic_bench` (1625 failures), and the exchanged upper trim bits by `trim_nominal` (1.57 to 1.59 LSB10).
+Three of the five planted faults of this configuration were caught in the CI run: the narrow segment cascode by `model_yield` (0 % at every corner), the short wake-up count by `logic_bench` (1789 failures), and the exchanged upper trim bits by `trim_nominal` (1.57 to 1.59 LSB10). The closed `vcas` stack switch gave 85.1 and 106.1 uA at slow and fast, but its run at typical lost its operating point, and the chopper fault in the comparator gave 15 to 18 steps on four of its six runs and none on two. With the next commit's decks, separate runs of the `vcas` fault gave 99.0, 85.1 and 106.1 uA at typical, slow and fast.
 
 The drawn array alone, from `signoff run signoff/unit_array.toml` in the same CI run, ends SIGNOFF PASS:
 
@@ -283,34 +287,25 @@ The shortest benches and the function bench were run outside CI at the crossings
 
 ### Run times
 
-The last CI run, on a clean clone of commit 16f7618 with an empty HOME, gave every figure above to its last printed digit and the same verdicts. It took 1521 s (25.4 minutes) for `make test` on 8 cores and 25 min 23 s from installing packages to the last plot, against an aim of 30 minutes. Its runs of `signoff run` summed to 140.6 + 1.2 = 141.8 core-minutes, against 150 on the machine of the run. The run of commit ff74c95, on the same benches, took 23 min 24 s and 132.9 core-minutes, so runs of one commit vary by about 7 % on this machine. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
+The macro no longer fits its run-time budget. In the clean-clone CI run of commit 79b9755 on 8 cores, `signoff run signoff/dash_steer.toml` took 3250 s of wall time and 13473 s of user and 43 s of system time, 225.3 core-minutes for the rows and five faults, against a budget of 150 core-minutes for every configuration together, and `.ci/run` took 59 min 15 s against an aim of 30 minutes. The drawn array's configuration, which took 1.2 core-minutes in the run before, was not reached, since make stops at the first configuration that fails. On 2 cores the same work would take about 115 minutes, close to the 120-minute limit of CI. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
 
-| Configuration | Wall time | Summed run time |
-|---|---|---|
-| `signoff/dash_steer.toml`, rows and four faults | 1419 s | 140.6 core-minutes |
-| `signoff/unit_array.toml`, DRC, LVS, extraction, rows and the layout fault | 26 s | 1.2 core-minutes |
-| both | | 141.8 core-minutes |
+The table splits the run by bench, from the time stamps of the files in each run folder, with eight runs sharing the 8 cores. The last column is the same split in the CI run of commit 16f7618, before the calibration engine.
 
-The table below splits the runs of the last CI run by bench, from the time stamps of the files in each run folder, with eight runs sharing the 8 cores. The last column is the same split in the CI run of commit 1bc53ff, before the 10-bit cells, when the core had 622 MOS devices against 1,244 now (673 without its drivers, level shifters and comparator, against 412).
-
-| Bench | Runs | Front end | Sum of run wall times | Longest run | Commit 1bc53ff |
+| Bench | Runs | Logic | Sum of run wall times | Longest run | Commit 16f7618 |
 |---|---|---|---|---|---|
-| `linearity` | 24 | none, gates at the rails | 43.7 min | 373 s (typical, sample 2, with the 10-bit staircase) | 13.1 min |
-| `glitch` | 3 | transistor level | 22.4 min | 463 s (slow) | 14.5 min |
-| `function` | 3 | transistor level at typical, `d_cosim` at slow and fast | 20.9 min | 800 s (typical) | 8.8 min |
-| `wakeup` | 3 | transistor level | 17.6 min | 361 s (typical) | 12.8 min |
-| `powerdown` | 4 | `d_cosim` | 6.4 min | 103 s (typical) | 2.6 min |
-| `model` | 12 | none, gates at the rails | 5.1 min | 81 s (typical, sample 1) | 2.5 min |
-| `gradient` | 3 | none, gates at the rails | 5.0 min | 113 s (typical) | 2.3 min |
-| `power` | 1 | `d_cosim` | 2.6 min | 156 s | 1.1 min |
-| `stress` | 1 | `d_cosim` | 2.4 min | 147 s (fast) | |
-| `switching`, `fullscale`, `buses`, `loop` | 12 | none | 6.3 min | 46 s | 1.3 min |
-| `comparator` | 15 | none | 0.9 min | 9 s | |
-| `logic`, `flow` | 4 | Icarus, OpenSTA | under 0.1 min | 1 s | under 0.1 min |
-| faults: `powerdown` (3), `fullscale` (3), `model` (3), `logic` (1) | 10 | as their benches | 7.0 min | 99 s (`powerdown`, typical) | 1.9 min |
-| total | | | 140.5 min | | 60.9 min |
+| `linearity` | 24 | none, gates at the rails | 44.2 min | 372 s (typical, sample 1, with the 10-bit staircase) | 43.7 min |
+| `glitch` | 3 | front end at transistor level, engine through `d_cosim` | 35.1 min | 765 s (fast, transient operating point) | 22.4 min |
+| `calibration` | 6 | both through `d_cosim` | 28.1 min | 487 s (typical, sample 1, with two failed operating points first) | |
+| `function` | 3 | front end at transistor level at typical, engine through `d_cosim` | 27.6 min | 1091 s (typical) | 20.9 min |
+| `wakeup` | 3 | front end at transistor level, engine through `d_cosim` | 23.7 min | 493 s (slow) | 17.6 min |
+| `powerdown` | 4 | both through `d_cosim` | 5.8 min | 90 s | 6.4 min |
+| `model`, `gradient` | 15 | none | 10.5 min | 110 s | 10.1 min |
+| `power`, `stress` | 2 | both through `d_cosim` | 5.2 min | 208 s | 5.0 min |
+| `switching`, `fullscale`, `buses`, `loop`, `comparator` | 27 | none | 8.9 min | 59 s | 7.2 min |
+| `logic`, `flow` | 4 | Icarus, OpenSTA | 1.0 min | 47 s | under 0.1 min |
+| faults | 16 | as their benches | 64.8 min | 843 s (chopper fault, slow, sample 2) | 7.0 min |
 
-Two 10-bit staircases of 1,024 codes (284 and 292 s) take a quarter of the linearity bench, and each 8-bit staircase 62 to 96 s. The forecast of the 10-bit work was 122 core-minutes, with a core of about 1,210 MOS devices against the 1,244 built: the function bench, which now carries 55 codes against 33, and the fullscale and buses decks, whose operating points flip the level shifters of the calibration lines, ran above it. The longest run is the function bench at typical, 800 s. On 2 cores the CI would take about 75 minutes, and a machine a quarter slower would sum to about 177 core-minutes, over the budget, so the next work on this macro has to win back run time before it adds the calibration bench.
+The sums of wall times exceed the CPU time because eight runs share the machine. The calibration engine's cost has three parts. The calibration bench adds about 28 minutes of runs and its planted fault, in this run with the patched comparator and its failed operating points, 54 more, against the 6 core-minutes that the plan foresaw for the bench: each run simulates 7.16 us of the whole core with the comparator and both logic blocks, at 2 to 4 minutes a run, and the fault in the engine adds a routing of the engine (about 4 minutes on 2 threads). The engine's 142 output cells at transistor level make the benches with the front end at transistor level about 30 % slower (wake-up, glitch and function at typical, together about 17 core-minutes more). The levers taken (the logic's clock as a digital oscillator in the `d_cosim` decks, and staircases of 100 ns a code) won back only a few core-minutes, and the glitch run at fast spent 765 s on a transient operating point that the next commit removes. The budget therefore needs a decision on the scope of the calibration runs in CI, and this work leaves it open.
 
 ## Placement and layout
 
@@ -373,7 +368,7 @@ The read-back and margin scripts also compare the layout that they read with the
 | `tests/faults/segment_cascode_narrow.patch` | the cascode of segment `t7` is a copy of the `b0` line, 2 um wide instead of 32 um | `model_yield` |
 | `tests/faults/short_wake_count.patch` | the wake-up count stops after 16 edges instead of 32 | `logic_bench` |
 | `tests/faults/trim_upper_bits_swapped.patch` | the gates of the two upper trim bits are exchanged, so code 32 turns on the 4 uA bit | `trim_nominal` |
-| `tests/faults/chopper_positions_alike.patch` | the cross pair of the comparator's chopper is wired like the straight pair, so both chopper positions put bus A on the same input and the engine's second search, whose decisions it inverts, runs the wrong way | `calibration` |
+| `tests/faults/chopper_positions_alike.patch` | the engine leaves `chop` low for the second search of each group, so the comparator's offset enters the trim in full; the rerun routes the engine again (`make build/logic_cosim.vvp`) | `calibration` |
 
 ## Building and testing
 

@@ -136,7 +136,7 @@ The unit array returns its 2.56 mA through two `vssa` pins of 3 um Metal2, 60.8 
 
 ## Characteristics
 
-The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit ff74c95, which ended SIGNOFF OPEN with only the `calibration` row failing, since the calibration logic was not built at that commit. Every figure in this table is taken with `code[1:0]` low and every trim at code 32. The source column tells you what each figure was computed from:
+The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit 79b9755, in which every row passed. Two planted faults lost operating points in that run, and the glitch at fast comes from a separate run of the next commit, whose deck starts the level shifters at rest (the README gives the details). Every figure in this table is taken with `code[1:0]` low and every trim at code 32. The source column tells you what each figure was computed from:
 
 - *extracted*: ngspice at transistor level, with the unit array extracted from its layout with its capacitance, the other analog blocks as schematics with estimated wire loads, and the logic (where it acts) as the routed gate netlist on the kit's cells, at transistor level in the wake-up and glitch rows and the function row at typical, and in Icarus through `d_cosim` with a kit buffer at transistor level on every line in the power, power-down, stress and function rows at slow and fast;
 - *model*: the static-error model, fitted to an operating point of the same extracted netlist at the same corner;
@@ -167,21 +167,21 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C
 | Lowest switch common node through code changes | at least 0.95 V | 1.93 | 1.60 | 2.25 | extracted |
 | Mean source rise of the units over the drawn `vssa` metal, from the two pins | at most 0.75 mV | 0.127 | 0.094 | 0.166 | extracted, with the project's own resistance solve |
 | INL from the source rises alone | at most 0.1 LSB | 0.0023 | 0.0037 | 0.0013 | extracted |
-| Major-carry glitch impulse, 127 to 128 and back | at most 5 pV s | 5.05 | 5.75 | 4.89 | extracted |
+| Major-carry glitch impulse, 127 to 128 and back | at most 5 pV s | 4.44 | 4.89 | 4.44 | extracted |
 | SFDR of a 1.013 MHz tone at 50 MS/s, level that 99 % of arrays reach | at least 55 dBc | 59.3 | 58.5 | 60.3 | model |
 | Share of 10,000 arrays that meet the DNL and INL limits | at least 99.9 % | 100 | 100 | 100 | model |
 | Largest per-code INL difference, model against transistors, 3 samples | at most 0.15 LSB | 0.0021 | | | model and extracted |
 | Measured unit spread against the population's sigma(I)/I, worst of 3 samples | at most 15 % | 5.0 | 4.8 | 5.3 | model and extracted |
-| Setup slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 1.80 | | | flow |
-| Hold slack of the front end, worst of slow and fast, 5 % derate | at least 0 ns | 0.113 | | | flow |
-| Detailed-route violations of the front end | 0 | 0 | | | flow |
-| Logic leakage, slow corner of the flow | reported | 0.167 uW | | | flow |
-| Failed checks of the front end's testbench, RTL and routed netlist | 0 | 0 | | | Icarus |
+| Setup slack of the front end and the calibration engine, worst of slow and fast, 5 % derate | at least 0 ns | 1.876 | | | flow |
+| Hold slack of the front end and the calibration engine, worst of slow and fast, 5 % derate | at least 0 ns | 0.119 | | | flow |
+| Detailed-route violations of both logic blocks | 0 | 0 | | | flow |
+| Logic leakage of both blocks, slow corner of the flow | reported | 1.304 uW | | | flow |
+| Failed checks of both blocks' testbenches, RTL and routed netlists | 0 | 0 | | | Icarus |
 | Outputs unknown after reset or power-down | 0 | 0 | | | Icarus |
 
 The bias loop is broken at the gates of the five replica units, and its loop gain is minus the signal returned at `vbias` over the one injected there, 31 to 32 dB at 1 kHz. It stays that low because the `vcas` branch is mirrored from `vbias` and lowers the impedance at the replica's cascode drain. The function error is largest at 10-bit code 1016 after 680 at every corner, where a step of 336 LSB10 leaves its tail in the bias one sample later. At the crossings of the ranges, run outside CI before the 10-bit cells and listed in the design notes, it reached 0.066 to 0.076 LSB at the hot corners, within the project's 0.1 LSB but above its 0.05 LSB goal.
 
-The flow's timing corners are its own: slow at 1.08 V and 125 C, fast at 1.32 V and -40 C. The logic leakage at its fast corner is 0.068 uW. The glitch impulse is larger from 128 to 127, where the entering bits switch before the leaving segment. The glitch and SFDR rows are stretch goals of the specification and gate nothing.
+The flow's timing corners are its own: slow at 1.08 V and 125 C, fast at 1.32 V and -40 C. The glitch impulse is larger from 128 to 127, where the entering bits switch before the leaving segment. The glitch and SFDR rows are stretch goals of the specification and gate nothing.
 
 The model takes these parameters from its operating points:
 
@@ -222,6 +222,8 @@ The macro runs this sequence when you raise `cal` (Calibration, under Operation)
 | Worst settled error over the 10-bit code sequence at 50 MS/s | at most 1 LSB10 | 0.232 | 0.267 | 0.216 | extracted |
 | Trim at code 32 against its bleed, worst group | at most 0.05 LSB10 | 0.012 | 0.015 | 0.002 | extracted |
 | Change of a group's current moved from `ioutp` at code 511 onto a calibration bus | at most 0.04 LSB10 | 0.00004 | 0.00014 | 0.00020 | extracted |
+| Calibration on transistors: the engine's code of `t0` against the static search of the same draw, worst of 2 samples | at most 1 step | 1 | 1 | 0 | extracted, logic through `d_cosim` |
+| Calibration time of the whole sequence at 50 MHz | at most 200 us | 78.84 | | | extracted, logic through `d_cosim` |
 | Searches at an end of the trim range, 8 samples | 0 | 0 | 0 | 0 | extracted |
 | Comparator offset before chopping, worst of 4 samples | at most 2 uA | 1.61 | 1.73 | 1.48 | schematic |
 | Comparator decision with 0.1 uA beyond the trip, after an 8 uA step | at most 320 ns | 191 | 188 | 191 | schematic |
@@ -241,18 +243,26 @@ The comparator's offset before chopping is the largest trip of 4 fixed-seed samp
 
 ## Input timing
 
-Each input is timed against the rising edge of `clk` at its pin by the `flow` bench (`synth/flow_figures.py`), with OpenSTA on the routed front end and its extracted parasitics, at the flow's slow and fast corners with the 5 % derate. Every input is driven by an sg13g2_buf_4 cell, as in the flow's constraints. The figures below come from the flow bench of the CI run named under Characteristics, on the routed netlist of 150 cells. A negative hold or removal time means that the input may already change that long before the edge. The setup and hold times of `cal`, `trim_sel`, `trim_wdata` and `trim_we` come from the same flow bench on the routed calibration engine.
+Each input is timed against the rising edge of `clk` at its pin by the `flow` bench (`synth/flow_figures.py`), with OpenSTA on the routed front end and the routed calibration engine and their extracted parasitics, at the flow's slow and fast corners with the 5 % derate. Every input is driven by an sg13g2_buf_4 cell, as in the flow's constraints. The figures below come from the flow bench of the CI run named under Characteristics. Where an input reaches both blocks (`pd`, `rst_n`), the table gives the later of the two. A negative hold or removal time means that the input may already change that long before the edge.
 
 | Pin | Requirement | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) |
 |---|---|---|---|
-| `code[9:0]` | setup | 0.562 ns | 0.233 ns |
-| `code[9:0]` | hold | -0.287 ns | -0.118 ns |
-| `pd`, falling | recovery | 1.337 ns | 0.565 ns |
-| `pd`, falling | removal | -0.375 ns | -0.124 ns |
-| `rst_n`, rising | recovery | 1.393 ns | 0.590 ns |
-| `rst_n`, rising | removal | -0.426 ns | -0.147 ns |
+| `code[9:0]` | setup | 0.593 ns | 0.244 ns |
+| `code[9:0]` | hold | -0.301 ns | -0.125 ns |
+| `cal` | setup | 1.134 ns | 0.461 ns |
+| `cal` | hold | -0.783 ns | -0.315 ns |
+| `trim_sel[4:0]` | setup | 4.238 ns | 1.744 ns |
+| `trim_sel[4:0]` | hold | -0.399 ns | -0.140 ns |
+| `trim_wdata[5:0]` | setup | 2.318 ns | 0.958 ns |
+| `trim_wdata[5:0]` | hold | -0.468 ns | -0.183 ns |
+| `trim_we` | setup | 2.600 ns | 1.069 ns |
+| `trim_we` | hold | -0.787 ns | -0.311 ns |
+| `pd`, falling | recovery | 1.415 ns | 0.605 ns |
+| `pd`, falling | removal | 0.085 ns | 0.059 ns |
+| `rst_n`, rising | recovery | 2.599 ns | 1.099 ns |
+| `rst_n`, rising | removal | 0.021 ns | 0.039 ns |
 
-`code` must therefore be stable from 0.562 ns before an edge until 0.118 ns before it. `pd` and `rst_n` reach only the asynchronous clears, so their assertion needs no clock and only their release is timed. A release inside the recovery and removal window is absorbed by the two release flip-flops ahead of the count and delays the wake-up by at most one clock.
+`code` must therefore be stable from 0.593 ns before an edge until 0.125 ns before it, and the trim port from 4.238 ns before an edge until the edge. `pd` and `rst_n` reach only the asynchronous clears, so their assertion needs no clock and only their release is timed. A release inside the recovery and removal window is absorbed by the two release flip-flops ahead of the front end's count, which delays the wake-up by at most one clock, and leaves the engine idle, since a calibration needs a rising edge of `cal` after the release.
 
 ## `iref` pin voltage
 
