@@ -287,7 +287,7 @@ The shortest benches and the function bench were run outside CI at the crossings
 
 ### Run times
 
-The macro no longer fits its run-time budget. In the clean-clone CI run of commit 79b9755 on 8 cores, `signoff run signoff/dash_steer.toml` took 3250 s of wall time and 13473 s of user and 43 s of system time, 225.3 core-minutes for the rows and five faults, against a budget of 150 core-minutes for every configuration together, and `.ci/run` took 59 min 15 s against an aim of 30 minutes. The drawn array's configuration, which took 1.2 core-minutes in the run before, was not reached, since make stops at the first configuration that fails. On 2 cores the same work would take about 115 minutes, close to the 120-minute limit of CI. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
+The macro no longer fits its run-time budget. In the clean-clone CI run of commit 79b9755 on 8 cores, `signoff run signoff/dash_steer.toml` took 3250 s of wall time and 13473 s of user and 43 s of system time, 225.3 core-minutes for the rows and five faults, against a budget of 150 core-minutes for every configuration together, and `.ci/run` took 59 min 15 s against an aim of 30 minutes. The drawn array's configuration, which took 1.2 core-minutes in the run before, was not reached, since make stops at the first configuration that fails. On 2 cores its runs alone would take about 113 minutes, so the CI, with the build and the tests, would reach the 120-minute limit. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
 
 The table splits the run by bench, from the time stamps of the files in each run folder, with eight runs sharing the 8 cores. The last column is the same split in the CI run of commit 16f7618, before the calibration engine.
 
