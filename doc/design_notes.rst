@@ -391,7 +391,7 @@ Cause: not traced in full. ``d_cosim`` holds every output at 0 in the operating 
 
 Fix: in the ``d_cosim`` views a source in series with the output cell of each trim line that reset sets high (bit 5) gives the operating point code 32, the reset state, and drops to 0 V 1 ps into the run, long before ``rst_n`` ends. Nodesets (``benches/logic_nodeset.inc``, and ``benches/engine_nodeset.inc`` where the front end is at transistor level) start every line of the logic, the input of its output cell and the cell's inner node where the operating point puts them. With both, the power-down runs at every corner with both supplies, the power run and the function runs at slow and fast came through. The calibration bench's operating points failed at the slow corner with these nodesets, and on one draw at typical without them and with them, where the nodesets of the level shifters' latches (``benches/rest_nodeset.inc``) brought it through. The bench therefore tries its deck without nodesets first and, where an operating point fails, a copy with the level shifters' nodesets and then one with those and the lines'. Nodesets draw no mismatch, and the bench checks that both of its runs share the draw.
 
-In the clean-clone CI run of commit 79b9755 every row passed, but the glitch run at fast and the power-down run of the ``vcas`` fault at typical still fell back to a transient operating point, so the glitch figure at fast was not given and the fault, caught at slow and fast, did not count. The glitch and power-down decks now also start the level shifters' latches at rest (``benches/rest_nodeset.inc``). Separate runs of both decks at every corner, and of the faulted power-down deck at every corner, then reached their operating points directly, with the figures of the CI run where both gave one.
+In the clean-clone CI run of commit 79b9755 every row passed, but the glitch run at fast and the power-down run of the ``vcas`` fault at typical still fell back to a transient operating point, so the glitch figure at fast was not given and the fault, caught at slow and fast, did not count. The glitch and power-down decks now also start the level shifters' latches at rest (``benches/rest_nodeset.inc``). Separate runs of both decks at every corner, and of the faulted power-down deck at every corner, then reached their operating points directly, with the figures of the CI run where both gave one. The clean-clone CI run of commit 683aecb then measured the glitch at every corner and caught every fault.
 
 Trim bit 5 drove the calibration switches
 -----------------------------------------

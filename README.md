@@ -201,7 +201,7 @@ The engine never acts at transistor level in a bench, because its 12,552 MOS dev
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside the last clean-clone CI run (`.ci/run` on a clean clone of commit 79b9755 with an empty HOME), unless a row says otherwise. Every row of the macro's configuration passed in that run, the `calibration` row at every corner among them, but its verdict was SIGNOFF FAIL: the glitch run at fast and the power-down run of the `vcas` fault at typical fell back to a transient operating point, and two of the six runs of the chopper fault, then planted in the comparator, stopped in their operating points, so neither fault counted as caught (design notes). The next commit starts the level shifters' latches at rest in the glitch and power-down decks and plants the chopper fault in the engine. Separate runs of that commit gave the glitch at fast and the faults' figures quoted below, and no clean-clone CI run of it was made in this work. The drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The other analog blocks are schematic netlists. The logic acts as the routed gate netlists of the stock flow: the front end at transistor level in the wake-up and glitch benches and in the function bench at typical, and through `d_cosim` in the others, and the calibration engine through `d_cosim` in every transient bench, each with a kit buffer at transistor level on every line that reaches the core. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
+Every figure below comes from the `signoff run` of each configuration inside the last clean-clone CI run (`.ci/run` on a clean clone of commit 683aecb with an empty HOME). Every row of the macro's configuration passed in that run, the `calibration` row at every corner among them, and the glitch was measured at every corner. The macro's configuration ended SIGNOFF PASS, with `signoff/pending` empty and all five planted faults caught. The CI run of commit 79b9755 before it gave the same figures but ended SIGNOFF FAIL, because the glitch run at fast and the power-down run of the `vcas` fault at typical fell back to a transient operating point and two runs of the chopper fault, then planted in the comparator, stopped in their operating points (design notes). The drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The other analog blocks are schematic netlists. The logic acts as the routed gate netlists of the stock flow: the front end at transistor level in the wake-up and glitch benches and in the function bench at typical, and through `d_cosim` in the others, and the calibration engine through `d_cosim` in every transient bench, each with a kit buffer at transistor level on every line that reaches the core. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
 
 Every 8-bit row is judged with `code[1:0]` low and every trim at code 32, as the macro runs without calibration.
 
@@ -221,7 +221,7 @@ Every 8-bit row is judged with `code[1:0]` low and every trim at code 32, as the
 | `bias_loop`, phase margin | at least 60 deg | 88.3 | 88.4 | 88.2 |
 | `model_agreement`, worst of 3 samples | at most 0.15 LSB | 0.0021 | | |
 | `sfdr` (stretch, model) | at least 55 dBc | 59.3 | 58.5 | 60.3 |
-| `glitch` (stretch) | at most 5 pV s | 4.44 | 4.89 | 4.44 (separate run, see above) |
+| `glitch` (stretch) | at most 5 pV s | 4.44 | 4.89 | 4.44 |
 | `logic_bench`, `logic_reset` (Icarus) | 0 | 0, 0 | | |
 | `logic_setup_slack`, `logic_hold_slack` (flow, worst of both blocks at its slow and fast corners) | at least 0 ns | 1.876, 0.119 | | |
 | `logic_route` | 0 | 0 | | |
@@ -269,7 +269,7 @@ Without calibration, with every trim at code 32, the same operating points gave 
 
 The power stayed at 1.214 mW with the calibration engine, since the row leaves out the logic's own power. The glitch impulse, a stretch row, is 4.44, 4.89 and 4.44 pV s, against 5.05, 5.75 and 4.89 pV s in the run of ff74c95: the front end was routed again with its new `cal_busy` input and `ready` output, and its lines switch with a different skew. The engine's checks in the wake-up and power-down runs found every trim line on the codes written through the trim port at every corner, the calibration switches at most 1e-24 uA, and the comparator's sinks at most 0.0015 uA (at fast), against its own `comparator_idle` row of 0.0027 uA.
 
-Three of the five planted faults of this configuration were caught in the CI run: the narrow segment cascode by `model_yield` (0 % at every corner), the short wake-up count by `logic_bench` (1789 failures), and the exchanged upper trim bits by `trim_nominal` (1.57 to 1.59 LSB10). The closed `vcas` stack switch gave 85.1 and 106.1 uA at slow and fast, but its run at typical lost its operating point, and the chopper fault in the comparator gave 15 to 18 steps on four of its six runs and none on two. With the next commit's decks, separate runs of the `vcas` fault gave 99.0, 85.1 and 106.1 uA at typical, slow and fast.
+All five planted faults of this configuration were caught in that run: the closed `vcas` stack switch by `powerdown_current` (99.0, 85.1 and 106.1 uA at typical, slow and fast), the narrow segment cascode by `model_yield` (0 % at every corner), the short wake-up count by `logic_bench` (1789 failures), the exchanged upper trim bits by `trim_nominal` (1.57 to 1.59 LSB10), and the chopper fault in the engine by `calibration` (3 to 5 steps on one sample at each corner, 1 step on the other).
 
 The drawn array alone, from `signoff run signoff/unit_array.toml` in the same CI run, ends SIGNOFF PASS:
 
@@ -287,25 +287,25 @@ The shortest benches and the function bench were run outside CI at the crossings
 
 ### Run times
 
-The macro no longer fits its run-time budget. In the clean-clone CI run of commit 79b9755 on 8 cores, `signoff run signoff/dash_steer.toml` took 3250 s of wall time and 13473 s of user and 43 s of system time, 225.3 core-minutes for the rows and five faults, against a budget of 150 core-minutes for every configuration together, and `.ci/run` took 59 min 15 s against an aim of 30 minutes. The drawn array's configuration, which took 1.2 core-minutes in the run before, was not reached, since make stops at the first configuration that fails. On 2 cores its runs alone would take about 113 minutes, so the CI, with the build and the tests, would reach the 120-minute limit. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
+The macro no longer fits its run-time budget. In the clean-clone CI run of commit 683aecb on 8 cores, `signoff run signoff/dash_steer.toml` took 3143 s of wall time and 12972 s of user and 54 s of system time, 217.1 core-minutes for the rows and five faults, against a budget of 150 core-minutes for every configuration together, and `.ci/run` took 57 min 55 s against an aim of 30 minutes. The drawn array's configuration took 24.8 s of wall time and 1.2 core-minutes, so the CI summed to 218.3 core-minutes. On 2 cores the runs alone would take about 109 minutes, so the CI, with the build and the tests, would come close to the 120-minute limit. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
 
-The table splits the run by bench, from the time stamps of the files in each run folder, with eight runs sharing the 8 cores. The last column is the same split in the CI run of commit 16f7618, before the calibration engine.
+The table splits the rows of that run by bench, from the time stamps of the files in each run folder, with eight runs sharing the 8 cores, so the sums exceed the CPU time. The last column is the same split in the CI run of commit 16f7618, before the calibration engine.
 
 | Bench | Runs | Logic | Sum of run wall times | Longest run | Commit 16f7618 |
 |---|---|---|---|---|---|
-| `linearity` | 24 | none, gates at the rails | 44.2 min | 372 s (typical, sample 1, with the 10-bit staircase) | 43.7 min |
-| `glitch` | 3 | front end at transistor level, engine through `d_cosim` | 35.1 min | 765 s (fast, transient operating point) | 22.4 min |
-| `calibration` | 6 | both through `d_cosim` | 28.1 min | 487 s (typical, sample 1, with two failed operating points first) | |
-| `function` | 3 | front end at transistor level at typical, engine through `d_cosim` | 27.6 min | 1091 s (typical) | 20.9 min |
-| `wakeup` | 3 | front end at transistor level, engine through `d_cosim` | 23.7 min | 493 s (slow) | 17.6 min |
-| `powerdown` | 4 | both through `d_cosim` | 5.8 min | 90 s | 6.4 min |
-| `model`, `gradient` | 15 | none | 10.5 min | 110 s | 10.1 min |
-| `power`, `stress` | 2 | both through `d_cosim` | 5.2 min | 208 s | 5.0 min |
-| `switching`, `fullscale`, `buses`, `loop`, `comparator` | 27 | none | 8.9 min | 59 s | 7.2 min |
-| `logic`, `flow` | 4 | Icarus, OpenSTA | 1.0 min | 47 s | under 0.1 min |
-| faults | 16 | as their benches | 64.8 min | 843 s (chopper fault, slow, sample 2) | 7.0 min |
+| `linearity` | 24 | none, gates at the rails | 38.6 min | 326 s (typical, sample 2, with the 10-bit staircase) | 43.7 min |
+| `glitch` | 3 | front end at transistor level, engine through `d_cosim` | 31.9 min | 682 s (slow) | 22.4 min |
+| `function` | 3 | front end at transistor level at typical, engine through `d_cosim` | 28.3 min | 1076 s (typical) | 20.9 min |
+| `calibration` | 6 | both through `d_cosim` | 26.2 min | 460 s (typical, sample 1, with two failed operating points first) | |
+| `wakeup` | 3 | front end at transistor level, engine through `d_cosim` | 24.6 min | 506 s (slow) | 17.6 min |
+| `powerdown` | 4 | both through `d_cosim` | 6.2 min | 100 s | 6.4 min |
+| `model`, `gradient` | 15 | none | 10.3 min | 103 s | 10.1 min |
+| `power`, `stress` | 2 | both through `d_cosim` | 5.5 min | 210 s | 5.0 min |
+| `switching`, `fullscale`, `buses`, `loop`, `comparator` | 27 | none | 8.7 min | 55 s | 7.2 min |
+| `logic`, `flow` | 4 | Icarus, OpenSTA | 0.9 min | 51 s | under 0.1 min |
+| total of the rows | | | 181.1 min | | 133.5 min |
 
-The sums of wall times exceed the CPU time because eight runs share the machine. The calibration engine's cost has three parts. The calibration bench adds about 28 minutes of runs and its planted fault, in this run with the patched comparator and its failed operating points, 54 more, against the 6 core-minutes that the plan foresaw for the bench: each run simulates 7.16 us of the whole core with the comparator and both logic blocks, at 2 to 4 minutes a run, and the fault in the engine adds a routing of the engine (about 4 minutes on 2 threads). The engine's 142 output cells at transistor level make the benches with the front end at transistor level about 30 % slower (wake-up, glitch and function at typical, together about 17 core-minutes more). The levers taken (the logic's clock as a digital oscillator in the `d_cosim` decks, and staircases of 100 ns a code) won back only a few core-minutes, and the glitch run at fast spent 765 s on a transient operating point that the next commit removes. The budget therefore needs a decision on the scope of the calibration runs in CI, and this work leaves it open.
+The calibration engine's cost has three parts. The calibration bench adds about 26 minutes of runs, against the 6 core-minutes that the plan foresaw: each run simulates 7.16 us of the whole core with the comparator and both logic blocks, at 2 to 4 minutes a run, and a run whose operating point needs a fallback deck costs more. Its planted fault reruns the same six runs after a routing of the engine (about 4 minutes on 2 threads). The engine's 142 output cells at transistor level make the benches with the front end at transistor level about 30 % slower (wake-up, glitch and function at typical, together about 24 minutes of runs more). The levers taken (the logic's clock as a digital oscillator in the `d_cosim` decks, and staircases of 100 ns a code) won back only a few minutes. The budget therefore needs a decision on the scope of the calibration runs in CI, and this work leaves it open.
 
 ## Placement and layout
 
