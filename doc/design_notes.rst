@@ -447,3 +447,12 @@ Cause: the patched chopper changes the circuit that the operating points start f
 
 Fix: the fault now leaves ``chop`` low in the engine for the second search of each group, so the comparator's offset enters the trim in full. The analog runs then start from the circuit of the unpatched macro, and the rerun routes the engine again from the patched source.
 
+
+The function bench wrote trims away from code 32
+------------------------------------------------
+
+In the first full run with the engine, the function bench at typical wrote ``t0`` at 45 and ``b2`` at 20 through the trim port, as the wake-up and power-down benches do, and gave 1.31 LSB10 against its 1 LSB10 limit, with the worst error at code 64.
+
+Cause: the function error is taken against the endpoint line of the run, so a segment trimmed 13 steps high is a static error of 1.3 LSB10 at every code that uses it. The trims were a check that the engine holds what it is given, not a calibration.
+
+Fix: the function bench converts with the trims at the code 32 that the engine holds from reset, against a reference at code 32 (``benches/reference.sp``). Only the wake-up bench uses the reference with the written trims (``benches/reference_written.sp``), where its figures are against the same trims.
