@@ -242,3 +242,8 @@ The plan was reviewed before design work by reads that had only the requirements
      - moderate
      - The fault leaves ``chop`` low in the engine for the second search, and the rerun routes the engine again, so the analog runs start from the unpatched circuit.
      - the fault entry of ``tests/faults/chopper_positions_alike.patch`` against the ``calibration`` row
+   * - 47
+     - The documents called the glitch stretch row met, though a rebuild read 5.3 to 7.6 pV s, and left out that only ``rst_n`` sets the trims.
+     - minor
+     - Glitch written as missed, ``rst_n`` held low at power-up.
+     - README and datasheet

@@ -63,7 +63,7 @@ Both blocks share one `d_cosim` instance in the last two views, because two Icar
 |---|---|---|---|
 | `code[9:0]` | input | `vddd` | sample, registered on a rising edge of `clk` and on the steering lines from the next rising edge; in 8-bit use `code[9:2]` holds the 8-bit code and `code[1:0]` is low |
 | `clk` | input | `vddd` | 50 MHz sample clock, must run during wake-up, a calibration and a trim write |
-| `rst_n` | input | `vddd` | asynchronous reset, active low, parks the bias, steers every line to `ioutn`, stops a calibration and sets every trim to 32 |
+| `rst_n` | input | `vddd` | asynchronous reset, active low, parks the bias, steers every line to `ioutn`, stops a calibration and sets every trim to 32; hold low while the supplies rise, since nothing else sets the trims |
 | `pd` | input | `vddd` | power-down, active high, acts at once without a clock, stops a calibration and keeps the trims |
 | `cal` | input | `vddd` | a rising edge starts a calibration while the macro is awake and idle, through a two-flop synchroniser |
 | `trim_sel[4:0]` | input | `vddd` | group of the trim port and first group of a calibration: 0 is `b2`, 1 is `b3`, 2 to 16 are `t0` to `t14` |
@@ -201,7 +201,7 @@ The engine never acts at transistor level in a bench, because its 12,552 MOS dev
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside the last clean-clone CI run (`.ci/run` on a clean clone of commit 683aecb with an empty HOME). Every row of the macro's configuration passed in that run, the `calibration` row at every corner among them, and the glitch was measured at every corner. The macro's configuration ended SIGNOFF PASS, with `signoff/pending` empty and all five planted faults caught. The CI run of commit 79b9755 before it gave the same figures but ended SIGNOFF FAIL, because the glitch run at fast and the power-down run of the `vcas` fault at typical fell back to a transient operating point and two runs of the chopper fault, then planted in the comparator, stopped in their operating points (design notes). The drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The other analog blocks are schematic netlists. The logic acts as the routed gate netlists of the stock flow: the front end at transistor level in the wake-up and glitch benches and in the function bench at typical, and through `d_cosim` in the others, and the calibration engine through `d_cosim` in every transient bench, each with a kit buffer at transistor level on every line that reaches the core. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
+Every figure below comes from the `signoff run` of each configuration inside the last clean-clone CI run (`.ci/run` on a clean clone of commit 683aecb with an empty HOME). Every row of the macro's configuration that gates passed in that run, the `calibration` row at every corner among them. The glitch stretch row, which gates nothing, was missed at every corner. The macro's configuration ended SIGNOFF PASS, with `signoff/pending` empty and all five planted faults caught. The CI run of commit 79b9755 before it gave the same figures but ended SIGNOFF FAIL, because the glitch run at fast and the power-down run of the `vcas` fault at typical fell back to a transient operating point and two runs of the chopper fault, then planted in the comparator, stopped in their operating points (design notes). The drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The other analog blocks are schematic netlists. The logic acts as the routed gate netlists of the stock flow: the front end at transistor level in the wake-up and glitch benches and in the function bench at typical, and through `d_cosim` in the others, and the calibration engine through `d_cosim` in every transient bench, each with a kit buffer at transistor level on every line that reaches the core. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
 
 Every 8-bit row is judged with `code[1:0]` low and every trim at code 32, as the macro runs without calibration.
 
@@ -221,7 +221,7 @@ Every 8-bit row is judged with `code[1:0]` low and every trim at code 32, as the
 | `bias_loop`, phase margin | at least 60 deg | 88.3 | 88.4 | 88.2 |
 | `model_agreement`, worst of 3 samples | at most 0.15 LSB | 0.0021 | | |
 | `sfdr` (stretch, model) | at least 55 dBc | 59.3 | 58.5 | 60.3 |
-| `glitch` (stretch) | at most 5 pV s | 4.44 | 4.89 | 4.44 |
+| `glitch` | at most 5 pV s, stretch, missed | 4.44 | 4.89 | 4.44 |
 | `logic_bench`, `logic_reset` (Icarus) | 0 | 0, 0 | | |
 | `logic_setup_slack`, `logic_hold_slack` (flow, worst of both blocks at its slow and fast corners) | at least 0 ns | 1.876, 0.119 | | |
 | `logic_route` | 0 | 0 | | |
@@ -267,7 +267,7 @@ The 10-bit rows of the same run:
 
 Without calibration, with every trim at code 32, the same operating points gave a 10-bit DNL of up to 0.82, 0.97 and 0.68 LSB10 and an INL of up to 1.19, 1.33 and 1.05 LSB10 at typical, slow and fast, printed by the linearity bench for the record. The searches found trims of 33 to 43, about 1.5 uA above nominal at the slow corner, because the sub-LSB cells come out a few percent larger than their ratio (narrow devices), so every reference is a little larger than its group. No search ended at either end of its range. The `lv_stress` figure is the logic supply itself, on the gates held at `vddd`. The largest current through the 24 calibration switches was below 1e-24 uA in the wake-up and power-down runs at every corner, where the calibration switches are off, and the comparator's own current with `cmp_en` low is the `comparator_idle` row.
 
-The power stayed at 1.214 mW with the calibration engine, since the row leaves out the logic's own power. The glitch impulse, a stretch row, is 4.44, 4.89 and 4.44 pV s, against 5.05, 5.75 and 4.89 pV s in the run of ff74c95: the front end was routed again with its new `cal_busy` input and `ready` output, and its lines switch with a different skew. The engine's checks in the wake-up and power-down runs found every trim line on the codes written through the trim port at every corner, the calibration switches at most 1e-24 uA, and the comparator's sinks at most 0.0015 uA (at fast), against its own `comparator_idle` row of 0.0027 uA.
+The power stayed at 1.214 mW with the calibration engine, since the row leaves out the logic's own power. The engine's checks in the wake-up and power-down runs found every trim line on the codes written through the trim port at every corner, the calibration switches at most 1e-24 uA, and the comparator's sinks at most 0.0015 uA (at fast), against its own `comparator_idle` row of 0.0027 uA.
 
 All five planted faults of this configuration were caught in that run: the closed `vcas` stack switch by `powerdown_current` (99.0, 85.1 and 106.1 uA at typical, slow and fast), the narrow segment cascode by `model_yield` (0 % at every corner), the short wake-up count by `logic_bench` (1789 failures), the exchanged upper trim bits by `trim_nominal` (1.57 to 1.59 LSB10), and the chopper fault in the engine by `calibration` (3 to 5 steps on one sample at each corner, 1 step on the other).
 

@@ -20,7 +20,7 @@ dash-steer is an 8-bit current-steering DAC hard macro for IHP SG13G2. It sets t
 |---|---|---|---|
 | `code[9:0]` | input | `vddd` | sample code, registered on the rising edge of `clk` within the setup and hold times under Input timing; for 8-bit use put the code on `code[9:2]` and hold `code[1:0]` low |
 | `clk` | input | `vddd` | 50 MHz sample clock; it must run while the macro wakes, during a calibration and for a trim write |
-| `rst_n` | input | `vddd` | asynchronous reset, active low; parks the bias, steers every unit to `ioutn`, stops a calibration and sets every trim to 32 |
+| `rst_n` | input | `vddd` | asynchronous reset, active low; parks the bias, steers every unit to `ioutn`, stops a calibration and sets every trim to 32; hold low while the supplies rise, since nothing else sets the trims |
 | `pd` | input | `vddd` | power-down, active high; acts at once without a clock, and a pulse of 10 ns is enough; stops a calibration and keeps the trims |
 | `cal` | input | `vddd` | a rising edge starts a calibration while the macro is awake and idle |
 | `trim_sel[4:0]` | input | `vddd` | group of the trim port and first group of a calibration: 0 is `b2`, 1 is `b3`, 2 to 16 are `t0` to `t14` |
@@ -50,7 +50,7 @@ Every figure below was measured with each output loaded by 400 ohm of `rppd` to 
 
 ## Operation
 
-A code sampled on a rising edge of `clk` reaches the steering lines on the next rising edge, since the decoder output is registered as well. The flow holds the lines to within 3 ns of the clock edge at both of its corners, with 2.0 ns to spare, so the output has the rest of the period to settle.
+A code sampled on a rising edge of `clk` reaches the steering lines on the next rising edge, since the decoder output is registered as well. The flow holds the lines to within 3 ns of the clock edge at both of its corners, with 2.0 ns to spare, so the output has the rest of the period to settle. Hold `rst_n` low while the supplies rise. The trims have no other reset, so until `rst_n` has been low they, and with them the linearity, are undefined.
 
 When `pd` rises or `rst_n` falls, an asleep flag is set without a clock. It parks the unit gates (`vbias`) and the replica at `vssa` and the cascode gates (`vcas`) at `vdda`, opens the `iref` path and steers every unit to `ioutn`. You may stop the clock and remove the reference at the same instant. When `pd` falls, the flag is cleared through two clocked stages, and a count of 32 clock edges then holds every unit on the dump side while the bias settles. Because `vcas` starts high, the replica conducts from the first moment and `vbias` rises without overshoot, so the two outputs together never carry more than 2.3 % above their settled current at the three corners below. The crossings of the ranges gave at most 1.7 % before the 10-bit cells (`make crossings`, extracted array, listed in the design notes) and were not run again since. For the first 16 edges of the count, four switched copies of the `vcas` branch charge the 10 pF that decouples `vcas` from the code steps, and they are released 320 ns before the lines so that the bias has settled again when the lines carry the code. The output is within 0.5 LSB of its full-scale level 0.69 us after `pd` falls at every corner. This time is set by the count, because the bias settles before the lines are released. The same sequence follows the release of `rst_n`.
 
@@ -167,7 +167,7 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C
 | Lowest switch common node through code changes | at least 0.95 V | 1.93 | 1.60 | 2.25 | extracted |
 | Mean source rise of the units over the drawn `vssa` metal, from the two pins | at most 0.75 mV | 0.127 | 0.094 | 0.166 | extracted, with the project's own resistance solve |
 | INL from the source rises alone | at most 0.1 LSB | 0.0023 | 0.0037 | 0.0013 | extracted |
-| Major-carry glitch impulse, 127 to 128 and back | at most 5 pV s | 4.44 | 4.89 | 4.44 | extracted |
+| Major-carry glitch impulse, 127 to 128 and back | at most 5 pV s, stretch, missed | 4.44 | 4.89 | 4.44 | extracted |
 | SFDR of a 1.013 MHz tone at 50 MS/s, level that 99 % of arrays reach | at least 55 dBc | 59.3 | 58.5 | 60.3 | model |
 | Share of 10,000 arrays that meet the DNL and INL limits | at least 99.9 % | 100 | 100 | 100 | model |
 | Largest per-code INL difference, model against transistors, 3 samples | at most 0.15 LSB | 0.0021 | | | model and extracted |
@@ -181,7 +181,7 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C
 
 The bias loop is broken at the gates of the five replica units, and its loop gain is minus the signal returned at `vbias` over the one injected there, 31 to 32 dB at 1 kHz. It stays that low because the `vcas` branch is mirrored from `vbias` and lowers the impedance at the replica's cascode drain. The function error is largest at 10-bit code 1016 after 680 at every corner, where a step of 336 LSB10 leaves its tail in the bias one sample later. At the crossings of the ranges, run outside CI before the 10-bit cells and listed in the design notes, it reached 0.066 to 0.076 LSB at the hot corners, within the project's 0.1 LSB but above its 0.05 LSB goal.
 
-The flow's timing corners are its own: slow at 1.08 V and 125 C, fast at 1.32 V and -40 C. The glitch impulse is larger from 128 to 127, where the entering bits switch before the leaving segment. The glitch and SFDR rows are stretch goals of the specification and gate nothing.
+The flow's timing corners are its own: slow at 1.08 V and 125 C, fast at 1.32 V and -40 C. The glitch impulse is larger from 128 to 127, where the entering bits switch before the leaving segment. It exceeds the 5 pV s stretch goal, and it moves by a few pV s with the routing of the front end. The glitch and SFDR rows are stretch goals of the specification and gate nothing.
 
 The model takes these parameters from its operating points:
 
