@@ -201,7 +201,7 @@ The engine never acts at transistor level in a bench, because its 12,552 MOS dev
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside the last clean-clone CI run (`.ci/run` on a clean clone of commit 683aecb with an empty HOME). Every row of the macro's configuration that gates passed in that run, the `calibration` row at every corner among them. The glitch stretch row, which gates nothing, was missed at every corner. The macro's configuration ended SIGNOFF PASS, with `signoff/pending` empty and all five planted faults caught. The CI run of commit 79b9755 before it gave the same figures but ended SIGNOFF FAIL, because the glitch run at fast and the power-down run of the `vcas` fault at typical fell back to a transient operating point and two runs of the chopper fault, then planted in the comparator, stopped in their operating points (design notes). The drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The other analog blocks are schematic netlists. The logic acts as the routed gate netlists of the stock flow: the front end at transistor level in the wake-up and glitch benches and in the function bench at typical, and through `d_cosim` in the others, and the calibration engine through `d_cosim` in every transient bench, each with a kit buffer at transistor level on every line that reaches the core. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
+Every figure below comes from the `signoff run` of each configuration inside the last clean-clone CI run (`.ci/run` on a clean clone of commit b9f288f with an empty HOME). Every row of the macro's configuration that gates passed in that run, the `calibration` row at every corner among them. The glitch stretch row, which gates nothing, is missed. It stayed under 5 pV s in that run, but a rebuild of commit f519888 from source, with another routing of the logic, gave 5.83, 7.63 and 5.26 pV s at typical, slow and fast. The macro's configuration ended SIGNOFF PASS, with `signoff/pending` empty and all five planted faults caught. The drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The other analog blocks are schematic netlists. The logic acts as the routed gate netlists of the stock flow: the front end at transistor level in the wake-up and glitch benches and in the function bench at typical, and through `d_cosim` in the others, and the calibration engine through `d_cosim` in every transient bench, each with a kit buffer at transistor level on every line that reaches the core. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
 
 Every 8-bit row is judged with `code[1:0]` low and every trim at code 32, as the macro runs without calibration.
 
@@ -209,8 +209,8 @@ Every 8-bit row is judged with `code[1:0]` low and every trim at code 32, as the
 |---|---|---|---|---|
 | `dnl`, worst of 8 samples | at most 0.5 LSB | 0.194 | 0.212 | 0.173 |
 | `inl`, endpoint, worst of 8 samples | at most 1.0 LSB | 0.294 | 0.321 | 0.259 |
-| `inl_gradient_x`, 2 mV threshold gradient | at most 0.25 LSB | 0.0078 | 0.0101 | 0.0054 |
-| `inl_gradient_y` | at most 0.25 LSB | 0.0063 | 0.0074 | 0.0038 |
+| `inl_gradient_x`, 2 mV threshold gradient | at most 0.25 LSB | 0.0078 | 0.0100 | 0.0054 |
+| `inl_gradient_y` | at most 0.25 LSB | 0.0061 | 0.0072 | 0.0037 |
 | `inl_gradient_x_row_order`, reported | none | 0.027 | 0.030 | 0.024 |
 | `inl_gradient_y_row_order`, reported | none | 0.436 | 0.476 | 0.385 |
 | `full_scale` | 2.4735 to 2.6265 mA | 2.5527 | 2.5512 | 2.5565 |
@@ -219,20 +219,20 @@ Every 8-bit row is judged with `code[1:0]` low and every trim at code 32, as the
 | `power` | at most 2 mW | 1.214 | | |
 | `function_typical`, `function` | at most 1 LSB | 0.058 | 0.067 | 0.054 |
 | `bias_loop`, phase margin | at least 60 deg | 88.3 | 88.4 | 88.2 |
-| `model_agreement`, worst of 3 samples | at most 0.15 LSB | 0.0021 | | |
+| `model_agreement`, worst of 3 samples | at most 0.15 LSB | 0.0022 | | |
 | `sfdr` (stretch, model) | at least 55 dBc | 59.3 | 58.5 | 60.3 |
-| `glitch` | at most 5 pV s, stretch, missed | 4.44 | 4.89 | 4.44 |
+| `glitch` | at most 5 pV s, stretch, missed after another routing | 4.44 | 4.89 | 4.44 |
 | `logic_bench`, `logic_reset` (Icarus) | 0 | 0, 0 | | |
 | `logic_setup_slack`, `logic_hold_slack` (flow, worst of both blocks at its slow and fast corners) | at least 0 ns | 1.876, 0.119 | | |
 | `logic_route` | 0 | 0 | | |
 | `logic_leakage` (reported, flow's slow corner, both blocks) | none | 1.304 uW | | |
 | `function_settled` (the project's own row) | at most 0.1 LSB | 0.058 | 0.067 | 0.054 |
-| `wakeup_output_sum` (the project's own row) | at most 5 % | 2.10 | 2.25 | 1.65 |
-| `wakeup_output_low` (the project's own row) | at least 1.75 V | 2.250 | 1.856 | 2.642 |
-| `wakeup_release_error` (the project's own row) | at most 0.05 % | 0.0380 | 0.0221 | 0.0463 |
-| `reset_output_sum` (the project's own row) | at most 5 % | 1.92 | 2.10 | 1.65 |
-| `reset_output_low` (the project's own row) | at least 1.75 V | 2.251 | 1.857 | 2.642 |
-| `reset_release_error` (the project's own row) | at most 0.05 % | 0.0178 | 0.0099 | 0.0253 |
+| `wakeup_output_sum` (the project's own row) | at most 5 % | 2.10 | 2.24 | 1.65 |
+| `wakeup_output_low` (the project's own row) | at least 1.75 V | 2.249 | 1.855 | 2.642 |
+| `wakeup_release_error` (the project's own row) | at most 0.05 % | 0.0379 | 0.0220 | 0.0463 |
+| `reset_output_sum` (the project's own row) | at most 5 % | 1.98 | 2.17 | 1.69 |
+| `reset_output_low` (the project's own row) | at least 1.75 V | 2.250 | 1.856 | 2.641 |
+| `reset_release_error` (the project's own row) | at most 0.05 % | 0.0176 | 0.0099 | 0.0254 |
 | `model_yield` (the project's own row, model) | at least 99.9 % | 100 | 100 | 100 |
 | `model_spread` (the project's own row, worst of 3 samples) | at most 15 % | 5.0 | 4.8 | 5.3 |
 | `common_node` (the project's own row) | at least 0.95 V | 1.93 | 1.60 | 2.25 |
@@ -247,8 +247,8 @@ The 10-bit rows of the same run:
 | `dnl10`, with the trims of the static search, worst of 8 samples | at most 0.5 LSB10 | 0.272 | 0.291 | 0.289 |
 | `inl10`, endpoint, same | at most 1.0 LSB10 | 0.294 | 0.554 | 0.226 |
 | `full_scale10`, code 1023 | 2.4735 to 2.6265 mA | 2.5604 | 2.5590 | 2.5640 |
-| `wakeup10`, to within 0.5 LSB10 | at most 1 us | 0.695 | 0.694 | 0.698 |
-| `function10_typical`, `function10` | at most 1 LSB10 | 0.232 | 0.267 | 0.216 |
+| `wakeup10`, to within 0.5 LSB10 | at most 1 us | 0.694 | 0.694 | 0.698 |
+| `function10_typical`, `function10` | at most 1 LSB10 | 0.231 | 0.267 | 0.216 |
 | `calibration`, engine on transistors against the static search, worst of 2 samples | at most 1 step | 1 | 1 | 0 |
 | `calibration_time` (the project's own row, whole sequence at 50 MHz, 2 samples) | at most 200 us | 78.84 | | |
 | `calibration_lv_stress` (the project's own row, reset and a calibration of `t0`, 2 samples) | at most 1.32 V | | | 1.320 |

@@ -136,7 +136,7 @@ The unit array returns its 2.56 mA through two `vssa` pins of 3 um Metal2, 60.8 
 
 ## Characteristics
 
-The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit 683aecb, which ended SIGNOFF PASS. Every figure in this table is taken with `code[1:0]` low and every trim at code 32. The source column tells you what each figure was computed from:
+The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit b9f288f, which ended SIGNOFF PASS. Every figure in this table is taken with `code[1:0]` low and every trim at code 32. The source column tells you what each figure was computed from:
 
 - *extracted*: ngspice at transistor level, with the unit array extracted from its layout with its capacitance, the other analog blocks as schematics with estimated wire loads, and the logic (where it acts) as the routed gate netlist on the kit's cells, at transistor level in the wake-up and glitch rows and the function row at typical, and in Icarus through `d_cosim` with a kit buffer at transistor level on every line in the power, power-down, stress and function rows at slow and fast;
 - *model*: the static-error model, fitted to an operating point of the same extracted netlist at the same corner;
@@ -149,15 +149,15 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C
 |---|---|---|---|---|---|
 | DNL, worst of 8 samples | at most 0.5 LSB | 0.194 | 0.212 | 0.173 | extracted |
 | Endpoint INL, untrimmed, worst of 8 samples | at most 1.0 LSB | 0.294 | 0.321 | 0.259 | extracted |
-| INL under a 2 mV threshold gradient along x | at most 0.25 LSB | 0.0078 | 0.0101 | 0.0054 | extracted |
-| INL under a 2 mV threshold gradient along y | at most 0.25 LSB | 0.0063 | 0.0074 | 0.0038 | extracted |
+| INL under a 2 mV threshold gradient along x | at most 0.25 LSB | 0.0078 | 0.0100 | 0.0054 | extracted |
+| INL under a 2 mV threshold gradient along y | at most 0.25 LSB | 0.0061 | 0.0072 | 0.0037 | extracted |
 | INL along x with a row-order placement, for comparison | none | 0.027 | 0.030 | 0.024 | extracted |
 | INL along y with a row-order placement, for comparison | none | 0.436 | 0.476 | 0.385 | extracted |
 | Full-scale current | 2.4735 to 2.6265 mA | 2.5527 | 2.5512 | 2.5565 | extracted |
 | Wake-up from `pd` release to within 0.5 LSB | at most 1 us | 0.693 | 0.693 | 0.693 | extracted |
-| Largest sum of both output currents above settled, from the fall of `pd` (from the release of `rst_n`), apart from the 5 ns after the lines move | at most 5 % | 2.10 (1.92) | 2.25 (2.10) | 1.65 (1.65) | extracted |
-| Lowest output voltage over the same span, both releases | at least 1.75 V | 2.250 | 1.856 | 2.642 | extracted |
-| Sum of both output currents against settled 1 ns before the lines move, from `pd` (from `rst_n`) | at most 0.05 % | 0.0380 (0.0178) | 0.0221 (0.0099) | 0.0463 (0.0253) | extracted |
+| Largest sum of both output currents above settled, from the fall of `pd` (from the release of `rst_n`), apart from the 5 ns after the lines move | at most 5 % | 2.10 (1.98) | 2.24 (2.17) | 1.65 (1.69) | extracted |
+| Lowest output voltage over the same span, both releases | at least 1.75 V | 2.249 | 1.855 | 2.641 | extracted |
+| Sum of both output currents against settled 1 ns before the lines move, from `pd` (from `rst_n`) | at most 0.05 % | 0.0379 (0.0176) | 0.0220 (0.0099) | 0.0463 (0.0254) | extracted |
 | Power-down current into `vdda`, `ioutp` and `ioutn` (analog and load supplies), reference off | at most 2 uA | 0.005 | 0.004 | 0.036 | extracted |
 | Power-down current as above, fast at 105 C with `vdda` 3.0 V and `vddd` 1.08 V | at most 2 uA | | | 0.030 | extracted |
 | Power at codes 0 and 255 alternating at 50 MS/s, less the steered current and the logic | at most 2 mW | 1.214 | | | extracted |
@@ -167,10 +167,10 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C
 | Lowest switch common node through code changes | at least 0.95 V | 1.93 | 1.60 | 2.25 | extracted |
 | Mean source rise of the units over the drawn `vssa` metal, from the two pins | at most 0.75 mV | 0.127 | 0.094 | 0.166 | extracted, with the project's own resistance solve |
 | INL from the source rises alone | at most 0.1 LSB | 0.0023 | 0.0037 | 0.0013 | extracted |
-| Major-carry glitch impulse, 127 to 128 and back | at most 5 pV s, stretch, missed | 4.44 | 4.89 | 4.44 | extracted |
+| Major-carry glitch impulse, 127 to 128 and back | at most 5 pV s, stretch, missed after another routing | 4.44 | 4.89 | 4.44 | extracted |
 | SFDR of a 1.013 MHz tone at 50 MS/s, level that 99 % of arrays reach | at least 55 dBc | 59.3 | 58.5 | 60.3 | model |
 | Share of 10,000 arrays that meet the DNL and INL limits | at least 99.9 % | 100 | 100 | 100 | model |
-| Largest per-code INL difference, model against transistors, 3 samples | at most 0.15 LSB | 0.0021 | | | model and extracted |
+| Largest per-code INL difference, model against transistors, 3 samples | at most 0.15 LSB | 0.0022 | | | model and extracted |
 | Measured unit spread against the population's sigma(I)/I, worst of 3 samples | at most 15 % | 5.0 | 4.8 | 5.3 | model and extracted |
 | Setup slack of the front end and the calibration engine, worst of slow and fast, 5 % derate | at least 0 ns | 1.876 | | | flow |
 | Hold slack of the front end and the calibration engine, worst of slow and fast, 5 % derate | at least 0 ns | 0.119 | | | flow |
@@ -181,7 +181,7 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C
 
 The bias loop is broken at the gates of the five replica units, and its loop gain is minus the signal returned at `vbias` over the one injected there, 31 to 32 dB at 1 kHz. It stays that low because the `vcas` branch is mirrored from `vbias` and lowers the impedance at the replica's cascode drain. The function error is largest at 10-bit code 1016 after 680 at every corner, where a step of 336 LSB10 leaves its tail in the bias one sample later. At the crossings of the ranges, run outside CI before the 10-bit cells and listed in the design notes, it reached 0.066 to 0.076 LSB at the hot corners, within the project's 0.1 LSB but above its 0.05 LSB goal.
 
-The flow's timing corners are its own: slow at 1.08 V and 125 C, fast at 1.32 V and -40 C. The glitch impulse is larger from 128 to 127, where the entering bits switch before the leaving segment. It exceeds the 5 pV s stretch goal, and it moves by a few pV s with the routing of the front end. The glitch and SFDR rows are stretch goals of the specification and gate nothing.
+The flow's timing corners are its own: slow at 1.08 V and 125 C, fast at 1.32 V and -40 C. The glitch impulse is larger from 128 to 127, where the entering bits switch before the leaving segment. It exceeds the 5 pV s stretch goal, and it moves by a few pV s with the routing of the front end. The run in the table stayed under 5 pV s, but a rebuild of commit f519888 from source, with another routing of the logic, gave 5.83, 7.63 and 5.26 pV s at typical, slow and fast. The glitch and SFDR rows are stretch goals of the specification and gate nothing.
 
 The model takes these parameters from its operating points:
 
@@ -218,8 +218,8 @@ The macro runs this sequence when you raise `cal` (Calibration, under Operation)
 | DNL at 10 bits with the trims of the static search, worst of 8 samples | at most 0.5 LSB10 | 0.272 | 0.291 | 0.289 | extracted, summed |
 | Endpoint INL at 10 bits, same | at most 1.0 LSB10 | 0.294 | 0.554 | 0.226 | extracted, summed |
 | Full-scale current at code 1023 | 2.4735 to 2.6265 mA | 2.5604 | 2.5590 | 2.5640 | extracted |
-| Wake-up from `pd` release to within 0.5 LSB10 at code 1023 | at most 1 us | 0.695 | 0.694 | 0.698 | extracted |
-| Worst settled error over the 10-bit code sequence at 50 MS/s | at most 1 LSB10 | 0.232 | 0.267 | 0.216 | extracted |
+| Wake-up from `pd` release to within 0.5 LSB10 at code 1023 | at most 1 us | 0.694 | 0.694 | 0.698 | extracted |
+| Worst settled error over the 10-bit code sequence at 50 MS/s | at most 1 LSB10 | 0.231 | 0.267 | 0.216 | extracted |
 | Trim at code 32 against its bleed, worst group | at most 0.05 LSB10 | 0.012 | 0.015 | 0.002 | extracted |
 | Change of a group's current moved from `ioutp` at code 511 onto a calibration bus | at most 0.04 LSB10 | 0.00004 | 0.00014 | 0.00020 | extracted |
 | Calibration on transistors: the engine's code of `t0` against the static search of the same draw, worst of 2 samples | at most 1 step | 1 | 1 | 0 | extracted, logic through `d_cosim` |
@@ -272,7 +272,7 @@ The `fullscale` bench prints the `iref` pin voltage of its operating point at co
 |---|---|---|---|
 | 45 uA | 0.893 V | 0.972 V | 0.806 V |
 | 50 uA | 0.912 V | 0.988 V | 0.827 V |
-| 55 uA | 0.929 V | 1.005 V | 0.846 V |
+| 55 uA | 0.929 V | 1.004 V | 0.846 V |
 
 ## Curves
 
