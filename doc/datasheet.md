@@ -136,7 +136,7 @@ The unit array returns its 2.56 mA through two `vssa` pins of 3 um Metal2, 60.8 
 
 ## Characteristics
 
-The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit b9f288f, which ended SIGNOFF PASS. Every figure in this table is taken with `code[1:0]` low and every trim at code 32. The source column tells you what each figure was computed from:
+The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit 3e29ada, which ended SIGNOFF PASS. Every figure in this table is taken with `code[1:0]` low and every trim at code 32. The source column tells you what each figure was computed from:
 
 - *extracted*: ngspice at transistor level, with the unit array extracted from its layout with its capacitance, the other analog blocks as schematics with estimated wire loads, and the logic (where it acts) as the routed gate netlist on the kit's cells, at transistor level in the wake-up and glitch rows and the function row at typical, and in Icarus through `d_cosim` with a kit buffer at transistor level on every line in the power, power-down, stress and function rows at slow and fast;
 - *model*: the static-error model, fitted to an operating point of the same extracted netlist at the same corner;
