@@ -201,7 +201,7 @@ The engine never acts at transistor level in a bench, because its 12,552 MOS dev
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside the last clean-clone CI run (`.ci/run` on a clean clone of commit 3e29ada with an empty HOME). Every row of the macro's configuration that gates passed in that run, the `calibration` row at every corner among them. The glitch stretch row, which gates nothing, is missed. It stayed under 5 pV s in that run, but a rebuild of commit f519888 from source, with another routing of the logic, gave 5.83, 7.63 and 5.26 pV s at typical, slow and fast. The macro's configuration ended SIGNOFF PASS, with `signoff/pending` empty and all five planted faults caught. The drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The other analog blocks are schematic netlists. The logic acts as the routed gate netlists of the stock flow: the front end at transistor level in the wake-up and glitch benches and in the function bench at typical, and through `d_cosim` in the others, and the calibration engine through `d_cosim` in every transient bench, each with a kit buffer at transistor level on every line that reaches the core. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
+Every figure below comes from the `signoff run` of each configuration inside the last clean-clone CI run (`.ci/run` on a clean clone of commit 1caa6a0 with an empty HOME). Every row of the macro's configuration that gates passed in that run, the `calibration` row at every corner among them. The glitch stretch row, which gates nothing, is missed. It stayed under 5 pV s in that run, but a rebuild of commit f519888 from source, with another routing of the logic, gave 5.83, 7.63 and 5.26 pV s at typical, slow and fast (extracted array, same bench). The macro's configuration ended SIGNOFF PASS, with `signoff/pending` empty and all five planted faults caught. The drawn array's configuration ended SIGNOFF PASS. The unit array is the extracted layout with its capacitance (`parasitics = "c"`) in every row of both configurations. The other analog blocks are schematic netlists. The logic acts as the routed gate netlists of the stock flow: the front end at transistor level in the wake-up and glitch benches and in the function bench at typical, and through `d_cosim` in the others, and the calibration engine through `d_cosim` in every transient bench, each with a kit buffer at transistor level on every line that reaches the core. Linearity is the worst of the 8 fixed-seed mismatch samples at each corner. The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, passives bcs). The datasheet (`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the main curves.
 
 Every 8-bit row is judged with `code[1:0]` low and every trim at code 32, as the macro runs without calibration.
 
@@ -287,25 +287,25 @@ The shortest benches and the function bench were run outside CI at the crossings
 
 ### Run times
 
-The macro no longer fits its run-time budget. In the clean-clone CI run of commit 3e29ada on 8 cores, `signoff run signoff/dash_steer.toml` took 2811 s of wall time and 11185 s of user and 73 s of system time, 187.6 core-minutes for the rows and five faults, against a budget of 150 core-minutes for every configuration together, and `.ci/run` took 52 min 37 s against an aim of 30 minutes. The drawn array's configuration took 19.4 s of wall time and 1.0 core-minutes, so the CI summed to 188.6 core-minutes. On 2 cores the runs alone would take about 94 minutes, so the CI, with the build and the tests, would come close to the 120-minute limit. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
+The macro no longer fits its run-time budget. In the clean-clone CI run of commit 1caa6a0 on 8 cores, `signoff run signoff/dash_steer.toml` took 2780 s of wall time and 11343 s of user and 74 s of system time, 190.3 core-minutes for the rows and five faults, against a budget of 150 core-minutes for every configuration together, and `.ci/run` took 51 min 33 s against an aim of 30 minutes. The drawn array's configuration took 22.2 s of wall time and 1.2 core-minutes, so the CI summed to 191.5 core-minutes. On 2 cores the runs alone would take about 96 minutes, so the CI, with the build and the tests, would come close to the 120-minute limit. `make test` times each `signoff run` with the shell's `time`, and the user and system time of a run is the sum of its single-thread simulations.
 
 The table splits the rows of that run by bench, from the time stamps of the files in each run folder, with eight runs sharing the 8 cores, so the sums exceed the CPU time. The last column is the same split in the CI run of commit 16f7618, before the calibration engine.
 
 | Bench | Runs | Logic | Sum of run wall times | Longest run | Commit 16f7618 |
 |---|---|---|---|---|---|
-| `linearity` | 24 | none, gates at the rails | 37.6 min | 313 s (typical, sample 1, with the 10-bit staircase) | 43.7 min |
-| `glitch` | 3 | front end at transistor level, engine through `d_cosim` | 26.8 min | 562 s (slow) | 22.4 min |
-| `function` | 3 | front end at transistor level at typical, engine through `d_cosim` | 24.3 min | 951 s (typical) | 20.9 min |
-| `calibration` | 6 | both through `d_cosim` | 21.8 min | 351 s (typical, sample 1, with two failed operating points first) | |
-| `wakeup` | 3 | front end at transistor level, engine through `d_cosim` | 20.6 min | 425 s (slow) | 17.6 min |
-| `powerdown` | 4 | both through `d_cosim` | 4.5 min | 73 s | 6.4 min |
-| `model`, `gradient` | 15 | none | 8.8 min | 90 s | 10.1 min |
-| `power`, `stress` | 2 | both through `d_cosim` | 4.4 min | 185 s | 5.0 min |
-| `switching`, `fullscale`, `buses`, `loop`, `comparator` | 27 | none | 7.4 min | 55 s | 7.2 min |
-| `logic`, `flow` | 4 | Icarus, OpenSTA | 0.8 min | 40 s | under 0.1 min |
-| total of the rows | | | 157.0 min | | 133.5 min |
+| `linearity` | 24 | none, gates at the rails | 36.7 min | 316 s (typical, sample 1, with the 10-bit staircase) | 43.7 min |
+| `glitch` | 3 | front end at transistor level, engine through `d_cosim` | 29.2 min | 618 s (slow) | 22.4 min |
+| `function` | 3 | front end at transistor level at typical, engine through `d_cosim` | 25.3 min | 1003 s (typical) | 20.9 min |
+| `calibration` | 6 | both through `d_cosim` | 23.8 min | 370 s (typical, sample 1, with two failed operating points first) | |
+| `wakeup` | 3 | front end at transistor level, engine through `d_cosim` | 21.1 min | 437 s (slow) | 17.6 min |
+| `powerdown` | 4 | both through `d_cosim` | 4.8 min | 77 s | 6.4 min |
+| `model`, `gradient` | 15 | none | 9.2 min | 86 s | 10.1 min |
+| `power`, `stress` | 2 | both through `d_cosim` | 4.8 min | 190 s | 5.0 min |
+| `switching`, `fullscale`, `buses`, `loop`, `comparator` | 27 | none | 7.8 min | 53 s | 7.2 min |
+| `logic`, `flow` | 4 | Icarus, OpenSTA | 0.8 min | 42 s | under 0.1 min |
+| total of the rows | | | 163.5 min | | 133.5 min |
 
-The calibration engine's cost has three parts. The calibration bench adds about 22 minutes of runs, against the 6 core-minutes that the plan foresaw: each run simulates 7.16 us of the whole core with the comparator and both logic blocks, at about 3 minutes a run, and a run whose operating point needs a fallback deck costs more. Its planted fault reruns the same six runs after a routing of the engine (about 4 minutes on 2 threads). The engine's 142 output cells at transistor level make the benches with the front end at transistor level about 18 % slower (wake-up, glitch and function at typical, together about 11 minutes of runs more). The levers taken (the logic's clock as a digital oscillator in the `d_cosim` decks, and staircases of 100 ns a code) won back only a few minutes. The budget therefore needs a decision on the scope of the calibration runs in CI, and this work leaves it open.
+The calibration engine's cost has three parts. The calibration bench adds about 24 minutes of runs, against the 6 core-minutes that the plan foresaw: each run simulates 7.16 us of the whole core with the comparator and both logic blocks, at about 3 minutes a run, and a run whose operating point needs a fallback deck costs more. Its planted fault reruns the same six runs after a routing of the engine (about 4 minutes on 2 threads). The engine's 142 output cells at transistor level make the benches with the front end at transistor level about 24 % slower (wake-up, glitch and function at typical, together about 15 minutes of runs more). The levers taken (the logic's clock as a digital oscillator in the `d_cosim` decks, and staircases of 100 ns a code) won back only a few minutes. The budget therefore needs a decision on the scope of the calibration runs in CI, and this work leaves it open.
 
 ## Placement and layout
 

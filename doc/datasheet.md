@@ -136,7 +136,7 @@ The unit array returns its 2.56 mA through two `vssa` pins of 3 um Metal2, 60.8 
 
 ## Characteristics
 
-The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit 3e29ada, which ended SIGNOFF PASS. Every figure in this table is taken with `code[1:0]` low and every trim at code 32. The source column tells you what each figure was computed from:
+The figures come from `signoff run signoff/dash_steer.toml` in the clean-clone CI run of commit 1caa6a0, which ended SIGNOFF PASS. Every figure in this table is taken with `code[1:0]` low and every trim at code 32. The source column tells you what each figure was computed from:
 
 - *extracted*: ngspice at transistor level, with the unit array extracted from its layout with its capacitance, the other analog blocks as schematics with estimated wire loads, and the logic (where it acts) as the routed gate netlist on the kit's cells, at transistor level in the wake-up and glitch rows and the function row at typical, and in Icarus through `d_cosim` with a kit buffer at transistor level on every line in the power, power-down, stress and function rows at slow and fast;
 - *model*: the static-error model, fitted to an operating point of the same extracted netlist at the same corner;
@@ -181,7 +181,7 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C
 
 The bias loop is broken at the gates of the five replica units, and its loop gain is minus the signal returned at `vbias` over the one injected there, 31 to 32 dB at 1 kHz. It stays that low because the `vcas` branch is mirrored from `vbias` and lowers the impedance at the replica's cascode drain. The function error is largest at 10-bit code 1016 after 680 at every corner, where a step of 336 LSB10 leaves its tail in the bias one sample later. At the crossings of the ranges, run outside CI before the 10-bit cells and listed in the design notes, it reached 0.066 to 0.076 LSB at the hot corners, within the project's 0.1 LSB but above its 0.05 LSB goal.
 
-The flow's timing corners are its own: slow at 1.08 V and 125 C, fast at 1.32 V and -40 C. The glitch impulse is larger from 128 to 127, where the entering bits switch before the leaving segment. It exceeds the 5 pV s stretch goal, and it moves by a few pV s with the routing of the front end. The run in the table stayed under 5 pV s, but a rebuild of commit f519888 from source, with another routing of the logic, gave 5.83, 7.63 and 5.26 pV s at typical, slow and fast. The glitch and SFDR rows are stretch goals of the specification and gate nothing.
+The flow's timing corners are its own: slow at 1.08 V and 125 C, fast at 1.32 V and -40 C. The glitch impulse is larger from 128 to 127, where the entering bits switch before the leaving segment. It exceeds the 5 pV s stretch goal, and it moves by a few pV s with the routing of the front end. The run in the table stayed under 5 pV s, but a rebuild of commit f519888 from source, with another routing of the logic, gave 5.83, 7.63 and 5.26 pV s at typical, slow and fast (extracted array, same bench). The glitch and SFDR rows are stretch goals of the specification and gate nothing.
 
 The model takes these parameters from its operating points:
 
